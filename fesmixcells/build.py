@@ -1,0 +1,34 @@
+"""Build every cell's layout (Tcl, .mag, GDS) and schematic netlist under build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import magic
+from .cells import CELLS
+
+
+def build(names, folder="build", run=True):
+    folder = Path(folder)
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
+    for name in names:
+        if name not in CELLS:
+            raise SystemExit(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+        draw, describe = CELLS[name]
+        (folder / "netlist" / f"{name}.spice").write_text(describe().spice())
+        magic.write(draw(), folder, run=run)
+        print(f"built {name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fesmixcells.build")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--tcl-only", action="store_true", help="write the Tcl and netlists without running Magic")
+    args = parser.parse_args(argv)
+    build(args.cells, args.build, run=not args.tcl_only)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""SPICE subcircuits, written from the same parameters as the layouts."""
+
+from dataclasses import dataclass, field
+
+
+class NetlistError(ValueError):
+    pass
+
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+}
+
+
+def microns(nm):
+    return f"{nm / 1000:g}"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    params: tuple = ()
+
+    def line(self):
+        params = " ".join(f"{key}={value}" for key, value in self.params)
+        return f"X{self.name} {' '.join(self.nodes)} {self.model} {params}".rstrip()
+
+
+def mosfet(name, kind, drain, gate, source, body, width, length, fingers):
+    """One device of `fingers` fingers; width is the total in nm, as the kit's symbols take it."""
+    if kind not in MODELS:
+        raise NetlistError(f"unknown device kind {kind!r}")
+    params = (("L", microns(length)), ("W", microns(width)), ("nf", fingers))
+    return Device(name, MODELS[kind], (drain, gate, source, body), params)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [d.line() for d in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def connections(self, device_name):
+        for device in self.devices:
+            if device.name == device_name:
+                return dict(zip(("d", "g", "s", "b"), device.nodes))
+        raise NetlistError(f"{self.name} has no device {device_name}")

@@ -1,0 +1,85 @@
+"""A row of gate fingers on one diffusion, sources down to one bus and drains up to another."""
+
+from dataclasses import dataclass
+
+from ..geometry import GeometryError, Layout, positive
+from ..rules import GRID, rule
+
+DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
+
+BUS = 400
+PAD = 400
+
+
+@dataclass
+class Row:
+    layout: Layout
+    source: object
+    drain: object
+    gate: object
+    diffusion: object
+
+
+def row(kind, finger_width, length, fingers, name="row"):
+    if kind not in DIFFUSION:
+        raise GeometryError(f"unknown device kind {kind!r}")
+    positive("finger width", finger_width)
+    positive("length", length)
+    positive("fingers", fingers)
+    if finger_width < rule("difftap.2"):
+        raise GeometryError(f"finger width {finger_width} nm is under {rule('difftap.2')} nm (difftap.2)")
+    if length < rule("poly.1a"):
+        raise GeometryError(f"length {length} nm is under {rule('poly.1a')} nm (poly.1a)")
+    for value in (finger_width, length):
+        if value % GRID:
+            raise GeometryError(f"{value} nm is off the {GRID} nm grid")
+
+    diff, contact = DIFFUSION[kind]
+    layout = Layout(name)
+    cut = rule("licon.1")
+    to_gate = rule("licon.11")
+    inner = 2 * to_gate + cut
+    end = max(rule("poly.7"), to_gate + cut + rule("licon.5c"))
+    pitch = length + inner
+    span = 2 * end + fingers * length + (fingers - 1) * inner
+    w = finger_width
+
+    diffusion = layout.add(diff, 0, 0, span, w)
+
+    # gate fingers on a bar below the diffusion
+    bar_top = -200
+    bar_bottom = bar_top - cut - 2 * rule("licon.8")
+    for i in range(fingers):
+        x = end + i * pitch
+        layout.add("poly", x, bar_top, x + length, w + rule("poly.8"))
+    layout.add("poly", 0, bar_bottom, span, bar_top)
+    pc_y0, pc_y1 = bar_bottom + rule("licon.8"), bar_top - rule("licon.8")
+    layout.add("li", 0, pc_y0, span + 350, pc_y1)
+    layout.add("pc", rule("licon.8a"), pc_y0, span - rule("licon.8a"), pc_y1)
+
+    # gate pad to the right of the bar
+    pad_x0 = span + 120
+    layout.add("mcon", span + 180, pc_y0, span + 350, pc_y1)
+    gate = layout.add("m1", pad_x0, pc_y0 - 115, pad_x0 + PAD, pc_y0 - 115 + PAD)
+
+    # source and drain stripes
+    bus_bottom = pc_y0 - 115 - 165 - BUS
+    sources, drains = [], []
+    enclose = rule("licon.5c")
+    for j in range(fingers + 1):
+        x0 = end - to_gate - cut + j * pitch
+        x1 = x0 + cut
+        layout.add("li", x0, enclose - rule("li.5"), x1, w - enclose + rule("li.5"))
+        layout.add(contact, x0, enclose, x1, w - enclose)
+        layout.add("mcon", x0, enclose, x1, w - enclose)
+        m0, m1 = x0 - rule("m1.4"), x1 + rule("m1.4")
+        if j % 2 == 0:
+            layout.add("m1", m0, bus_bottom, m1, w)
+            sources.append((m0, m1))
+        else:
+            layout.add("m1", m0, 0, m1, w + 300 + BUS)
+            drains.append((m0, m1))
+
+    source = layout.add("m1", sources[0][0], bus_bottom, sources[-1][1], bus_bottom + BUS)
+    drain = layout.add("m1", drains[0][0], w + 300, drains[-1][1], w + 300 + BUS) if drains else None
+    return Row(layout, source, drain, gate, diffusion)

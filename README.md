@@ -1,0 +1,43 @@
+# fesmixcells
+
+fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| ulpd | the ULPD load: a pfet_01v8 in n-well and an nfet_01v8 in an isolated p-well inside deep n-well, in series from A to K | A (supply side), K (IF side), VSS (substrate ring) |
+| ring_ptap | a closed substrate guard ring of p-taps with local interconnect and metal 1 over it | VSS |
+
+In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meets the pfet's drain, its source is K, its gate is A, and its body is K through a p-tap ring inside the deep n-well. An n-tap ring on A sits in the n-well collar of the deep n-well and also holds the pfet. An outer p-tap ring on VSS ties the substrate, so that the cell's p-well is only isolated while the deep n-well is drawn. The default sizes are the provisional ones of the architecture (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) until the sizing script replaces them.
+
+## Library
+
+| Module | Contents |
+|---|---|
+| fesmixcells.rules | layout rule values in nm, keyed by their SkyWater rule names |
+| fesmixcells.geometry | rectangles on Magic layers on the 5 nm grid, refusing widths under the rule minimum |
+| fesmixcells.magic | the Tcl writer and the batch run of Magic that saves the .mag and writes the GDS |
+| fesmixcells.netlist | the SPICE subcircuit writer |
+| fesmixcells.primitives | the transistor row, the guard ring and the ULPD cell |
+| fesmixcells.geometry_check | the guard-ring check on GDS read back with the klayout module |
+| fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
+
+Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
+
+## Tools
+
+The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice 45, Python 3.11, make and patch. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item of signoff/pending, and the list is printed at the end of every sign-off run.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the ring check and prints signoff/pending |
+| `make test` | sets up the Python environment and runs the tests |
+
+`make layout` only builds the cells, and needs no package beyond the standard library.
+
+## Sign-off
+
+signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
