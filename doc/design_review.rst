@@ -92,7 +92,8 @@ built yet names its open item in signoff/pending.
        IF to VSS.
      - The fault entry in signoff/primitives.toml, whose fault check must
        fail LVS.
-     - Being built with the ULPD cell and the primitives configuration.
+     - Covered. The sign-off run of signoff/primitives.toml reports the fault
+       caught by lvs of the ULPD cell, with K and VSS shorted.
    * - R7, degeneration resistor
      - One res_high_po_1p41 unit carries about 255 ohm of end resistance,
        which moves by about 109 ohm over the resistor corners. A 60 ohm

@@ -9,6 +9,7 @@ DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
 
 BUS = 400
 PAD = 400
+GAP = 300
 
 
 @dataclass
@@ -47,23 +48,24 @@ def row(kind, finger_width, length, fingers, name="row"):
     diffusion = layout.add(diff, 0, 0, span, w)
 
     # gate fingers on a bar below the diffusion
-    bar_top = -200
+    bar_top = -GAP
     bar_bottom = bar_top - cut - 2 * rule("licon.8")
     for i in range(fingers):
         x = end + i * pitch
         layout.add("poly", x, bar_top, x + length, w + rule("poly.8"))
     layout.add("poly", 0, bar_bottom, span, bar_top)
     pc_y0, pc_y1 = bar_bottom + rule("licon.8"), bar_top - rule("licon.8")
-    layout.add("li", 0, pc_y0, span + 350, pc_y1)
-    layout.add("pc", rule("licon.8a"), pc_y0, span - rule("licon.8a"), pc_y1)
 
-    # gate pad to the right of the bar
+    # gate pad past the last stripe, large enough to land a via1
     pad_x0 = span + 120
-    layout.add("mcon", span + 180, pc_y0, span + 350, pc_y1)
-    gate = layout.add("m1", pad_x0, pc_y0 - 115, pad_x0 + PAD, pc_y0 - 115 + PAD)
+    pad_y0 = (pc_y0 + pc_y1) // 2 - PAD // 2
+    layout.add("li", 0, pc_y0, pad_x0 + 60 + cut, pc_y1)
+    layout.add("pc", rule("licon.8a"), pc_y0, span - rule("licon.8a"), pc_y1)
+    layout.add("mcon", pad_x0 + 60, pc_y0, pad_x0 + 60 + cut, pc_y1)
+    gate = layout.add("m1", pad_x0, pad_y0, pad_x0 + PAD, pad_y0 + PAD)
 
     # source and drain stripes
-    bus_bottom = pc_y0 - 115 - 165 - BUS
+    bus_bottom = pad_y0 - GAP - BUS
     sources, drains = [], []
     enclose = rule("licon.5c")
     for j in range(fingers + 1):
@@ -77,9 +79,9 @@ def row(kind, finger_width, length, fingers, name="row"):
             layout.add("m1", m0, bus_bottom, m1, w)
             sources.append((m0, m1))
         else:
-            layout.add("m1", m0, 0, m1, w + 300 + BUS)
+            layout.add("m1", m0, 0, m1, w + GAP + BUS)
             drains.append((m0, m1))
 
     source = layout.add("m1", sources[0][0], bus_bottom, sources[-1][1], bus_bottom + BUS)
-    drain = layout.add("m1", drains[0][0], w + 300, drains[-1][1], w + 300 + BUS) if drains else None
+    drain = layout.add("m1", drains[0][0], w + GAP, drains[-1][1], w + GAP + BUS) if drains else None
     return Row(layout, source, drain, gate, diffusion)
