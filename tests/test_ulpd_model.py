@@ -1,0 +1,185 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fesmixcells.sizing import ulpd
+from fesmixcells.sizing.operating_point import (
+    OperatingPointError, Instance, instances, model_parameters, read_table, read_values, required, run, wiring)
+
+CASE = Path(__file__).parent / "cases" / "ulpd_tt"
+LIMIT = 10
+
+
+def no_caps(gm1, gds1, gm2, gds2):
+    return ulpd.Parameters(gm1, gm2, gds1, gds2, 0.0, 0.0, 0.0, 0.0)
+
+
+def fixture():
+    text = (CASE / "netlist.spice").read_text()
+    devices = instances(text)
+    values = read_values((CASE / "ngspice_output.txt").read_text(), required(devices))
+    ac = read_table(CASE / "ac.txt", 3)
+    dc = read_table(CASE / "dc.txt", 2)
+    return {
+        "parameters": model_parameters(values, devices, wiring(text)),
+        "frequencies": ac[:, 0],
+        "impedance": -(ac[:, 1] + 1j * ac[:, 2]),
+        "slope": -(dc[2, 1] - dc[0, 1]) / (dc[2, 0] - dc[0, 0]),
+        "values": values,
+        "devices": devices,
+    }
+
+
+def test_form_is_two_poles_and_one_zero():
+    terms = ulpd.coefficients()
+    assert set(terms) == {"R", "X", "A", "B", "C"}
+    assert str(terms["R"]) == "r_o1 + r_o2"
+    assert str(terms["C"]) == "g_m1*r_o1 + g_m2*r_o2 + 1"
+
+
+def test_without_capacitance_z_is_the_hand_resistance():
+    # hand: Z = (gds1 + gds2) / (gm1 gds2 + gds1 gds2 + gds1 gm2) = 3.18e-3 / 7.35e-6
+    hand = 432.6531
+    parameters = no_caps(1.6e-3, 2.9e-3, 2.1e-3, 2.8e-4)
+    z = ulpd.impedance(parameters, [1e6, 1e9, 1e11])
+    assert np.allclose(z.imag, 0)
+    assert np.all(np.abs(z.real / hand - 1) < 1e-3)
+    assert abs(ulpd.dc_impedance(parameters) / hand - 1) < 1e-3
+
+
+def test_model_holds_the_ac_run():
+    case = fixture()
+    z = ulpd.impedance(case["parameters"], case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) < LIMIT
+
+
+def test_dc_value_agrees_with_the_dc_sweep():
+    case = fixture()
+    assert abs(ulpd.dc_impedance(case["parameters"]) / case["slope"] - 1) < 0.02
+
+
+@pytest.mark.xfail(strict=True, reason="the cell is the same circuit with A, K and the two devices exchanged, "
+                   "so exchanging every parameter of the two devices gives the same Z")
+def test_roles_swapped_fail_the_comparison():
+    case = fixture()
+    z = ulpd.impedance(case["parameters"].swapped(), case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+
+
+def test_roles_swapped_give_the_same_z():
+    case = fixture()
+    right = ulpd.impedance(case["parameters"], case["frequencies"])
+    swapped = ulpd.impedance(case["parameters"].swapped(), case["frequencies"])
+    assert np.allclose(right, swapped, rtol=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="exchanging gm and gds together keeps each gm ro and the sum of ro, "
+                   "so Z moves by about 2%, under the limit")
+def test_conductances_swapped_fail_the_comparison():
+    case = fixture()
+    p = case["parameters"]
+    wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds2, p.gds1, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
+    z = ulpd.impedance(wrong, case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+
+
+def test_transconductances_swapped_fail_the_comparison():
+    case = fixture()
+    p = case["parameters"]
+    wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
+    z = ulpd.impedance(wrong, case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+
+
+@pytest.mark.parametrize("cgs, cgd", [(2, 1), (1, 2)])
+def test_capacitance_doubled_fails_the_comparison(cgs, cgd):
+    case = fixture()
+    p = case["parameters"]
+    wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1 * cgs, p.cgs2 * cgs, p.cgd1 * cgd, p.cgd2 * cgd)
+    z = ulpd.impedance(wrong, case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="exchanging the two gate-drain slots moves |Z| by about 2% at 10 GHz")
+def test_gate_drain_capacitances_exchanged_fail_the_comparison():
+    case = fixture()
+    p = case["parameters"]
+    wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd2, p.cgd1)
+    z = ulpd.impedance(wrong, case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+
+
+@pytest.mark.parametrize("error", [4.99, 5.01])
+@pytest.mark.parametrize("order", [1, -1])
+def test_z_err_pct_around_a_threshold_in_both_orders(error, order):
+    frequencies = np.logspace(7, 10, 5)[::order]
+    simulated = np.full(5, 400.0 + 100j)
+    modelled = simulated.copy()
+    worst = 3 if order == 1 else 1
+    modelled[worst] *= 1 + error / 100
+    modelled[4 - worst] *= 1 + (error - 1) / 100
+    result = ulpd.z_err_pct(frequencies, simulated, modelled)
+    assert result == pytest.approx(error, rel=1e-9)
+    assert (result > 5) == (error > 5)
+
+
+@pytest.mark.parametrize("simulated, modelled", [
+    ([], []), ([1.0, 2.0], [1.0]), ([0.0, 1.0], [1.0, 1.0]), ([np.nan, 1.0], [1.0, 1.0])])
+def test_z_err_pct_refuses_bad_input(simulated, modelled):
+    with pytest.raises(ulpd.ModelError):
+        ulpd.z_err_pct(np.arange(1, len(simulated) + 1), simulated, modelled)
+
+
+def test_missing_operating_point_value_fails():
+    text = (CASE / "ngspice_output.txt").read_text()
+    devices = instances((CASE / "netlist.spice").read_text())
+    name = f"{devices[0].name}_gds"
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith(f"{name} "))
+    with pytest.raises(OperatingPointError, match=name):
+        read_values(cut, required(devices))
+
+
+@pytest.mark.parametrize("word", ["0.00x1", "nan", "inf"])
+def test_garbled_operating_point_value_fails(word):
+    devices = instances((CASE / "netlist.spice").read_text())
+    text = (CASE / "ngspice_output.txt").read_text().replace("v_m = ", f"v_m = {word}\nignored = ", 1)
+    with pytest.raises(OperatingPointError, match="v_m"):
+        read_values(text, required(devices))
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(OperatingPointError, match="wrote no"):
+        read_table(tmp_path / "ac.txt", 3)
+    (tmp_path / "ac.txt").write_text("1e7 -400 0.3\n1e8 garbled\n")
+    with pytest.raises(OperatingPointError):
+        read_table(tmp_path / "ac.txt", 3)
+
+
+def test_device_on_the_wrong_nets_fails():
+    case = fixture()
+    wrong = Instance("x2", "nfet", "M", "K", "A", "K")
+    with pytest.raises(OperatingPointError, match="wired"):
+        model_parameters(case["values"], case["devices"][:2] + [wrong])
+
+
+def test_capacitance_on_an_unknown_net_fails():
+    case = fixture()
+    with pytest.raises(OperatingPointError, match="no place"):
+        model_parameters(case["values"], case["devices"], {frozenset(("K", "OTHER")): 1e-15})
+
+
+def test_live_run_agrees_at_dc(tmp_path):
+    from fesmixcells.kit import kit_root
+    from fesmixcells.primitives import ulpd as cell
+
+    netlist = tmp_path / "ulpd.spice"
+    netlist.write_text(cell.netlist().spice())
+    header = tmp_path / "header.spice"
+    library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    header.write_text(f".lib {library} tt\n.temp 27\n")
+    result = run(tmp_path / "run", header, netlist, ulpd.MIXER_CURRENT)
+    parameters = model_parameters(result["values"], result["devices"], result["caps"])
+    assert abs(ulpd.dc_impedance(parameters) / result["slope"] - 1) < 0.02
+    assert np.isfinite(ulpd.z_err_pct(result["frequencies"], result["impedance"],
+                                      ulpd.impedance(parameters, result["frequencies"])))

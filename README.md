@@ -22,6 +22,8 @@ In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meet
 | fesmixcells.primitives | the transistor row, the guard ring and the ULPD cell |
 | fesmixcells.geometry_check | the guard-ring check on GDS read back with the klayout module |
 | fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
+| fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy |
+| fesmixcells.sizing.operating_point | the ULPD bench deck, the reader of its operating point and the model parameters taken from it |
 
 Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
 
@@ -38,6 +40,14 @@ The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice
 
 `make layout` only builds the cells, and needs no package beyond the standard library.
 
+## Benches
+
+| Bench | Cell | What it prints |
+|---|---|---|
+| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic |Z| against ngspice .ac from 10 MHz to 10 GHz, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, at the mixer current of 0.375 mA |
+
+The derivation and the figures per corner are in doc/ulpd.md.
+
 ## Sign-off
 
-signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
+signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex, and runs the ulpd bench on the extracted ULPD at every corner for the stretch row ulpd_model. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
