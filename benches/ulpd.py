@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from fesmixcells.sizing import ulpd
-from fesmixcells.sizing.operating_point import OperatingPointError, model_parameters, run
+from fesmixcells.sizing.operating_point import OperatingPointError, matrix_impedance, model_parameters, run
 
 
 def main():
@@ -26,11 +26,13 @@ def main():
 
     frequencies = result["frequencies"]
     modelled = ulpd.impedance(parameters, frequencies)
+    matrix = matrix_impedance(result["values"], result["devices"], result["caps"], frequencies)
     below = frequencies <= 1e9
     model_dc = ulpd.dc_impedance(parameters)
     figures = {
         "z_err_pct": ulpd.z_err_pct(frequencies, result["impedance"], modelled),
         "z_err_1g_pct": ulpd.z_err_pct(frequencies[below], result["impedance"][below], modelled[below]),
+        "z_err_matrix_pct": ulpd.z_err_pct(frequencies, result["impedance"], matrix),
         "z_dc_ohm": model_dc,
         "z_slope_ohm": result["slope"],
         "dc_err_pct": abs(model_dc / result["slope"] - 1) * 100,

@@ -5,7 +5,8 @@ import pytest
 
 from fesmixcells.sizing import ulpd
 from fesmixcells.sizing.operating_point import (
-    OperatingPointError, Instance, instances, model_parameters, read_table, read_values, required, run, wiring)
+    OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_table, read_values, required, run,
+    wiring)
 
 CASE = Path(__file__).parent / "cases" / "ulpd_tt"
 LIMIT = 10
@@ -183,3 +184,24 @@ def test_live_run_agrees_at_dc(tmp_path):
     assert abs(ulpd.dc_impedance(parameters) / result["slope"] - 1) < 0.02
     assert np.isfinite(ulpd.z_err_pct(result["frequencies"], result["impedance"],
                                       ulpd.impedance(parameters, result["frequencies"])))
+
+
+def test_matrix_model_holds_the_ac_run():
+    case = fixture()
+    text = (CASE / "netlist.spice").read_text()
+    z = matrix_impedance(case["values"], case["devices"], wiring(text), case["frequencies"])
+    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) < 2
+
+
+def test_matrix_model_with_reciprocal_capacitances_equals_the_symbolic_one():
+    case = fixture()
+    text = (CASE / "netlist.spice").read_text()
+    values = dict(case["values"])
+    for device in case["devices"]:
+        values[f"{device.name}_cdg"] = values[f"{device.name}_cgd"]
+        values[f"{device.name}_cdd"] = -values[f"{device.name}_cgd"]
+    frequencies = case["frequencies"]
+    matrix = matrix_impedance(values, case["devices"], wiring(text), frequencies)
+    symbolic = ulpd.impedance(model_parameters(values, case["devices"], wiring(text)), frequencies)
+    # printed to 6 digits, so cgg and -(cgs + cgd + cgb) differ in the last one
+    assert np.allclose(matrix, symbolic, rtol=1e-5)

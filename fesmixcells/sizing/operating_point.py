@@ -14,7 +14,8 @@ from .ulpd import Parameters
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
 # per device: drain current, conductances, internal voltages and BSIM4 capacitances
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vbs", "cgg", "cgs", "cgd", "cgb", "cdg", "cdd",
+              "cgso", "cgdo", "cgbo", "capbd", "capbs")
 NODES = ("A", "K", "M")
 
 # where the model expects each device: gate, the two channel ends, body
@@ -180,22 +181,31 @@ def terminal(device, values, nodes):
         "cgs": -get("cgs") - get("cgb") + get("cgso") + get("cgbo"),
         "cgd": -get("cgd") + get("cgdo"),
         "cdb": get("capbd") if forward else get("capbs"),
+        # gate and drain rows of the full capacitance matrix, body on source
+        "gate_gate": get("cgg") + get("cgso") + get("cgdo") + get("cgbo"),
+        "gate_drain": get("cgd") - get("cgdo"),
+        "drain_gate": get("cdg") - get("cgdo"),
+        "drain_drain": get("cdd") + get("cgdo"),
     }
 
 
-def model_parameters(values, devices, caps=None):
-    """Parameters of the model, with junctions and wiring folded into the node pairs they join."""
+def totals(values, devices):
+    """Terminal quantities summed over the fingers of each device."""
     nodes = {"A": values["v_a"], "K": values["v_k"], "M": values["v_m"], "VSS": 0.0}
-    total = {kind: {"gm": 0.0, "gds": 0.0, "cgs": 0.0, "cgd": 0.0, "cdb": 0.0} for kind in ("nfet", "pfet")}
+    total = {}
     for device in devices:
+        group = total.setdefault(device.kind, {})
         for key, value in terminal(device, values, nodes).items():
-            total[device.kind][key] += value
-    for kind in total:
-        if total[kind]["gm"] == 0:
+            group[key] = group.get(key, 0.0) + value
+    for kind in ("nfet", "pfet"):
+        if kind not in total:
             raise OperatingPointError(f"no {kind} in the cell")
+    return total
 
-    # A and VSS are both AC ground in the load's use
-    slots = {"cgs1": 0.0, "cgd1": 0.0, "cgd2": 0.0}
+
+def slots(caps):
+    """Wiring by the model's node pairs; A and VSS are both AC ground in the load's use."""
+    found = {"cgs1": 0.0, "cgd1": 0.0, "cgd2": 0.0}
     where = {
         frozenset(("A", "K")): "cgs1", frozenset(("K", "VSS")): "cgs1",
         frozenset(("A", "M")): "cgd1", frozenset(("M", "VSS")): "cgd1",
@@ -206,15 +216,52 @@ def model_parameters(values, devices, caps=None):
             continue
         if pair not in where:
             raise OperatingPointError(f"a capacitance joins {' and '.join(sorted(pair))}, which the model has no place for")
-        slots[where[pair]] += value
+        found[where[pair]] += value
+    return found
 
+
+def model_parameters(values, devices, caps=None):
+    """Parameters of the model, with junctions and wiring folded into the node pairs they join."""
+    total = totals(values, devices)
+    wires = slots(caps)
     n, p = total["nfet"], total["pfet"]
     return Parameters(
         gm1=n["gm"], gm2=p["gm"], gds1=n["gds"], gds2=p["gds"],
-        cgs1=n["cgs"] + slots["cgs1"], cgs2=p["cgs"],
-        cgd1=n["cgd"] + p["cdb"] + slots["cgd1"],
-        cgd2=p["cgd"] + n["cdb"] + slots["cgd2"],
+        cgs1=n["cgs"] + wires["cgs1"], cgs2=p["cgs"],
+        cgd1=n["cgd"] + p["cdb"] + wires["cgd1"],
+        cgd2=p["cgd"] + n["cdb"] + wires["cgd2"],
     )
+
+
+def matrix_impedance(values, devices, caps, frequencies):
+    """Z from the same conductances with each device's full, non-reciprocal capacitance matrix.
+
+    A second model beside the paper's form, to tell how much of its error comes
+    from the reciprocal Cgd that the form assumes (BSIM4's cdg differs from cgd).
+    """
+    total = totals(values, devices)
+    wires = slots(caps)
+    w = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    # nodes K and M, with A and VSS at AC ground; device: gate, drain, source
+    admittance = np.zeros((w.size, 2, 2), dtype=complex)
+    index = {"K": 0, "M": 1}
+    for kind, (gate, drain, source) in {"nfet": ("A", "M", "K"), "pfet": ("K", "M", "A")}.items():
+        t = total[kind]
+        stamp = [[w * t["gate_gate"], w * t["gate_drain"]],
+                 [t["gm"] + w * t["drain_gate"], t["gds"] + w * (t["drain_drain"] + t["cdb"])]]
+        terminals = (gate, drain)
+        for a in range(2):
+            for b in range(2):
+                for row, row_sign in ((terminals[a], 1), (source, -1)):
+                    for column, column_sign in ((terminals[b], 1), (source, -1)):
+                        if row in index and column in index:
+                            admittance[:, index[row], index[column]] += row_sign * column_sign * stamp[a][b]
+    admittance[:, 0, 0] += w * wires["cgs1"]
+    admittance[:, 1, 1] += w * (wires["cgd1"] + wires["cgd2"])
+    admittance[:, 0, 0] += w * wires["cgd2"]
+    admittance[:, 0, 1] -= w * wires["cgd2"]
+    admittance[:, 1, 0] -= w * wires["cgd2"]
+    return np.linalg.solve(admittance, np.broadcast_to([1.0, 0.0], (w.size, 2))[..., None])[:, 0, 0]
 
 
 def read_table(path, columns):

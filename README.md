@@ -44,7 +44,7 @@ The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice
 
 | Bench | Cell | What it prints |
 |---|---|---|
-| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic |Z| against ngspice .ac from 10 MHz to 10 GHz, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, at the mixer current of 0.375 mA |
+| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the mixer current of 0.375 mA |
 
 The derivation and the figures per corner are in doc/ulpd.md.
 
