@@ -1,0 +1,65 @@
+# ULPD small-signal impedance
+
+The ULPD load is an nfet (device 1) and a pfet (device 2) in series between A and K. The pfet's source and body are A and its gate is K. The nfet's source and body are K and its gate is A. Both drains meet at the inner node M. In the mixer A sits on VDD and K is the IF node, so the load's impedance is the one seen between K and AC ground.
+
+## Derivation
+
+fesmixcells.sizing.ulpd writes Kirchhoff's current law at K and M for the two devices' gm, ro = 1/gds, Cgs and Cgd, with A at AC ground, and solves it with sympy. The impedance has the reference paper's form (Section II.A), two poles and one zero.
+
+Z(s) = (R + sX) / (As^2 + Bs + C)
+
+| Coefficient | Expression |
+|---|---|
+| R | ro1 + ro2 |
+| X | (Cgd1 + Cgd2) ro1 ro2 |
+| A | ((Cgd1 + Cgd2)(Cgs1 + Cgs2) + Cgd1 Cgd2) ro1 ro2 |
+| B | (Cgs1 + Cgs2)(ro1 + ro2) + Cgd1 ro2 (1 + gm1 ro1) + Cgd2 ro1 (1 + gm2 ro2) |
+| C | 1 + gm1 ro1 + gm2 ro2 |
+
+R, X, B and C agree with the paper as far as its equations can be read in the reference copy, whose text is broken across lines. For A the copy reads (Cgd1 + Cgd2)(Cgs1 + Cgs2 + Cgd2) ro1 ro2, which carries an extra Cgd2^2 ro1 ro2. The nodal solution does not produce that term, and its A is symmetric in the two devices like every other coefficient. The DC value R/C = (ro1 + ro2)/(1 + gm1 ro1 + gm2 ro2) is the hand result of the two conductances.
+
+Note that Z does not change when the two devices' parameters are exchanged. The cell is the same circuit with A and K exchanged as well, and a two-terminal impedance does not depend on which terminal is driven.
+
+## Parameters
+
+The `ulpd` bench (benches/ulpd.py) sinks the mixer current of 0.375 mA from K with A on the supply and runs one ngspice deck on the extracted cell. The deck prints the operating point of every finger, runs .ac from 10 MHz to 10 GHz at 20 points a decade, and sweeps the current by 1% either side for the DC slope. fesmixcells.sizing.operating_point reads the printed values and refuses a missing, repeated or unparsed one.
+
+ngspice gives gm and gds at the internal drain and source, behind the diffusion resistances. The reader finds those resistances from the internal vbs and vds against the terminal voltages, because the body carries no current, and refers gm and gds to the terminals. Because each body sits on its own source, every other capacitance of the cell lies across one of the model's node pairs and is folded in.
+
+| Model capacitance | Contents |
+|---|---|
+| Cgs1, Cgs2 | each device's gate to source and gate to body (BSIM4 cgs and cgb with their overlaps), and wiring from K to A or VSS |
+| Cgd1 (A to M) | the nfet's gate to drain, the pfet's drain junction and wiring from M to A or VSS |
+| Cgd2 (K to M) | the pfet's gate to drain, the nfet's drain junction and wiring from K to M |
+
+The gate-to-drain capacitances are taken from the gate's row of the BSIM4 matrix (cgd with its overlap).
+
+## Results
+
+The figures come from the sign-off run of signoff/primitives.toml in .ci/run at commit 75d23a0 on 2026-12-25, on the extracted ULPD cell at its default sizes. The coefficients at tt are the following.
+
+| Coefficient | Value at tt |
+|---|---|
+| R | 4210 ohm |
+| X | 3.28e-8 ohm s |
+| A | 1.42e-21 s^2 |
+| B | 2.77e-10 s |
+| C | 9.26 |
+
+z_err_pct is the largest error of |Z| from 10 MHz to 10 GHz, and the stretch limit of ulpd_model is 10%. z_err_1g_pct is the same up to 1 GHz. z_err_matrix_pct is the error of a second nodal model with the same conductances and wiring, in which each device keeps its full capacitance matrix. dc_err_pct compares R/C with the DC slope.
+
+| Corner | z_err_pct | z_err_1g_pct | z_err_matrix_pct | R/C (ohm) | DC slope (ohm) | dc_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 9.48 | 0.30 | 0.77 | 454.4 | 454.4 | 0.001 |
+| tt_cold | 9.34 | 0.24 | 0.75 | 401.4 | 401.4 | 0.000 |
+| tt_hot | 5.76 | 0.15 | 0.73 | 442.1 | 442.1 | 0.001 |
+| ss_cold | 9.28 | 0.24 | 0.76 | 411.7 | 411.7 | 0.000 |
+| ss_hot | 6.66 | 0.28 | 0.75 | 495.8 | 495.8 | 0.000 |
+| ff_cold | 9.62 | 0.25 | 0.76 | 402.6 | 402.6 | 0.001 |
+| ff_hot | 4.95 | 0.09 | 0.73 | 402.4 | 402.4 | 0.001 |
+
+The worst corner is ff_cold at 9.62%, within the 10% stretch limit at every corner. The error grows towards 10 GHz and stays under 0.3% up to 1 GHz, which covers the IF band. The matrix model stays under 0.8% at every corner, so nearly all of the error comes from the reciprocal capacitors of the paper's form. BSIM4's drain row responds to the gate (cdg) differently from the gate row to the drain (cgd), most of all in the pfet, which is saturated. A run of the bench on the schematic netlist at tt (`signoff sim signoff/primitives.toml ulpd --corner tt --schematic`, at commit 428f6fc) gave 10.0%, so the extracted wiring is not the cause. At the cold corners the nfet is in its linear region (gds1 above gm1), and at 125 C it is near saturation, which is why R and C move by a factor of two over temperature while R/C moves by less than 25%.
+
+## Tests
+
+tests/test_ulpd_model.py holds the derivation to the hand resistance within 0.1% with every capacitance at zero, the model to the committed tt run in tests/cases/ulpd_tt, and the matrix model to the symbolic one when its capacitances are made reciprocal. Three cases are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. Exchanging only gm, or doubling either capacitance group, is caught.
