@@ -205,3 +205,14 @@ def test_matrix_model_with_reciprocal_capacitances_equals_the_symbolic_one():
     symbolic = ulpd.impedance(model_parameters(values, case["devices"], wiring(text)), frequencies)
     # printed to 6 digits, so cgg and -(cgs + cgd + cgb) differ in the last one
     assert np.allclose(matrix, symbolic, rtol=1e-5)
+
+
+def test_garbled_capacitor_fails():
+    text = (CASE / "netlist.spice").read_text().replace("7.71714e-15", "7.7fF?", 1)
+    with pytest.raises(OperatingPointError, match="capacitor"):
+        wiring(text)
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(OperatingPointError, match="no devices"):
+        instances((CASE / "netlist.spice").read_text(), cell="other")

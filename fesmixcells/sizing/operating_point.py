@@ -38,9 +38,9 @@ class Instance:
     body: str
 
 
-def instances(netlist_text, cell="ulpd"):
-    """MOS instances of one subcircuit of a flat netlist, with nets in upper case."""
-    found, inside = [], False
+def body(netlist_text, cell):
+    """Word lists of the element lines inside one subcircuit."""
+    inside = False
     for line in netlist_text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -50,12 +50,21 @@ def instances(netlist_text, cell="ulpd"):
             inside = len(words) > 1 and words[1] == cell
         elif head.startswith(".ends"):
             inside = False
-        elif inside and head.startswith("x"):
-            model = next((w for w in words[1:] if w in MODELS), None)
-            if model is None:
-                raise OperatingPointError(f"{words[0]} is not a device of this model: {line.strip()}")
-            nets = [w.upper() for w in words[1:5]]
-            found.append(Instance(words[0].lower(), MODELS[model], *nets))
+        elif inside:
+            yield words
+
+
+def instances(netlist_text, cell="ulpd"):
+    """MOS instances of one subcircuit of a flat netlist, with nets in upper case."""
+    found = []
+    for words in body(netlist_text, cell):
+        if not words[0].lower().startswith("x"):
+            continue
+        model = next((w for w in words[1:] if w in MODELS), None)
+        if model is None:
+            raise OperatingPointError(f"{words[0]} is not a device of this model: {' '.join(words)}")
+        nets = [w.upper() for w in words[1:5]]
+        found.append(Instance(words[0].lower(), MODELS[model], *nets))
     if not found:
         raise OperatingPointError(f"no devices of {cell} in the netlist")
     return found
@@ -63,25 +72,16 @@ def instances(netlist_text, cell="ulpd"):
 
 def wiring(netlist_text, cell="ulpd"):
     """Capacitances of a subcircuit by the pair of nets they join."""
-    caps, inside = {}, False
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
+    caps = {}
+    for words in body(netlist_text, cell):
+        if not words[0].lower().startswith("c"):
             continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif head.startswith(".ends"):
-            inside = False
-        elif inside and head.startswith("c"):
-            if len(words) < 4:
-                raise OperatingPointError(f"unreadable capacitor: {line.strip()}")
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise OperatingPointError(f"unreadable capacitance: {line.strip()}") from None
-            pair = frozenset((words[1].upper(), words[2].upper()))
-            caps[pair] = caps.get(pair, 0.0) + value
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise OperatingPointError(f"unreadable capacitor: {' '.join(words)}") from None
+        pair = frozenset((words[1].upper(), words[2].upper()))
+        caps[pair] = caps.get(pair, 0.0) + value
     return caps
 
 
