@@ -5,8 +5,8 @@ import pytest
 
 from fesmixcells.sizing import ulpd
 from fesmixcells.sizing.operating_point import (
-    OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_table, read_values, required, run,
-    wiring)
+    OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_sweeps, read_table, read_values,
+    required, run, wiring)
 
 CASE = Path(__file__).parent / "cases" / "ulpd_tt"
 LIMIT = 10
@@ -20,16 +20,18 @@ def fixture():
     text = (CASE / "netlist.spice").read_text()
     devices = instances(text)
     values = read_values((CASE / "ngspice_output.txt").read_text(), required(devices))
-    ac = read_table(CASE / "ac.txt", 3)
-    dc = read_table(CASE / "dc.txt", 2)
     return {
         "parameters": model_parameters(values, devices, wiring(text)),
-        "frequencies": ac[:, 0],
-        "impedance": -(ac[:, 1] + 1j * ac[:, 2]),
-        "slope": -(dc[2, 1] - dc[0, 1]) / (dc[2, 0] - dc[0, 0]),
         "values": values,
         "devices": devices,
+        **read_sweeps(CASE),
     }
+
+
+def error_of(parameters):
+    """z_err_pct of the given parameters against the committed .ac run."""
+    case = fixture()
+    return ulpd.z_err_pct(case["frequencies"], case["impedance"], ulpd.impedance(parameters, case["frequencies"]))
 
 
 def test_form_is_two_poles_and_one_zero():
@@ -50,9 +52,7 @@ def test_without_capacitance_z_is_the_hand_resistance():
 
 
 def test_model_holds_the_ac_run():
-    case = fixture()
-    z = ulpd.impedance(case["parameters"], case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) < LIMIT
+    assert error_of(fixture()["parameters"]) < LIMIT
 
 
 def test_dc_value_agrees_with_the_dc_sweep():
@@ -64,8 +64,7 @@ def test_dc_value_agrees_with_the_dc_sweep():
                    "so exchanging every parameter of the two devices gives the same Z")
 def test_roles_swapped_fail_the_comparison():
     case = fixture()
-    z = ulpd.impedance(case["parameters"].swapped(), case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+    assert error_of(case["parameters"].swapped()) > LIMIT
 
 
 def test_roles_swapped_give_the_same_z():
@@ -78,37 +77,29 @@ def test_roles_swapped_give_the_same_z():
 @pytest.mark.xfail(strict=True, reason="exchanging gm and gds together keeps each gm ro and the sum of ro, "
                    "so Z moves by about 2%, under the limit")
 def test_conductances_swapped_fail_the_comparison():
-    case = fixture()
-    p = case["parameters"]
+    p = fixture()["parameters"]
     wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds2, p.gds1, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
-    z = ulpd.impedance(wrong, case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+    assert error_of(wrong) > LIMIT
 
 
 def test_transconductances_swapped_fail_the_comparison():
-    case = fixture()
-    p = case["parameters"]
+    p = fixture()["parameters"]
     wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
-    z = ulpd.impedance(wrong, case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+    assert error_of(wrong) > LIMIT
 
 
 @pytest.mark.parametrize("cgs, cgd", [(2, 1), (1, 2)])
 def test_capacitance_doubled_fails_the_comparison(cgs, cgd):
-    case = fixture()
-    p = case["parameters"]
+    p = fixture()["parameters"]
     wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1 * cgs, p.cgs2 * cgs, p.cgd1 * cgd, p.cgd2 * cgd)
-    z = ulpd.impedance(wrong, case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+    assert error_of(wrong) > LIMIT
 
 
 @pytest.mark.xfail(strict=True, reason="exchanging the two gate-drain slots moves |Z| by about 2% at 10 GHz")
 def test_gate_drain_capacitances_exchanged_fail_the_comparison():
-    case = fixture()
-    p = case["parameters"]
+    p = fixture()["parameters"]
     wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd2, p.cgd1)
-    z = ulpd.impedance(wrong, case["frequencies"])
-    assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) > LIMIT
+    assert error_of(wrong) > LIMIT
 
 
 @pytest.mark.parametrize("error", [4.99, 5.01])

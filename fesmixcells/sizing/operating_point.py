@@ -16,7 +16,6 @@ MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 # per device: drain current, conductances, internal voltages and BSIM4 capacitances
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vbs", "cgg", "cgs", "cgd", "cgb", "cdg", "cdd",
               "cgso", "cgdo", "cgbo", "capbd", "capbs")
-NODES = ("A", "K", "M")
 
 # where the model expects each device: gate, the two channel ends, body
 ROLES = {"nfet": ("A", {"M", "K"}, "K"), "pfet": ("K", {"M", "A"}, "A")}
@@ -160,8 +159,8 @@ def terminal(device, values, nodes):
     """
     get = lambda q: values[f"{device.name}_{q}"]
     sign = 1 if device.kind == "nfet" else -1
-    gate, ends, body = ROLES[device.kind]
-    if device.gate != gate or {device.drain, device.source} != ends or device.body != body:
+    gate, ends, bulk = ROLES[device.kind]
+    if device.gate != gate or {device.drain, device.source} != ends or device.body != bulk:
         raise OperatingPointError(f"{device.name} is not wired as the model's {device.kind}")
 
     current = abs(get("id"))
@@ -277,6 +276,20 @@ def read_table(path, columns):
     return table
 
 
+def read_sweeps(folder):
+    """Frequencies, impedance and DC slope from the tables that the deck writes."""
+    ac = read_table(Path(folder) / "ac.txt", 3)
+    dc = read_table(Path(folder) / "dc.txt", 2)
+    if dc.shape[0] != 3:
+        raise OperatingPointError(f"the DC sweep has {dc.shape[0]} points, not 3")
+    # the source sinks current from K, so v(K) = -Z for a unit AC current
+    return {
+        "frequencies": ac[:, 0],
+        "impedance": -(ac[:, 1] + 1j * ac[:, 2]),
+        "slope": -(dc[2, 1] - dc[0, 1]) / (dc[2, 0] - dc[0, 0]),
+    }
+
+
 def run(folder, header, netlist, current, vdd=1.8, cell="ulpd"):
     """Run the deck in `folder` and return the values, the impedance and the DC slope."""
     folder = Path(folder)
@@ -294,19 +307,9 @@ def run(folder, header, netlist, current, vdd=1.8, cell="ulpd"):
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise OperatingPointError(f"ngspice failed in {folder}; see ngspice.log")
 
-    values = read_values(result.stdout, required(devices))
-    ac = read_table(folder / "ac.txt", 3)
-    dc = read_table(folder / "dc.txt", 2)
-    if dc.shape[0] != 3:
-        raise OperatingPointError(f"the DC sweep has {dc.shape[0]} points, not 3")
-    # the source sinks current from K, so v(K) = -Z for a unit AC current
-    impedance = -(ac[:, 1] + 1j * ac[:, 2])
-    slope = -(dc[2, 1] - dc[0, 1]) / (dc[2, 0] - dc[0, 0])
     return {
-        "values": values,
+        "values": read_values(result.stdout, required(devices)),
         "devices": devices,
         "caps": wiring(text, cell),
-        "frequencies": ac[:, 0],
-        "impedance": impedance,
-        "slope": slope,
+        **read_sweeps(folder),
     }
