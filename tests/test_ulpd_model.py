@@ -1,12 +1,14 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from fesmixcells.kit import kit_root
 from fesmixcells.sizing import ulpd
 from fesmixcells.sizing.operating_point import (
-    OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_sweeps, read_table, read_values,
-    required, run, wiring)
+    QUANTITIES, OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_table, read_values,
+    required, run, totals, wiring)
 
 CASE = Path(__file__).parent / "cases" / "ulpd_tt"
 LIMIT = 10
@@ -16,21 +18,26 @@ def no_caps(gm1, gds1, gm2, gds2):
     return ulpd.Parameters(gm1, gm2, gds1, gds2, 0.0, 0.0, 0.0, 0.0)
 
 
-def fixture():
-    text = (CASE / "netlist.spice").read_text()
-    devices = instances(text)
-    values = read_values((CASE / "ngspice_output.txt").read_text(), required(devices))
-    return {
-        "parameters": model_parameters(values, devices, wiring(text)),
-        "values": values,
-        "devices": devices,
-        **read_sweeps(CASE),
-    }
+def header(folder, corner="tt", temperature=27):
+    path = Path(folder) / "header.spice"
+    library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    path.write_text(f".lib {library} {corner}\n.temp {temperature}\n")
+    return path
 
 
-def error_of(parameters):
-    """z_err_pct of the given parameters against the committed .ac run."""
-    case = fixture()
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    """The case netlist simulated at tt by ngspice, with what ngspice printed."""
+    folder = tmp_path_factory.mktemp("ulpd_tt")
+    result = run(folder / "run", header(folder), CASE / "netlist.spice", ulpd.MIXER_CURRENT)
+    result["text"] = (CASE / "netlist.spice").read_text()
+    result["printed"] = (folder / "run" / "ngspice.log").read_text()
+    result["parameters"] = model_parameters(result["values"], result["devices"], result["caps"])
+    return result
+
+
+def error_of(case, parameters):
+    """z_err_pct of the given parameters against the case's .ac run."""
     return ulpd.z_err_pct(case["frequencies"], case["impedance"], ulpd.impedance(parameters, case["frequencies"]))
 
 
@@ -51,55 +58,55 @@ def test_without_capacitance_z_is_the_hand_resistance():
     assert abs(ulpd.dc_impedance(parameters) / hand - 1) < 1e-3
 
 
-def test_model_holds_the_ac_run():
-    assert error_of(fixture()["parameters"]) < LIMIT
+def test_model_holds_the_ac_run(case):
+    assert error_of(case, case["parameters"]) < LIMIT
 
 
-def test_dc_value_agrees_with_the_dc_sweep():
-    case = fixture()
+def test_dc_value_agrees_with_the_dc_sweep(case):
     assert abs(ulpd.dc_impedance(case["parameters"]) / case["slope"] - 1) < 0.02
 
 
-@pytest.mark.xfail(strict=True, reason="the cell is the same circuit with A, K and the two devices exchanged, "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the cell is the same circuit with A, K and the two devices exchanged, "
                    "so exchanging every parameter of the two devices gives the same Z")
-def test_roles_swapped_fail_the_comparison():
-    case = fixture()
-    assert error_of(case["parameters"].swapped()) > LIMIT
+def test_roles_swapped_fail_the_comparison(case):
+    assert error_of(case, case["parameters"].swapped()) > LIMIT
 
 
-def test_roles_swapped_give_the_same_z():
-    case = fixture()
+def test_roles_swapped_give_the_same_z(case):
     right = ulpd.impedance(case["parameters"], case["frequencies"])
     swapped = ulpd.impedance(case["parameters"].swapped(), case["frequencies"])
     assert np.allclose(right, swapped, rtol=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="exchanging gm and gds together keeps each gm ro and the sum of ro, "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="exchanging gm and gds together keeps each gm ro and the sum of ro, "
                    "so Z moves by about 2%, under the limit")
-def test_conductances_swapped_fail_the_comparison():
-    p = fixture()["parameters"]
+def test_conductances_swapped_fail_the_comparison(case):
+    p = case["parameters"]
     wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds2, p.gds1, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
-    assert error_of(wrong) > LIMIT
+    assert error_of(case, wrong) > LIMIT
 
 
-def test_transconductances_swapped_fail_the_comparison():
-    p = fixture()["parameters"]
+def test_transconductances_swapped_fail_the_comparison(case):
+    p = case["parameters"]
     wrong = ulpd.Parameters(p.gm2, p.gm1, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd1, p.cgd2)
-    assert error_of(wrong) > LIMIT
+    assert error_of(case, wrong) > LIMIT
 
 
 @pytest.mark.parametrize("cgs, cgd", [(2, 1), (1, 2)])
-def test_capacitance_doubled_fails_the_comparison(cgs, cgd):
-    p = fixture()["parameters"]
+def test_capacitance_doubled_fails_the_comparison(case, cgs, cgd):
+    p = case["parameters"]
     wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1 * cgs, p.cgs2 * cgs, p.cgd1 * cgd, p.cgd2 * cgd)
-    assert error_of(wrong) > LIMIT
+    assert error_of(case, wrong) > LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="exchanging the two gate-drain slots moves |Z| by about 2% at 10 GHz")
-def test_gate_drain_capacitances_exchanged_fail_the_comparison():
-    p = fixture()["parameters"]
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="exchanging the two gate-drain slots moves |Z| by about 2% at 10 GHz")
+def test_gate_drain_capacitances_exchanged_fail_the_comparison(case):
+    p = case["parameters"]
     wrong = ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd2, p.cgd1)
-    assert error_of(wrong) > LIMIT
+    assert error_of(case, wrong) > LIMIT
 
 
 @pytest.mark.parametrize("error", [4.99, 5.01])
@@ -123,21 +130,19 @@ def test_z_err_pct_refuses_bad_input(simulated, modelled):
         ulpd.z_err_pct(np.arange(1, len(simulated) + 1), simulated, modelled)
 
 
-def test_missing_operating_point_value_fails():
-    text = (CASE / "ngspice_output.txt").read_text()
-    devices = instances((CASE / "netlist.spice").read_text())
+def test_missing_operating_point_value_fails(case):
+    devices = case["devices"]
     name = f"{devices[0].name}_gds"
-    cut = "\n".join(line for line in text.splitlines() if not line.startswith(f"{name} "))
+    cut = "\n".join(line for line in case["printed"].splitlines() if not line.startswith(f"{name} "))
     with pytest.raises(OperatingPointError, match=name):
         read_values(cut, required(devices))
 
 
 @pytest.mark.parametrize("word", ["0.00x1", "nan", "inf"])
-def test_garbled_operating_point_value_fails(word):
-    devices = instances((CASE / "netlist.spice").read_text())
-    text = (CASE / "ngspice_output.txt").read_text().replace("v_m = ", f"v_m = {word}\nignored = ", 1)
+def test_garbled_operating_point_value_fails(case, word):
+    text = case["printed"].replace("v_m = ", f"v_m = {word}\nignored = ", 1)
     with pytest.raises(OperatingPointError, match="v_m"):
-        read_values(text, required(devices))
+        read_values(text, required(case["devices"]))
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -148,45 +153,36 @@ def test_missing_or_garbled_table_fails(tmp_path):
         read_table(tmp_path / "ac.txt", 3)
 
 
-def test_device_on_the_wrong_nets_fails():
-    case = fixture()
+def test_device_on_the_wrong_nets_fails(case):
     wrong = Instance("x2", "nfet", "M", "K", "A", "K")
     with pytest.raises(OperatingPointError, match="wired"):
         model_parameters(case["values"], case["devices"][:2] + [wrong])
 
 
-def test_capacitance_on_an_unknown_net_fails():
-    case = fixture()
+def test_capacitance_on_an_unknown_net_fails(case):
     with pytest.raises(OperatingPointError, match="no place"):
         model_parameters(case["values"], case["devices"], {frozenset(("K", "OTHER")): 1e-15})
 
 
 def test_live_run_agrees_at_dc(tmp_path):
-    from fesmixcells.kit import kit_root
     from fesmixcells.primitives import ulpd as cell
 
     netlist = tmp_path / "ulpd.spice"
     netlist.write_text(cell.netlist().spice())
-    header = tmp_path / "header.spice"
-    library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    header.write_text(f".lib {library} tt\n.temp 27\n")
-    result = run(tmp_path / "run", header, netlist, ulpd.MIXER_CURRENT)
+    result = run(tmp_path / "run", header(tmp_path), netlist, ulpd.MIXER_CURRENT)
     parameters = model_parameters(result["values"], result["devices"], result["caps"])
     assert abs(ulpd.dc_impedance(parameters) / result["slope"] - 1) < 0.02
     assert np.isfinite(ulpd.z_err_pct(result["frequencies"], result["impedance"],
                                       ulpd.impedance(parameters, result["frequencies"])))
 
 
-def test_matrix_model_holds_the_ac_run():
-    case = fixture()
-    text = (CASE / "netlist.spice").read_text()
-    z = matrix_impedance(case["values"], case["devices"], wiring(text), case["frequencies"])
+def test_matrix_model_holds_the_ac_run(case):
+    z = matrix_impedance(case["values"], case["devices"], wiring(case["text"]), case["frequencies"])
     assert ulpd.z_err_pct(case["frequencies"], case["impedance"], z) < 2
 
 
-def test_matrix_model_with_reciprocal_capacitances_equals_the_symbolic_one():
-    case = fixture()
-    text = (CASE / "netlist.spice").read_text()
+def test_matrix_model_with_reciprocal_capacitances_equals_the_symbolic_one(case):
+    text = case["text"]
     values = dict(case["values"])
     for device in case["devices"]:
         values[f"{device.name}_cdg"] = values[f"{device.name}_cgd"]
@@ -199,7 +195,7 @@ def test_matrix_model_with_reciprocal_capacitances_equals_the_symbolic_one():
 
 
 def test_garbled_capacitor_fails():
-    text = (CASE / "netlist.spice").read_text().replace("7.71714e-15", "7.7fF?", 1)
+    text = (CASE / "netlist.spice").read_text().replace("8e-15", "8fF?", 1)
     with pytest.raises(OperatingPointError, match="capacitor"):
         wiring(text)
 
@@ -207,3 +203,28 @@ def test_garbled_capacitor_fails():
 def test_netlist_without_the_cell_fails():
     with pytest.raises(OperatingPointError, match="no devices"):
         instances((CASE / "netlist.spice").read_text(), cell="other")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OperatingPointError, match="not on PATH"):
+        run(tmp_path / "run", tmp_path / "header.spice", CASE / "netlist.spice", ulpd.MIXER_CURRENT)
+
+
+def test_case_netlist_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("generate", CASE / "generate.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (CASE / "netlist.spice").read_text() == generator.text()
+
+
+def test_fingers_of_one_device_add_up(case):
+    values = dict(case["values"])
+    nfet = next(d for d in case["devices"] if d.kind == "nfet")
+    twin = Instance("xtwin", nfet.kind, nfet.drain, nfet.gate, nfet.source, nfet.body)
+    for quantity in QUANTITIES:
+        values[f"xtwin_{quantity}"] = values[f"{nfet.name}_{quantity}"]
+    one = totals(case["values"], case["devices"])["nfet"]
+    two = totals(values, case["devices"] + [twin])["nfet"]
+    assert two["gm"] == pytest.approx(2 * one["gm"], rel=1e-12)
+    assert two["cgd"] == pytest.approx(2 * one["cgd"], rel=1e-12)

@@ -62,4 +62,4 @@ The worst corner is ff_cold at 9.62%, within the 10% stretch limit at every corn
 
 ## Tests
 
-tests/test_ulpd_model.py holds the derivation to the hand resistance within 0.1% with every capacitance at zero, the model to the committed tt run in tests/cases/ulpd_tt, and the matrix model to the symbolic one when its capacitances are made reciprocal. Three cases are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. Exchanging only gm, or doubling either capacitance group, is caught.
+tests/test_ulpd_model.py holds the derivation to the hand resistance within 0.1% with every capacitance at zero, the model to a tt run that the tests make with ngspice on the case in tests/cases/ulpd_tt (the schematic cell at the provisional sizes with stated wiring), and the matrix model to the symbolic one when its capacitances are made reciprocal. Three cases are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. Exchanging only gm, or doubling either capacitance group, is caught.

@@ -1,10 +1,18 @@
 # ULPD at tt
 
-These files are the output of the `ulpd` bench of signoff/primitives.toml (benches/ulpd.py) at the tt corner, on the ULPD cell extracted by signoff, from the run of `signoff run signoff/primitives.toml --only spec` at the commit that added them. They were copied from the run folder unchanged, apart from the names.
+The case is the library's schematic ULPD at the provisional sizes (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) with five wiring capacitors. The sizes are stated in the generator, so the case does not move when the library's defaults change. The wiring is a stated part of the case. Its values are rounded from Magic's extraction of the drawn cell at these sizes, on the five net pairs where that extraction found wiring.
+
+| Nets | Wiring (fF) |
+|---|---|
+| A, K | 8.0 |
+| A, VSS | 18.0 |
+| A, M | 4.0 |
+| K, M | 2.6 |
+| M, VSS | 0.1 |
 
 | File | Contents |
 |---|---|
-| netlist.spice | the extracted cell that the bench simulated (cells.spice in the run folder) |
-| ngspice_output.txt | what ngspice printed, with the operating point of every device (ngspice.log) |
-| ac.txt | frequency, real and imaginary v(K) for a unit AC current sunk from K |
-| dc.txt | sunk current and v(K) at 0.99, 1 and 1.01 times the bias |
+| generate.py | writes netlist.spice from fesmixcells.primitives.ulpd and the wiring above (`python tests/cases/ulpd_tt/generate.py`) |
+| netlist.spice | the case netlist, generated |
+
+tests/test_ulpd_model.py simulates the case at test time. It runs the deck of fesmixcells.sizing.operating_point once for the module, with the combined models at tt and 27 C, 0.375 mA sunk from K and one ngspice thread, in a temporary folder. The operating point, the .ac sweep and the DC slope are read from that run, and nothing that ngspice writes is committed. A missing ngspice fails every test that needs the run. A test also holds netlist.spice equal to what generate.py writes.
