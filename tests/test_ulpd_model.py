@@ -18,10 +18,10 @@ def no_caps(gm1, gds1, gm2, gds2):
     return ulpd.Parameters(gm1, gm2, gds1, gds2, 0.0, 0.0, 0.0, 0.0)
 
 
-def header(folder, corner="tt", temperature=27):
+def header(folder):
     path = Path(folder) / "header.spice"
     library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.write_text(f".lib {library} {corner}\n.temp {temperature}\n")
+    path.write_text(f".lib {library} tt\n.temp 27\n")
     return path
 
 
