@@ -11,6 +11,8 @@ MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
+RESISTOR = "sky130_fd_pr__res_high_po_1p41"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_2"
 
 
 def microns(nm):
@@ -35,6 +37,16 @@ def mosfet(name, kind, drain, gate, source, body, width, length, fingers):
         raise NetlistError(f"unknown device kind {kind!r}")
     params = (("L", microns(length)), ("W", microns(width)), ("nf", fingers))
     return Device(name, MODELS[kind], (drain, gate, source, body), params)
+
+
+def resistor(name, first, second, body, length):
+    """One res_high_po_1p41 of `length` in nm; the kit's mult= does not put units in parallel."""
+    return Device(name, RESISTOR, (first, second, body), (("l", microns(length)),))
+
+
+def capacitor(name, top, bottom, width, length):
+    """One cap_mim_m3_2 of width by length in nm, top plate first."""
+    return Device(name, CAPACITOR, (top, bottom), (("W", microns(width)), ("L", microns(length))))
 
 
 @dataclass

@@ -1,7 +1,6 @@
 """The ULPD's operating point from ngspice, and the model parameters taken from it."""
 
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -19,6 +18,9 @@ QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vbs", "cgg", "cgs", "cgd", "cgb
 
 # where the model expects each device: gate, the two channel ends, body
 ROLES = {"nfet": ("A", {"M", "K"}, "K"), "pfet": ("K", {"M", "A"}, "A")}
+
+# the kit's models pick their bins by finger width only in this mode, and each run keeps to one thread
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -89,7 +91,7 @@ def probe(instance):
     return f"@m.x1.{instance.name}.m{model}"
 
 
-def deck(header, netlist, devices, current, vdd=1.8):
+def deck(header, netlist, devices, current, vdd=1.8, cell="ulpd"):
     """Operating point, impedance from 10 MHz to 10 GHz and a DC slope, in one run."""
     lines = [
         "ulpd operating point, impedance and slope",
@@ -98,7 +100,7 @@ def deck(header, netlist, devices, current, vdd=1.8):
         f"VA A 0 {vdd}",
         "VS VSS 0 0",
         f"IK K 0 DC {current:.6g} AC 1",
-        "X1 A K VSS ulpd",
+        f"X1 A K VSS {cell}",
         ".control",
         "op",
         "echo v_a = $&v(A)",
@@ -296,11 +298,11 @@ def run(folder, header, netlist, current, vdd=1.8, cell="ulpd"):
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
     devices = instances(text, cell)
-    (folder / "ulpd.sp").write_text(deck(header, netlist, devices, current, vdd))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / "ulpd.sp").write_text(deck(header, netlist, devices, current, vdd, cell))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", "ulpd.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=600, env=environment, stdin=subprocess.DEVNULL)
+                                timeout=600, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise OperatingPointError("ngspice is not on PATH") from None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)

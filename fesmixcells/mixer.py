@@ -1,0 +1,202 @@
+"""The mixer's cells, written from the sizes table, and how the mixer joins them."""
+
+from . import sizes
+from .netlist import Subcircuit, capacitor, mosfet, resistor
+from .primitives import ulpd
+
+PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
+
+
+def nm(um):
+    return sizes.nm(um)
+
+
+def fingers(table, section, count, width_key="finger_width_um", length_key="length_um"):
+    """Width and length in nm of a device of `count` fingers of a section's finger."""
+    return nm(table[section][width_key]) * count, nm(table[section][length_key])
+
+
+def pair(table):
+    cell = Subcircuit("mixer_pair", ("XP", "XN", "GP", "GN", "SP", "SN", "VSS"))
+    width, length = fingers(table, "pair", table["pair"]["fingers"])
+    count = table["pair"]["fingers"]
+    cell.devices.append(mosfet("M1", "nfet", "XP", "GP", "SP", "VSS", width, length, count))
+    cell.devices.append(mosfet("M2", "nfet", "XN", "GN", "SN", "VSS", width, length, count))
+    return cell
+
+
+def quad(table):
+    cell = Subcircuit("mixer_quad", ("IFP", "IFN", "LOP", "LON", "XP", "XN", "VSS"))
+    count = table["quad"]["fingers"]
+    width, length = fingers(table, "quad", count)
+    for name, drain, gate, source in (("M1", "IFP", "LOP", "XP"), ("M2", "IFN", "LON", "XP"),
+                                      ("M3", "IFN", "LOP", "XN"), ("M4", "IFP", "LON", "XN")):
+        cell.devices.append(mosfet(name, "nfet", drain, gate, source, "VSS", width, length, count))
+    return cell
+
+
+def load(table):
+    section = table["ulpd"]
+    return ulpd.netlist(ulpd.Sizes(nm(section["nfet_width_um"]), section["nfet_fingers"], nm(section["pfet_width_um"]),
+                                   section["pfet_fingers"], nm(section["length_um"])), name="mixer_ulpd")
+
+
+def bleed(table):
+    cell = Subcircuit("mixer_bleed", ("VDD", "XP", "XN", "VBB", "VBC"))
+    section = table["bleed"]
+    count = section["fingers"]
+    width, length = fingers(table, "bleed", count)
+    cascode_width, cascode_length = fingers(table, "bleed", count, "cascode_finger_width_um", "cascode_length_um")
+    for side in ("P", "N"):
+        cell.devices.append(mosfet(f"M{side}", "pfet", f"C{side}", "VBB", "VDD", "VDD", width, length, count))
+        cell.devices.append(mosfet(f"M{side}C", "pfet", f"X{side}", "VBC", f"C{side}", "VDD",
+                                   cascode_width, cascode_length, count))
+    return cell
+
+
+def degeneration(table):
+    cell = Subcircuit("mixer_degeneration", ("SP", "SN", "VSS"))
+    length = nm(table["degeneration"]["unit_length_um"])
+    for side in ("P", "N"):
+        for index in range(table["degeneration"]["units"]):
+            cell.devices.append(resistor(f"R{side}{index}", f"S{side}", "VSS", "VSS", length))
+    return cell
+
+
+def gate_bias(table):
+    cell = Subcircuit("mixer_gate_bias", ("VB", "GP", "GN", "VSS"))
+    length = nm(table["gate_bias"]["length_um"])
+    cell.devices.append(resistor("RP", "VB", "GP", "VSS", length))
+    cell.devices.append(resistor("RN", "VB", "GN", "VSS", length))
+    return cell
+
+
+def coupling(table):
+    cell = Subcircuit("mixer_coupling", ("RFP", "RFN", "GP", "GN"))
+    side = nm(table["coupling"]["side_um"])
+    # top plates on the gates, so the bottom plate's substrate capacitance sits on the driven pin
+    for pin, gate in (("RFP", "GP"), ("RFN", "GN")):
+        for index in range(table["coupling"]["units"]):
+            cell.devices.append(capacitor(f"C{pin[-1]}{index}", gate, pin, side, side))
+    return cell
+
+
+def rf_replica(table):
+    cell = Subcircuit("mixer_rf_replica", ("VB", "LOCM", "VSS"))
+    count = table["rf_replica"]["fingers"]
+    width, length = fingers(table, "pair", count)
+    cascode_count = table["rf_replica"]["cascode_fingers"]
+    cascode_width = nm(table["rf_replica"]["cascode_finger_width_um"]) * cascode_count
+    # cascoded so that the replica's drain sits near X, as the pair's does
+    cell.devices.append(mosfet("M1", "nfet", "DR", "VB", "SR", "VSS", width, length, count))
+    cell.devices.append(mosfet("M2", "nfet", "VB", "LOCM", "DR", "VSS", cascode_width, nm(table["quad"]["length_um"]),
+                               cascode_count))
+    unit = nm(table["degeneration"]["unit_length_um"])
+    for index in range(table["rf_replica"]["resistor_units"]):
+        cell.devices.append(resistor(f"R{index}", "SR", "VSS", "VSS", unit))
+    return cell
+
+
+def lo_replica(table):
+    cell = Subcircuit("mixer_lo_replica", ("LOCM", "VSS"))
+    section = table["lo_replica"]
+    width = nm(section["finger_width_um"]) * section["fingers"]
+    cell.devices.append(mosfet("M1", "nfet", "LOCM", "LOCM", "VL", "VSS", width, nm(table["quad"]["length_um"]),
+                               section["fingers"]))
+    cell.devices.append(resistor("R1", "VL", "VSS", "VSS", nm(section["resistor_length_um"])))
+    return cell
+
+
+def mirror(table):
+    cell = Subcircuit("mixer_mirror", ("VDD", "VSS", "IREF", "VB", "LOCM", "VBB", "VBC"))
+    section = table["mirror"]
+
+    def unit(name, kind, drain, gate, count):
+        rail = "VSS" if kind == "nfet" else "VDD"
+        width, length = fingers(table, "mirror", count)
+        cell.devices.append(mosfet(name, kind, drain, gate, rail, rail, width, length, count))
+
+    # nfet side from IREF
+    unit("MREF", "nfet", "IREF", "IREF", section["reference_fingers"])
+    unit("MN1", "nfet", "VBP", "IREF", section["pfet_bias_fingers"])
+    unit("MN2", "nfet", "VBB", "IREF", section["bleed_bias_fingers"])
+    unit("MN3", "nfet", "VBC", "IREF", section["cascode_bias_fingers"])
+
+    # pfet side, into the replicas
+    unit("MPREF", "pfet", "VBP", "VBP", section["pfet_reference_fingers"])
+    unit("MPRF", "pfet", "VB", "VBP", section["rf_replica_fingers"])
+    unit("MPLO", "pfet", "LOCM", "VBP", section["lo_replica_fingers"])
+
+    # cascode gate, low enough for both bleed devices to stay saturated
+    bias = table["cascode_bias"]
+    cell.devices.append(mosfet("MPC", "pfet", "VBC", "VBC", "VDD", "VDD", nm(bias["width_um"]), nm(bias["length_um"]), 1))
+
+    # bleed reference, cascoded as the bleeds are
+    bleed_section = table["bleed"]
+    count = bleed_section["reference_fingers"]
+    width, length = fingers(table, "bleed", count)
+    cascode_width, cascode_length = fingers(table, "bleed", count, "cascode_finger_width_um", "cascode_length_um")
+    cell.devices.append(mosfet("MBR", "pfet", "CR", "VBB", "VDD", "VDD", width, length, count))
+    cell.devices.append(mosfet("MBRC", "pfet", "VBB", "VBC", "CR", "VDD", cascode_width, cascode_length, count))
+    return cell
+
+
+def trim(table):
+    cell = Subcircuit("mixer_trim", ("VDD", "VSS", "ITRIM", "VBB"))
+    section = table["trim"]
+    for name, kind, drain, gate, count in (("MIN", "nfet", "ITRIM", "ITRIM", section["input_fingers"]),
+                                           ("MOUT", "nfet", "VT", "ITRIM", section["output_fingers"]),
+                                           ("MP", "pfet", "VT", "VT", section["mirror_fingers"]),
+                                           ("MRET", "pfet", "VBB", "VT", section["return_fingers"])):
+        rail = "VSS" if kind == "nfet" else "VDD"
+        width, length = fingers(table, "mirror", count)
+        cell.devices.append(mosfet(name, kind, drain, gate, rail, rail, width, length, count))
+    return cell
+
+
+def decoupling(table):
+    cell = Subcircuit("mixer_decoupling", ("VDD", "VSS", "VB", "VBB", "VBC", "LOCM"))
+    section = table["decoupling"]
+    for name, top, bottom, key in (("CB", "VB", "VSS", "rf_bias_um"), ("CBB", "VBB", "VDD", "bleed_bias_um"),
+                                   ("CBC", "VBC", "VSS", "cascode_bias_um"), ("CLO", "LOCM", "VSS", "lo_um")):
+        side = nm(section[key])
+        cell.devices.append(capacitor(name, top, bottom, side, side))
+    return cell
+
+
+WRITERS = (pair, quad, load, bleed, degeneration, gate_bias, coupling, rf_replica, lo_replica, mirror, trim, decoupling)
+
+# instance, cell, nets in the cell's port order
+INSTANCES = (
+    ("xpair", "mixer_pair", ("XP", "XN", "GP", "GN", "SP", "SN", "VSS")),
+    ("xquad", "mixer_quad", ("IFP", "IFN", "LOP", "LON", "XP", "XN", "VSS")),
+    ("xloadp", "mixer_ulpd", ("VDD", "IFP", "VSS")),
+    ("xloadn", "mixer_ulpd", ("VDD", "IFN", "VSS")),
+    ("xbleed", "mixer_bleed", ("VDD", "XP", "XN", "VBB", "VBC")),
+    ("xdegeneration", "mixer_degeneration", ("SP", "SN", "VSS")),
+    ("xgate_bias", "mixer_gate_bias", ("VB", "GP", "GN", "VSS")),
+    ("xcoupling", "mixer_coupling", ("RFP", "RFN", "GP", "GN")),
+    ("xrf_replica", "mixer_rf_replica", ("VB", "LOCM", "VSS")),
+    ("xlo_replica", "mixer_lo_replica", ("LOCM", "VSS")),
+    ("xmirror", "mixer_mirror", ("VDD", "VSS", "IREF", "VB", "LOCM", "VBB", "VBC")),
+    ("xtrim", "mixer_trim", ("VDD", "VSS", "ITRIM", "VBB")),
+    ("xdecoupling", "mixer_decoupling", ("VDD", "VSS", "VB", "VBB", "VBC", "LOCM")),
+)
+
+
+def cells(table=None):
+    """Every cell of the mixer by name."""
+    table = sizes.read() if table is None else table
+    return {cell.name: cell for cell in (writer(table) for writer in WRITERS)}
+
+
+def netlist(table=None):
+    """The mixer with every cell it uses, as one SPICE text."""
+    found = cells(table)
+    top = [f".subckt mixer {' '.join(PORTS)}"]
+    for instance, cell, nets in INSTANCES:
+        if len(nets) != len(found[cell].ports):
+            raise sizes.SizesError(f"{instance} gives {len(nets)} nets to the {len(found[cell].ports)} ports of {cell}")
+        top.append(f"{instance} {' '.join(nets)} {cell}")
+    top.append(".ends mixer")
+    return "".join(cell.spice() for cell in found.values()) + "\n".join(top) + "\n"

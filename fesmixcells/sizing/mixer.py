@@ -1,0 +1,486 @@
+"""Mixer sizing: the sizes table from the design targets, and the gain predicted at every corner."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import measure, mixer, sizes
+from ..kit import kit_root
+from . import operating_point, ulpd
+
+# res_high_po_1p41 unit at tt: end resistance and resistance per um of length
+UNIT_END_OHM = 278.0
+UNIT_OHM_PER_UM = 230.0
+# cap_mim_m3_2: capacitance per um2 and the growth of each side in the model
+MIM_F_PER_UM2 = 2e-15
+MIM_SIDE_GROWTH_UM = 0.15
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """The sizing's targets and choices; currents in A, resistances in ohm, capacitances in F."""
+    reference_current: float = 100e-6
+    pair_current: float = 1.8e-3
+    pair_finger_width_um: float = 2.5
+    pair_width_um: float = 140.0
+    degeneration: float = 25.0
+    degeneration_units: int = 28
+    replica_ratio: int = 28
+    replica_cascode_finger_um: float = 1.25
+    quad_current: float = 0.77e-3
+    quad_finger_width_um: float = 4.0
+    quad_fingers: int = 4
+    ulpd_nfet_um: float = 7.0
+    ulpd_nfet_fingers: int = 1
+    ulpd_pfet_um: float = 16.0
+    ulpd_pfet_fingers: int = 4
+    mirror_finger_width_um: float = 4.0
+    mirror_length_um: float = 2.0
+    mirror_reference_fingers: int = 8
+    pfet_bias_fingers: int = 2
+    pfet_reference_fingers: int = 4
+    bleed_bias_fingers: int = 4
+    bleed_reference_fingers: int = 2
+    bleed_cascode_finger_um: float = 1.0
+    bleed_cascode_length_um: float = 0.15
+    lo_replica_current: float = 25e-6
+    lo_replica_finger_um: float = 1.25
+    lo_replica_drop: float = 0.30
+    gate_bias: float = 80e3
+    coupling: float = 2e-12
+    coupling_units: int = 4
+    wiring_at_x: float = 15e-15
+
+
+DESIGN = Design()
+
+
+def resistor_length(resistance, units=1):
+    """Length in um of each of `units` parallel res_high_po_1p41 that give `resistance` at tt."""
+    return (resistance * units - UNIT_END_OHM) / UNIT_OHM_PER_UM
+
+
+def grid(um, up=False):
+    steps = um / 0.005
+    return round((math.ceil(steps - 1e-9) if up else round(steps)) * 0.005, 3)
+
+
+def mim_side(capacitance):
+    return math.sqrt(capacitance / MIM_F_PER_UM2) - MIM_SIDE_GROWTH_UM
+
+
+def derive(design=DESIGN):
+    """The sizes table, with every count and length worked from the design targets."""
+    pair_fingers = round(design.pair_width_um / design.pair_finger_width_um)
+    if pair_fingers % design.replica_ratio:
+        raise sizes.SizesError(f"{pair_fingers} pair fingers do not divide by the replica ratio {design.replica_ratio}")
+    replica_fingers = pair_fingers // design.replica_ratio
+    if design.degeneration_units % design.replica_ratio:
+        raise sizes.SizesError("the degeneration units do not divide by the replica ratio")
+
+    # the pfet side of the mirror carries this much per finger
+    pfet_bias = design.reference_current * design.pfet_bias_fingers / design.mirror_reference_fingers
+    pfet_finger = pfet_bias / design.pfet_reference_fingers
+    rf_replica_fingers = round(design.pair_current / design.replica_ratio / pfet_finger)
+    lo_replica_fingers = round(design.lo_replica_current / pfet_finger)
+
+    # each bleed is the pair current less the quad current, counted in reference fingers
+    bleed_bias = design.reference_current * design.bleed_bias_fingers / design.mirror_reference_fingers
+    bleed_finger = bleed_bias / design.bleed_reference_fingers
+    bleed_fingers = round((design.pair_current - design.quad_current) / bleed_finger)
+
+    # the trim returns the current into ITRIM over the bleed ratio to the bleed reference,
+    # so that each bleed drops by about the current into ITRIM
+    bleed_ratio = bleed_fingers // design.bleed_reference_fingers
+
+    lo_current = lo_replica_fingers * pfet_finger
+    table = {
+        "mirror": {
+            "finger_width_um": design.mirror_finger_width_um, "length_um": design.mirror_length_um,
+            "reference_fingers": design.mirror_reference_fingers, "pfet_bias_fingers": design.pfet_bias_fingers,
+            "bleed_bias_fingers": design.bleed_bias_fingers, "cascode_bias_fingers": 1,
+            "pfet_reference_fingers": design.pfet_reference_fingers,
+            "rf_replica_fingers": rf_replica_fingers, "lo_replica_fingers": lo_replica_fingers,
+        },
+        "cascode_bias": {"width_um": 1.0, "length_um": 1.0},
+        "bleed": {
+            "finger_width_um": 5.0, "length_um": 1.0, "reference_fingers": design.bleed_reference_fingers,
+            "fingers": bleed_fingers, "cascode_finger_width_um": design.bleed_cascode_finger_um,
+            "cascode_length_um": design.bleed_cascode_length_um,
+        },
+        "trim": {
+            "input_fingers": bleed_ratio, "output_fingers": 2,
+            "mirror_fingers": 4, "return_fingers": 2,
+        },
+        "pair": {"finger_width_um": design.pair_finger_width_um, "fingers": pair_fingers, "length_um": 0.15},
+        "rf_replica": {
+            "fingers": replica_fingers, "cascode_finger_width_um": design.replica_cascode_finger_um,
+            "cascode_fingers": 2, "resistor_units": design.degeneration_units // design.replica_ratio,
+        },
+        "degeneration": {
+            "units": design.degeneration_units,
+            "unit_length_um": grid(resistor_length(design.degeneration, design.degeneration_units)),
+        },
+        "lo_replica": {
+            "finger_width_um": design.lo_replica_finger_um, "fingers": 2,
+            "resistor_length_um": grid(resistor_length(design.lo_replica_drop / lo_current)),
+        },
+        "quad": {"finger_width_um": design.quad_finger_width_um, "fingers": design.quad_fingers, "length_um": 0.15},
+        "ulpd": {
+            "nfet_width_um": design.ulpd_nfet_um, "nfet_fingers": design.ulpd_nfet_fingers,
+            "pfet_width_um": design.ulpd_pfet_um, "pfet_fingers": design.ulpd_pfet_fingers, "length_um": 0.15,
+        },
+        "gate_bias": {"length_um": grid(resistor_length(design.gate_bias), up=True)},
+        "coupling": {"units": design.coupling_units,
+                     "side_um": grid(mim_side(design.coupling / design.coupling_units), up=True)},
+        "decoupling": {"rf_bias_um": 20.0, "bleed_bias_um": 20.0, "cascode_bias_um": 10.0, "lo_um": 20.0},
+    }
+    return sizes.check(table)
+
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "mixer.limits.toml"
+BENCH = ROOT / "benches" / "conv" / "conv.sp"
+SPICEINIT = operating_point.SPICEINIT
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+# operating-point quantities read from the devices of the deck
+PAIR = "@m.xpair.xm1.msky130_fd_pr__nfet_01v8"
+# the mixer with its LO balanced (at a crossing) and held switched (as the noise bench holds it)
+MIXER = {
+    f"{state}_{part}": f"@m.{instance}.{device}"
+    for state, instance in (("balanced", "xdut"), ("switched", "xstatic"))
+    for part, device in (("pair", "xpair.xm1.msky130_fd_pr__nfet_01v8"), ("quad1", "xquad.xm1.msky130_fd_pr__nfet_01v8"),
+                         ("quad2", "xquad.xm2.msky130_fd_pr__nfet_01v8"), ("bleed", "xbleed.xmpc.msky130_fd_pr__pfet_01v8"))
+}
+QUANTITIES = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cdd", "cgdo", "capbd", "css", "cgso", "capbs", "vdsat", "vds")
+NODES = ("xdut.xp", "xdut.sp", "ifp", "locm", "vdd", "sense_source")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def corners(path=LIMITS):
+    try:
+        return tomllib.loads(Path(path).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners of {path}: {error}") from None
+
+
+def header(corner):
+    """Models, temperature and parameters of one corner, as signoff gives them."""
+    base = kit_root() / "libs.tech" / "combined"
+    process, res, cap = corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")
+    lines = [f"* {corner['name']}"]
+    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice", f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
+    lines += [f".include {base / name}" for name in files]
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def planned(table, design=DESIGN):
+    """Currents in A that the table's mirror ratios give: pair, bleed and quad, each a side."""
+    mirror, bleed = table["mirror"], table["bleed"]
+    pfet_finger = (design.reference_current * mirror["pfet_bias_fingers"] / mirror["reference_fingers"]
+                   / mirror["pfet_reference_fingers"])
+    pair = mirror["rf_replica_fingers"] * pfet_finger * table["pair"]["fingers"] / table["rf_replica"]["fingers"]
+    bleed_finger = (design.reference_current * mirror["bleed_bias_fingers"] / mirror["reference_fingers"]
+                    / bleed["reference_fingers"])
+    bleed_current = bleed["fingers"] * bleed_finger
+    return {"pair": pair, "bleed": bleed_current, "quad": pair - bleed_current}
+
+
+def deck(currents, design=DESIGN):
+    """The drawn degeneration, the pair device at its planned current and the mixer's operating points, in one run."""
+    pair = currents["pair"]
+    lines = [
+        "mixer sizing operating points",
+        ".include header.spice",
+        ".include cells.spice",
+        f"ISOURCE 0 sense_source DC {pair:.6g}",
+        "XBANK sense_source sense_other 0 mixer_degeneration",
+        f"IOTHER 0 sense_other DC {pair:.6g}",
+        # pair side P at its planned current, drain at the X level that the LO replica aims at
+        f"VXP pair_x 0 {design.lo_replica_drop:.6g}",
+        f"BGATE pair_gate 0 V = 0.7 + 1e5 * ({pair:.6g} + i(VXP))",
+        "XPAIR pair_x pair_xn pair_gate 0 pair_sp pair_sn 0 mixer_pair",
+        "VXN pair_xn 0 0",
+        "XPAIRBANK pair_sp pair_sn 0 mixer_degeneration",
+        # the mixer with its LO held balanced at LOCM and no RF
+        "VDD vdd 0 {vdd}",
+        "IREF vdd iref 100u",
+        "XDUT vdd 0 iref rfp rfn lop lon locm itrim ifp ifn mixer",
+        "VRFP rfp 0 0",
+        "VRFN rfn 0 0",
+        "ELOP lop 0 locm 0 1",
+        "ELON lon 0 locm 0 1",
+        "CIFP ifp 0 {c_if}",
+        "CIFN ifn 0 {c_if}",
+        "IREFS vdd irefs 100u",
+        "XSTATIC vdd 0 irefs rfps rfns lops lons locms itrims ifps ifns mixer",
+        "VRFPS rfps 0 0",
+        "VRFNS rfns 0 0",
+        "ELOPS lops lopa locms 0 1",
+        "VLOPS lopa 0 {lo_peak / 2}",
+        "ELONS lons lona locms 0 1",
+        "VLONS lona 0 {-lo_peak / 2}",
+        "CIFPS ifps 0 {c_if}",
+        "CIFNS ifns 0 {c_if}",
+        ".param lo_peak = {sqrt(2 * r_ref * 1e-3 * pow(10, p_lo_dbm / 10))}",
+        ".control",
+        "op",
+    ]
+    for node in NODES:
+        name = "v_" + node.replace("xdut.", "")
+        lines.append(f"echo {name} = $&v({node})")
+    for quantity in QUANTITIES:
+        lines.append(f"let pair_{quantity} = {PAIR}[{quantity}]")
+        lines.append(f"echo pair_{quantity} = $&pair_{quantity}")
+        for part, probe in MIXER.items():
+            lines.append(f"let mixer_{part}_{quantity} = {probe}[{quantity}]")
+            lines.append(f"echo mixer_{part}_{quantity} = $&mixer_{part}_{quantity}")
+    lines += ["echo v_pair_sp = $&v(pair_sp)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def required():
+    names = ["v_" + node.replace("xdut.", "") for node in NODES] + ["v_pair_sp"]
+    names += [f"pair_{q}" for q in QUANTITIES]
+    names += [f"mixer_{part}_{q}" for part in MIXER for q in QUANTITIES]
+    return names
+
+
+def ngspice(folder, deck_name):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                                timeout=600, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice did not finish in {folder}") from None
+    text = result.stdout + result.stderr
+    (Path(folder) / f"{Path(deck_name).stem}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^(Error|Fatal)", text, re.M):
+        raise SizingError(f"ngspice failed in {folder}; see {Path(deck_name).stem}.log")
+    return result.stdout
+
+
+def simulate(corner, folder, table, design=DESIGN):
+    """Every ngspice figure of one corner: the operating points and the ULPD's resistance."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(mixer.netlist(table))
+    currents = planned(table, design)
+    (folder / "sizing.sp").write_text(deck(currents, design))
+    try:
+        values = operating_point.read_values(ngspice(folder, "sizing.sp"), required())
+    except operating_point.OperatingPointError as error:
+        raise SizingError(f"{corner['name']}: {error}") from None
+
+    load = mixer.load(table)
+    (folder / "load").mkdir(exist_ok=True)
+    (folder / "load" / "ulpd.spice").write_text(load.spice())
+    try:
+        result = operating_point.run(folder / "load", folder / "header.spice", folder / "load" / "ulpd.spice",
+                                     currents["quad"], corner["vdd"], cell=load.name)
+        parameters = operating_point.model_parameters(result["values"], result["devices"], result["caps"])
+    except (operating_point.OperatingPointError, ulpd.ModelError) as error:
+        raise SizingError(f"{corner['name']}: {error}") from None
+    values["r_load"] = ulpd.dc_impedance(parameters)
+    values.update({f"planned_{name}": value for name, value in currents.items()})
+    return values
+
+
+def conversion(corner, folder, table):
+    """The conversion bench's figures at one corner, from the bench's own deck on the schematic."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(mixer.netlist(table))
+    title, body = BENCH.read_text().split("\n", 1)
+    (folder / "conv.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
+    ngspice(folder, "conv.sp")
+    params = corner["params"]
+    try:
+        return measure.conversion(folder / "conv.txt", params["f_rf"], params["f_lo"])
+    except measure.MeasureError as error:
+        raise SizingError(f"{corner['name']}: {error}") from None
+
+
+def switching(amplitude, swing):
+    """Fundamental of an LO switch that steers fully only past `swing`, over that of a hard switch."""
+    ratio = min(1.0, swing / amplitude)
+    return (math.asin(ratio) / ratio + math.sqrt(1 - ratio * ratio)) / 2
+
+
+def floor(c_x, lo_amplitude, f_lo):
+    """Least quad current a side: X slews at the single-ended LO peak times omega near each crossing."""
+    return 1.5 * c_x * lo_amplitude / 2 * 2 * math.pi * f_lo
+
+
+def predicted_gain(gm, rs, r_load, coupling, c_gate, g_quad, g_x, c_x, frequency, lo_factor):
+    """Conversion gain in V/V: (2/pi) gm_eff R_load with the coupling, node-X and LO factors."""
+    gm_eff = gm / (1 + gm * rs)
+    divider = coupling / (coupling + c_gate)
+    node_x = abs(g_quad / complex(g_quad + g_x, 2 * math.pi * frequency * c_x))
+    return 2 / math.pi * gm_eff * r_load * divider * node_x * lo_factor
+
+
+def figures(corner, values, design=DESIGN):
+    """The sizing's figures of one corner from its simulated values."""
+    get = lambda part, quantity: values[f"mixer_{part}_{quantity}"]
+    params = corner["params"]
+    lo_amplitude = measure.peak_of_dbm(params["p_lo_dbm"], params["r_ref"])
+
+    # capacitance and current at X near a crossing, where both quad devices conduct
+    c_x = (get("balanced_pair", "cdd") + get("balanced_pair", "cgdo") + get("balanced_pair", "capbd")
+           + sum(get(q, "css") + get(q, "cgso") + get(q, "capbs") for q in ("balanced_quad1", "balanced_quad2"))
+           + get("balanced_bleed", "cdd") + get("balanced_bleed", "cgdo") + get("balanced_bleed", "capbd")
+           + design.wiring_at_x)
+    quad_current = get("balanced_quad1", "id") + get("balanced_quad2", "id")
+    gm_balanced = get("balanced_quad1", "gm") + get("balanced_quad2", "gm")
+    swing = 2 * math.sqrt(2) * quad_current / gm_balanced
+    lo_factor = switching(lo_amplitude, swing)
+
+    # conductances at X while switched, with one quad device carrying the side's current
+    g_quad = get("switched_quad1", "gm") + get("switched_quad1", "gmbs")
+    g_x = get("switched_pair", "gds") + get("switched_bleed", "gds") + get("switched_quad2", "gds")
+
+    # the gate sees its drain capacitance multiplied by the gain to X
+    rs = values["v_sense_source"] / values["planned_pair"]
+    gm = values["pair_gm"]
+    gain_to_x = gm / (1 + gm * rs) / (g_quad + g_x)
+    c_gate = values["pair_cgg"] + (values["pair_cgdo"] - values["pair_cgd"]) * gain_to_x
+
+    gain = predicted_gain(gm, rs, values["r_load"], design.coupling, c_gate, g_quad, g_x, c_x, params["f_rf"], lo_factor)
+    return {
+        "rs_ohm": rs,
+        "pair_gm_ms": gm * 1e3,
+        "r_load_ohm": values["r_load"],
+        "c_gate_ff": c_gate * 1e15,
+        "c_x_ff": c_x * 1e15,
+        "quad_ma": quad_current * 1e3,
+        "floor_ma": floor(c_x, lo_amplitude, params["f_lo"]) * 1e3,
+        "lo_factor": lo_factor,
+        "gain_db": 20 * math.log10(gain),
+        "pair_ma": get("balanced_pair", "id") * 1e3,
+        "bleed_ma": abs(get("balanced_bleed", "id")) * 1e3,
+        "drop_v": values["v_vdd"] - values["v_ifp"],
+        "quad_vds_v": values["v_ifp"] - values["v_xp"],
+        "pair_vds_v": values["v_xp"] - values["v_sp"],
+        "degeneration_v": values["v_sp"],
+        "pair_vdsat_v": get("balanced_pair", "vdsat"),
+        "quad_vdsat_v": get("balanced_quad1", "vdsat"),
+        "locm_v": values["v_locm"],
+    }
+
+
+def predict(folder, table=None, design=DESIGN, jobs=None, bench=True):
+    """Figures at every locked corner, one ngspice run of one thread per corner at a time."""
+    table = sizes.read() if table is None else table
+    found = corners()
+    jobs = jobs or min(2 * len(found), os.cpu_count() or 1)
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design) for corner in found]
+        benches = [pool.submit(conversion, corner, folder / corner["name"] / "conv", table) if bench else None
+                   for corner in found]
+        results = {}
+        for corner, run, conv in zip(found, runs, benches):
+            row = figures(corner, run.result(), design)
+            if conv is not None:
+                figures_of_bench = conv.result()
+                row["conv_gain_db"] = figures_of_bench["gain_db"]
+                row["conv_idd_ma"] = figures_of_bench["idd_ma"]
+                row["conv_lo_if_db"] = figures_of_bench["lo_if_db"]
+            results[corner["name"]] = row
+    return results
+
+
+COLUMNS = {
+    "gain": (("rs_ohm", "Rs (ohm)", 2), ("pair_gm_ms", "gm (mS)", 2), ("r_load_ohm", "R_load (ohm)", 0),
+             ("c_gate_ff", "C_gate (fF)", 0), ("lo_factor", "LO factor", 3), ("gain_db", "predicted (dB)", 2),
+             ("conv_gain_db", "conv (dB)", 2), ("conv_idd_ma", "supply (mA)", 2), ("conv_lo_if_db", "LO to IF (dB)", 1)),
+    "quad": (("pair_ma", "pair (mA)", 3), ("bleed_ma", "bleed (mA)", 3), ("quad_ma", "quad (mA)", 3),
+             ("c_x_ff", "C_X (fF)", 1), ("floor_ma", "floor (mA)", 3)),
+    "headroom": (("drop_v", "ULPD drop (V)", 3), ("quad_vds_v", "quad VDS (V)", 3), ("quad_vdsat_v", "quad Vdsat (V)", 3),
+                 ("pair_vds_v", "pair VDS (V)", 3), ("pair_vdsat_v", "pair Vdsat (V)", 3),
+                 ("degeneration_v", "degeneration (V)", 3), ("locm_v", "LOCM (V)", 3)),
+}
+
+
+def markdown(results, columns):
+    present = [column for column in columns if column[0] in next(iter(results.values()))]
+    lines = ["| Corner | " + " | ".join(title for _, title, _ in present) + " |",
+             "|---|" + "---|" * len(present)]
+    for corner, row in results.items():
+        lines.append(f"| {corner} | " + " | ".join(f"{row[key]:.{digits}f}" for key, _, digits in present) + " |")
+    return "\n".join(lines)
+
+
+def overrides(settings):
+    """Design fields from NAME=VALUE words."""
+    changes = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if name not in Design.__dataclass_fields__ or not value:
+            raise SizingError(f"{setting!r} does not set a field of the design")
+        kind = Design.__dataclass_fields__[name].type
+        try:
+            changes[name] = int(value) if kind in (int, "int") else float(value)
+        except ValueError:
+            raise SizingError(f"{setting!r} is not a number") from None
+    return dataclasses.replace(DESIGN, **changes)
+
+
+def write(path=sizes.TABLE, design=DESIGN):
+    text = sizes.dumps(derive(design))
+    Path(path).write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=sizes.GENERATOR)
+    parser.add_argument("--predict", metavar="FOLDER", help="simulate every corner in FOLDER and print the report's tables")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change a design target; the table then goes to FOLDER, not into the library")
+    args = parser.parse_args(argv)
+    try:
+        design = overrides(args.set)
+        if args.set and not args.predict:
+            raise SizingError("--set needs --predict, so that the library's table is left as it is")
+        path = Path(args.predict) / "sizes.toml" if args.set else sizes.TABLE
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write(path, design)
+        print(f"wrote {path}")
+        if args.predict:
+            results = predict(args.predict, sizes.read(path), design)
+            for name, columns in COLUMNS.items():
+                print(f"\n{name}\n{markdown(results, columns)}")
+    except (SizingError, sizes.SizesError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

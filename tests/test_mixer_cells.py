@@ -1,0 +1,65 @@
+import copy
+import re
+
+from fesmixcells import mixer, sizes
+from fesmixcells.netlist import CAPACITOR, MODELS, RESISTOR
+
+KIT = set(MODELS.values()) | {RESISTOR, CAPACITOR}
+
+
+def lines_of(cell):
+    return [line.split() for line in cell.spice().splitlines()[1:-1]]
+
+
+def test_every_instance_fills_its_cell_ports():
+    cells = mixer.cells()
+    assert {cell for _, cell, _ in mixer.INSTANCES} == set(cells)
+    for name, cell, nets in mixer.INSTANCES:
+        assert len(nets) == len(cells[cell].ports), name
+    assert mixer.netlist().splitlines()[-len(mixer.INSTANCES) - 2] == f".subckt mixer {' '.join(mixer.PORTS)}"
+
+
+def test_only_kit_devices_and_no_multiplier():
+    text = mixer.netlist()
+    for cell in mixer.cells().values():
+        for words in lines_of(cell):
+            assert words[0].startswith("X"), words
+            model = next(word for word in words if word.startswith("sky130_"))
+            assert model in KIT, words
+    assert not re.search(r"\b(m|mult)=", text)
+
+
+def test_degeneration_and_replica_are_separate_units():
+    table = sizes.read()
+    units = lines_of(mixer.degeneration(table))
+    assert len(units) == 2 * table["degeneration"]["units"] == 56
+    assert all(words[-1] == f"l={table['degeneration']['unit_length_um']:g}" for words in units)
+    replica = [words for words in lines_of(mixer.rf_replica(table)) if RESISTOR in words]
+    assert len(replica) == 1 and replica[0][-1] == units[0][-1]
+
+
+def test_gate_bias_is_at_least_80_kohm_at_tt():
+    length = float(lines_of(mixer.gate_bias(sizes.read()))[0][-1].split("=")[1])
+    # 278 ohm of ends and 230 ohm per um at tt: 278 + 230 * 346.62 = 80001 ohm
+    assert 278 + 230 * length >= 80e3
+
+
+def test_coupling_is_at_least_2_pf_a_side():
+    table = sizes.read()
+    sides = [words for words in lines_of(mixer.coupling(table)) if "RFP" in words]
+    width = float(sides[0][-2].split("=")[1])
+    # 2 fF/um2 over each side grown by 0.15 um: 4 * 2e-15 * 15.815**2 = 2.0009 pF
+    assert len(sides) == 4 and len(sides) * 2e-15 * (width + 0.15) ** 2 >= 2e-12
+
+
+def test_cells_follow_the_table():
+    table = copy.deepcopy(sizes.read())
+    table["pair"]["fingers"] = 60
+    assert "W=150 nf=60" in mixer.pair(table).spice()
+    assert "W=140 nf=56" in mixer.pair(sizes.read()).spice()
+
+
+def test_loads_take_the_table_sizes():
+    text = mixer.load(sizes.read()).spice()
+    assert "sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1" in text
+    assert "sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4" in text
