@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import magic
+from . import magic, mixer, schematic
 from .cells import CELLS
 
 
@@ -20,6 +20,14 @@ def build(names, folder="build", run=True):
         print(f"built {name}")
 
 
+def build_schematic(folder="build"):
+    """The mixer's cell symbols and xschem's netlist of its schematic."""
+    folder = Path(folder)
+    schematic.write_symbols(folder / "xschem", mixer.cells())
+    schematic.netlist(folder / "netlist", folder / "xschem")
+    print("built mixer schematic netlist")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fesmixcells.build")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
@@ -27,6 +35,8 @@ def main(argv=None):
     parser.add_argument("--tcl-only", action="store_true", help="write the Tcl and netlists without running Magic")
     args = parser.parse_args(argv)
     build(args.cells, args.build, run=not args.tcl_only)
+    if args.cells == list(CELLS):
+        build_schematic(args.build)
     return 0
 
 
