@@ -1,0 +1,120 @@
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from fesmixcells import mixer, sizes
+from fesmixcells.sizing import mixer as sizing
+
+CORNERS = {corner["name"]: corner for corner in sizing.corners()}
+
+
+def slope_of_bank(folder, corner, table):
+    """Rs of the drawn bank from the slope of a DC sweep, apart from the sizing's deck."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(sizing.SPICEINIT)
+    (folder / "header.spice").write_text(sizing.header(corner))
+    (folder / "cells.spice").write_text(mixer.degeneration(table).spice())
+    (folder / "bank.sp").write_text("\n".join((
+        "degeneration bank slope", ".include header.spice", ".include cells.spice",
+        "I1 0 a DC 1m", "I2 0 b DC 1m", "X1 a b 0 mixer_degeneration",
+        ".control", "dc I1 1.5m 2m 0.5m", "wrdata bank.txt v(a)", ".endc", ".end", "")))
+    subprocess.run(["ngspice", "-b", "bank.sp"], cwd=folder, check=True, capture_output=True)
+    table = np.loadtxt(folder / "bank.txt")
+    return (table[1, 1] - table[0, 1]) / (table[1, 0] - table[0, 0])
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_drawn_rs_agrees_with_a_sweep_of_the_bank(tmp_path, name):
+    table = sizes.read()
+    values = sizing.simulate(CORNERS[name], tmp_path / "sizing", table)
+    drawn = sizing.figures(CORNERS[name], values)["rs_ohm"]
+    assert drawn == pytest.approx(slope_of_bank(tmp_path / "sweep", CORNERS[name], table), rel=0.02)
+
+
+def test_drawn_rs_moves_with_the_resistor_corner(tmp_path):
+    table = sizes.read()
+    high = sizing.figures(CORNERS["ss_cold"], sizing.simulate(CORNERS["ss_cold"], tmp_path / "ss", table))["rs_ohm"]
+    low = sizing.figures(CORNERS["ff_cold"], sizing.simulate(CORNERS["ff_cold"], tmp_path / "ff", table))["rs_ohm"]
+    assert high > 26 > 24 > low
+
+
+def test_gain_formula_against_a_hand_calculation():
+    # gm_eff = 20m / 1.5 = 13.333 mS; divider 2 / 2.2 = 0.90909; node X 8m / |10m + j 1.885m| = 0.78616
+    # gain = 0.63662 * 13.333e-3 * 400 * 0.90909 * 0.78616 * 0.95 = 2.3052
+    arguments = dict(gm=20e-3, rs=25, r_load=400, coupling=2e-12, c_gate=200e-15, g_quad=8e-3, g_x=2e-3,
+                     c_x=120e-15, frequency=2.5e9, lo_factor=0.95)
+    hand = 2.3052
+    assert sizing.predicted_gain(**arguments) == pytest.approx(hand, rel=2e-4)
+
+    # a swapped divider, a missing 2/pi or a node-X factor on the wrong conductance lies far outside
+    mistaken = (hand / (2 / 2.2) * (0.2 / 2.2), hand * math.pi / 2, hand / 0.78616 * 2e-3 / abs(10e-3 + 1.885e-3j))
+    for value in mistaken:
+        assert abs(value / hand - 1) > 0.1
+
+
+def test_floor_against_a_hand_calculation():
+    # 1.5 * 120 fF * 0.281 V * 2 pi * 2.25 GHz = 0.7150 mA, with the single-ended LO peak
+    assert sizing.floor(120e-15, 0.562, 2.25e9) == pytest.approx(0.7150e-3, rel=1e-3)
+
+
+def test_switching_factor_ends():
+    assert sizing.switching(0.562, 1e-6) == pytest.approx(1, abs=1e-9)
+    assert sizing.switching(0.562, 0.562) == pytest.approx(math.pi / 4)
+    assert sizing.switching(0.562, 0.2) > sizing.switching(0.562, 0.3)
+
+
+def test_planned_currents_from_the_mirror_ratios():
+    # 100 uA * 2 / 8 / 4 = 6.25 uA a finger; 10 fingers into a 1 to 28 replica gives 1.75 mA
+    currents = sizing.planned(sizes.read())
+    assert currents["pair"] == pytest.approx(1.75e-3)
+    assert currents["bleed"] == pytest.approx(41 * 25e-6)
+    assert currents["quad"] == pytest.approx(1.75e-3 - 1.025e-3)
+
+
+def test_derive_refuses_a_replica_ratio_that_does_not_divide():
+    with pytest.raises(sizes.SizesError, match="replica ratio"):
+        sizing.derive(sizing.Design(replica_ratio=27))
+
+
+def test_overrides_refuse_unknown_names_and_words():
+    assert sizing.overrides(["quad_current=0.7e-3"]).quad_current == 0.7e-3
+    with pytest.raises(sizing.SizingError):
+        sizing.overrides(["quad=1"])
+    with pytest.raises(sizing.SizingError):
+        sizing.overrides(["quad_current=small"])
+
+
+def test_corners_are_the_locked_seven():
+    assert list(CORNERS) == ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def test_garbled_corners_fail(tmp_path):
+    (tmp_path / "limits.toml").write_text("[[corner]\nname = \n")
+    with pytest.raises(sizing.SizingError, match="cannot read the corners"):
+        sizing.corners(tmp_path / "limits.toml")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="ngspice is not on PATH"):
+        sizing.simulate(CORNERS["tt"], tmp_path / "run", sizes.read())
+
+
+def test_itrim_lowers_each_bleed_by_its_current(tmp_path):
+    corner = CORNERS["tt"]
+    tmp_path.joinpath(".spiceinit").write_text(sizing.SPICEINIT)
+    tmp_path.joinpath("header.spice").write_text(sizing.header(corner))
+    tmp_path.joinpath("cells.spice").write_text(mixer.netlist())
+    probe = "@m.x{0}.xbleed.xmpc.msky130_fd_pr__pfet_01v8[id]"
+    lines = ["trim", ".include header.spice", ".include cells.spice", "VDD vdd 0 1.8"]
+    for name, trim in (("open", ""), ("trim", "ITRIM vdd itrim_trim 50u")):
+        lines += [f"IREF{name} vdd iref_{name} 100u",
+                  f"X{name} vdd 0 iref_{name} 0 0 locm_{name} locm_{name} locm_{name} itrim_{name} ifp_{name} "
+                  f"ifn_{name} mixer", trim]
+    lines += [".control", "op", f"echo drop = $&{probe.format('open')} $&{probe.format('trim')}", ".endc", ".end", ""]
+    tmp_path.joinpath("trim.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    open_bleed, trimmed = (abs(float(word)) for word in result.stdout.split("drop = ")[1].split()[:2])
+    assert open_bleed - trimmed == pytest.approx(50e-6, rel=0.1)
