@@ -2,10 +2,11 @@
 Design review
 =============
 
-The findings of the design review of the architecture were taken into the
-fesmixcells architecture as stated, and no requirement was eased. Each row
-below names the test or run that covers its finding. A row whose cover is not
-built yet names its open item in signoff/pending.
+The findings of the design review of the architecture (R1 to R7) and of its
+review of the bleed alternative and the third planning point (R8 to R11) were
+taken into the fesmixcells architecture as stated, and no requirement was
+eased. Each row below names the test or run that covers its finding. A row
+whose cover is not built yet names its open item in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,9 @@ built yet names its open item in signoff/pending.
        static gain.
      - The noise bench's static_gain_db, compared once with conv.gain_db plus
        3.9 dB.
-     - Open, ``plan:mixer:schematic``
+     - Open, ``plan:mixer:schematic``. The schematic mixer has DC-coupled LO
+       pins and the LOCM output, and its conv bench centres the LO on LOCM.
+       The noise bench that covers the finding is not written yet.
    * - R2, conversion gain
      - The prototype's 3.0 dB had a 0.8 V LO, no coupling network, ideal bleed
        sources and no parasitics. The locked 0.56 V LO, the coupling divider,
@@ -41,9 +44,14 @@ built yet names its open item in signoff/pending.
        coupling, a cascoded bleed, a quad current of at least 1.5 C_X A omega
        and more pair current from the supply margin. The schematic targets
        4 dB at the worst corner before layout.
-     - The sizing script's test against a schematic conv run at every corner,
-       and then the gain row after extraction.
-     - Open, ``plan:mixer:sizing`` and ``mixer:spec:gain``
+     - The sizing script's prediction against a schematic conv run at every
+       corner, and then the gain row after extraction.
+     - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
+       the prediction and the conv figure side by side at every corner
+       (doc/mixer_sizing.md), and the schematic conv bench gives 4.1 to
+       5.6 dB in ``signoff run signoff/mixer.toml``. C_X is not yet taken
+       from an extraction, and the gain row after extraction waits for the
+       layout (``plan:mixer:sizing``, ``mixer:spec:gain``).
    * - R3, noise at 125 C
      - The prototype's 4.0 nV/sqrt(Hz) at tt_hot already used the whole
        364 ohm per side. The gate bias resistors, the bleed device and the
@@ -56,7 +64,9 @@ built yet names its open item in signoff/pending.
        3.5 nV/sqrt(Hz) at the worst corner.
      - A noise contribution table from the noise bench at ss_hot and ff_hot,
        in the sizing report.
-     - Open, ``plan:mixer:sizing``
+     - Open, ``mixer:spec:noise``. The schematic mixer has the 2 pF coupling,
+       80 kohm gate bias resistors and a bleed of its own. The noise bench
+       and its contribution table are not written yet.
    * - R4, split-diffusion pair
      - The pseudo-differential RF pair has four diffusion nets (two sources on
        separate degeneration, X and Y). Strips shared between A and B fingers
@@ -104,4 +114,56 @@ built yet names its open item in signoff/pending.
        every budget.
      - The sizing script's test of the drawn Rs against an ngspice .op of the
        resistor at the ss and ff corners.
-     - Open, ``plan:mixer:sizing``
+     - Covered. tests/test_sizing.py compares the sizing's drawn Rs, from an
+       .op of the bank at its planned current, with the slope of a DC sweep
+       of the same bank at ss_cold, ss_hot, ff_cold and ff_hot, within 2%.
+       The drawn Rs enters every predicted figure.
+   * - R8, resistor bleed
+     - A resistor bleed does not follow the pair current, which is a copy of
+       IREF. At ss, -40 C with low passives it reaches the pair current and
+       starves the quad, and at ff, 125 C with high passives it falls to
+       about 1 mA, so the ULPD current doubles and the gain drops.
+     - high
+     - The resistor bleed is rejected. The bleed is a cascoded pfet source
+       from the same reference, set to the pair current less the quad current
+       required.
+     - The crossings study, and the quad current at every corner in the
+       sizing report.
+     - Partly covered. Each bleed is 41 fingers of the bleed reference,
+       mirrored from IREF, and the sizing report gives the pair, bleed and
+       quad currents at every corner (doc/mixer_sizing.md). The crossings
+       study is open, ``plan:mixer:crossings``.
+   * - R9, quad current floor
+     - Every planning point left the quad 0.3 to 0.45 mA a side, under the
+       plan's floor of 1.5 C_X A omega, and the sizing factor left out the
+       bleed's conductance at X.
+     - medium
+     - The sizing holds the quad current to the floor with C_X from an
+       extraction, and the node-X factor includes every conductance at X.
+     - The sizing report's quad current against the floor at every corner,
+       and the gain row after extraction.
+     - Partly covered. The quad carries 0.71 to 0.76 mA a side against a
+       floor of 0.69 to 0.72 mA at every corner, and the node-X factor takes
+       the pair's, the bleed's and the idle quad device's conductances
+       (doc/mixer_sizing.md). C_X is counted from the device capacitances and
+       a 15 fF wiring allowance, not yet from an extraction,
+       ``plan:mixer:sizing``.
+   * - R10, schematic noise target
+     - Both compared planning points miss the schematic noise target of
+       3.5 nV/sqrt(Hz) (3.68 and 3.78 at ff_hot).
+     - medium
+     - The third planning point records a second sizing. The schematic
+       target stays 3.5 nV/sqrt(Hz).
+     - The noise bench at every corner, and the trade table in the sizing
+       report.
+     - Open, ``mixer:spec:noise``
+   * - R11, unit formula
+     - The unit formula 278 + 230 l ohm was said to be low for 0.5 um units,
+       because the kit's head resistance has a voltage coefficient.
+     - low
+     - Not confirmed by the review. The formula is stated for tt only, and
+       every corner's degeneration comes from an .op of the drawn bank.
+     - R7's test of the drawn degeneration against .op at ss and ff.
+     - Covered by the R7 test. The sizing uses the formula only to choose the
+       unit length (1.835 um for 28 units of 25 ohm), and every figure takes
+       the drawn Rs from the .op.

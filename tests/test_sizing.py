@@ -118,3 +118,22 @@ def test_itrim_lowers_each_bleed_by_its_current(tmp_path):
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
     open_bleed, trimmed = (abs(float(word)) for word in result.stdout.split("drop = ")[1].split()[:2])
     assert open_bleed - trimmed == pytest.approx(50e-6, rel=0.1)
+
+
+def test_replica_and_pair_share_a_bin(tmp_path):
+    table = sizes.read()
+    tmp_path.joinpath(".spiceinit").write_text(sizing.SPICEINIT)
+    tmp_path.joinpath("header.spice").write_text(sizing.header(CORNERS["tt"]))
+    tmp_path.joinpath("cells.spice").write_text(mixer.netlist(table))
+    replica = table["rf_replica"]["fingers"]
+    width = table["pair"]["finger_width_um"]
+    tmp_path.joinpath("bin.sp").write_text("\n".join((
+        "bin", ".include header.spice", "VG g 0 0.75", "VD d 0 0.25",
+        f"XPAIR d g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={width * table['pair']['fingers']:g} nf={table['pair']['fingers']}",
+        f"XREPLICA d g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={width * replica:g} nf={replica}",
+        ".control", "op",
+        "echo currents = $&@m.xpair.msky130_fd_pr__nfet_01v8[id] $&@m.xreplica.msky130_fd_pr__nfet_01v8[id]",
+        ".endc", ".end", "")))
+    result = subprocess.run(["ngspice", "-b", "bin.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    pair, copy = (float(word) for word in result.stdout.split("currents = ")[1].split()[:2])
+    assert pair / table["pair"]["fingers"] == pytest.approx(copy / replica, rel=0.01)

@@ -1,6 +1,6 @@
 # fesmixcells
 
-fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters.
+fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters. The mixer exists as a schematic so far, in xschem, made of cells that the library writes from one sizes table.
 
 ## Cells
 
@@ -8,6 +8,7 @@ fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout
 |---|---|---|
 | ulpd | the ULPD load: a pfet_01v8 in n-well and an nfet_01v8 in an isolated p-well inside deep n-well, in series from A to K | A (supply side), K (IF side), VSS (substrate ring) |
 | ring_ptap | a closed substrate guard ring of p-taps with local interconnect and metal 1 over it | VSS |
+| mixer | schematic only: the RF pair, the switching quad, two ULPD loads, the cascoded bleeds, the degeneration, gate bias and coupling, the RF and LO replicas, the mirror bank, the trim input and the decoupling | VDD VSS IREF RFP RFN LOP LON LOCM ITRIM IFP IFN |
 
 In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meets the pfet's drain, its source is K, its gate is A, and its body is K through a p-tap ring inside the deep n-well. An n-tap ring on A sits in the n-well collar of the deep n-well and also holds the pfet. An outer p-tap ring on VSS ties the substrate, so that the cell's p-well is only isolated while the deep n-well is drawn. The default sizes are the provisional ones of the architecture (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) until the sizing script replaces them.
 
@@ -24,12 +25,17 @@ In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meet
 | fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
 | fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy |
 | fesmixcells.sizing.operating_point | the ULPD bench deck, the reader of its operating point and the model parameters taken from it |
+| fesmixcells.sizing.mixer | the mixer sizing: the sizes table from the design targets, and the gain, quad current and headroom predicted at every corner |
+| fesmixcells.sizes | the reader and checker of the sizes table, fesmixcells/sizing/mixer_sizes.toml |
+| fesmixcells.mixer | the mixer's cell netlists from the sizes table, and how the mixer joins them |
+| fesmixcells.schematic | the xschem symbol of each mixer cell, the generator of xschem/mixer.sch and the batch netlist of it |
+| fesmixcells.measure | the waveform reader, the single-bin tone measurement and the dBm referral of the benches |
 
 Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
 
 ## Tools
 
-The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice 45, Python 3.11, make and patch. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item of signoff/pending, and the list is printed at the end of every sign-off run.
+The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_ROOT, ngspice 45, Python 3.11, make and patch. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item of signoff/pending, and the list is printed at the end of every sign-off run.
 
 ## Commands
 
@@ -38,7 +44,7 @@ The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the ring check and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, and needs no package beyond the standard library.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also simulates every corner and prints the tables of doc/mixer_sizing.md.
 
 ## Benches
 
@@ -46,8 +52,12 @@ The flow needs Magic 8.3 and netgen with the sky130A kit under PDK_ROOT, ngspice
 |---|---|---|
 | ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the mixer current of 0.375 mA |
 
-The derivation and the figures per corner are in doc/ulpd.md.
+| conv (benches/conv) | mixer | gain_db, the differential IF peak at 250 MHz over the differential RF peak at 2.5 GHz, idd_ma, the mean supply current with IREF, and lo_if_db, the LO at the LO pins over the LO at the IF pins, from a coherent window of two 4 ns periods after 4 ns of start-up |
+
+The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing and conv figures in doc/mixer_sizing.md.
 
 ## Sign-off
 
 signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex, and runs the ulpd bench on the extracted ULPD at every corner for the stretch row ulpd_model. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
+
+signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv bench at every corner. Until the layout exists the gain and supply rows are met on the schematic only, and they stay in signoff/pending with the other rows that have no bench yet.
