@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from fesmixcells.sizing import ulpd
+from fesmixcells import sizes
+from fesmixcells.sizing import mixer, ulpd
 from fesmixcells.sizing.operating_point import OperatingPointError, matrix_impedance, model_parameters, run
 
 
@@ -18,9 +19,10 @@ def main():
         return 2
 
     try:
-        result = run(folder, header, netlist, ulpd.MIXER_CURRENT, vdd)
+        current = mixer.planned(sizes.read())["quad"]
+        result = run(folder, header, netlist, current, vdd)
         parameters = model_parameters(result["values"], result["devices"], result["caps"])
-    except (OperatingPointError, ulpd.ModelError) as error:
+    except (OperatingPointError, ulpd.ModelError, sizes.SizesError) as error:
         print(f"ulpd bench: {error}", file=sys.stderr)
         return 1
 

@@ -35,10 +35,14 @@ def quad(table):
     return cell
 
 
-def load(table):
+def load_sizes(table):
     section = table["ulpd"]
-    return ulpd.netlist(ulpd.Sizes(nm(section["nfet_width_um"]), section["nfet_fingers"], nm(section["pfet_width_um"]),
-                                   section["pfet_fingers"], nm(section["length_um"])), name="mixer_ulpd")
+    return ulpd.Sizes(nm(section["nfet_width_um"]), section["nfet_fingers"], nm(section["pfet_width_um"]),
+                      section["pfet_fingers"], nm(section["length_um"]))
+
+
+def load(table):
+    return ulpd.netlist(load_sizes(table), name="mixer_ulpd")
 
 
 def bleed(table):

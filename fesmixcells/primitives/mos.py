@@ -10,6 +10,8 @@ DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
 BUS = 400
 PAD = 400
 GAP = 300
+# a bus must land a via1 with its wider enclosure (via.5a) even over a single stripe
+BUS_SPAN = 500
 
 
 @dataclass
@@ -82,6 +84,13 @@ def row(kind, finger_width, length, fingers, name="row"):
             layout.add("m1", m0, 0, m1, w + GAP + BUS)
             drains.append((m0, m1))
 
-    source = layout.add("m1", sources[0][0], bus_bottom, sources[-1][1], bus_bottom + BUS)
-    drain = layout.add("m1", drains[0][0], w + GAP, drains[-1][1], w + GAP + BUS) if drains else None
+    source = bus(layout, sources, bus_bottom, bus_bottom + BUS)
+    drain = bus(layout, drains, w + GAP, w + GAP + BUS) if drains else None
     return Row(layout, source, drain, gate, diffusion)
+
+
+def bus(layout, stripes, y0, y1):
+    x0, x1 = stripes[0][0], stripes[-1][1]
+    short = max(0, BUS_SPAN - (x1 - x0))
+    grow = -(-short // (2 * GRID)) * GRID
+    return layout.add("m1", x0 - grow, y0, x1 + grow, y1)

@@ -95,12 +95,14 @@ def layout(sizes=Sizes(), name="ulpd"):
     source = nrow.source
     cell.add("m1", source.x0 + nx, body_inner[1], source.x1 + nx, source.y0)
 
-    # drains joined over the body ring on metal 2
+    # drains joined over the body ring on metal 2, up or down to the nfet's bus where the rows differ in width
     pdrain, ndrain = prow.drain, nrow.drain
-    y = (pdrain.y0 + pdrain.y1) // 2
-    via(cell, (pdrain.x0 + pdrain.x1) // 2, y)
-    via(cell, (ndrain.x0 + ndrain.x1) // 2 + nx, y)
-    cell.add("m2", (pdrain.x0 + pdrain.x1) // 2 - 200, pdrain.y0, (ndrain.x0 + ndrain.x1) // 2 + nx + 200, pdrain.y1)
+    px = (pdrain.x0 + pdrain.x1) // 2
+    x = (ndrain.x0 + ndrain.x1) // 2 + nx
+    via(cell, px, (pdrain.y0 + pdrain.y1) // 2)
+    via(cell, x, (ndrain.y0 + ndrain.y1) // 2)
+    cell.add("m2", px - 200, pdrain.y0, x + 200, pdrain.y1)
+    cell.add("m2", x - 200, min(pdrain.y0, ndrain.y0), x + 200, max(pdrain.y1, ndrain.y1))
 
     # pfet gate to the body ring (K), nfet gate to the A ring, both on metal 2
     gate = prow.gate
