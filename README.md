@@ -10,7 +10,7 @@ fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout
 | ring_ptap | a closed substrate guard ring of p-taps with local interconnect and metal 1 over it | VSS |
 | mixer | schematic only: the RF pair, the switching quad, two ULPD loads, the cascoded bleeds, the degeneration, gate bias and coupling, the RF and LO replicas, the mirror bank, the trim input and the decoupling | VDD VSS IREF RFP RFN LOP LON LOCM ITRIM IFP IFN |
 
-In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meets the pfet's drain, its source is K, its gate is A, and its body is K through a p-tap ring inside the deep n-well. An n-tap ring on A sits in the n-well collar of the deep n-well and also holds the pfet. An outer p-tap ring on VSS ties the substrate, so that the cell's p-well is only isolated while the deep n-well is drawn. The default sizes are the provisional ones of the architecture (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) until the sizing script replaces them.
+In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meets the pfet's drain, its source is K, its gate is A, and its body is K through a p-tap ring inside the deep n-well. An n-tap ring on A sits in the n-well collar of the deep n-well and also holds the pfet. An outer p-tap ring on VSS ties the substrate, so that the cell's p-well is only isolated while the deep n-well is drawn. The cell is drawn at the mixer's sizes from the sizes table (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long). The generator's defaults are the provisional sizes of the architecture (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers), which the ULPD test case keeps.
 
 ## Library
 
@@ -50,7 +50,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 
 | Bench | Cell | What it prints |
 |---|---|---|
-| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the mixer current of 0.375 mA |
+| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the planned quad current of the mixer sizing (0.725 mA) |
 
 | conv (benches/conv) | mixer | gain_db, the differential IF peak at 250 MHz over the differential RF peak at 2.5 GHz, idd_ma, the mean supply current with IREF, and lo_if_db, the LO at the LO pins over the LO at the IF pins, from a coherent window of two 4 ns periods after 4 ns of start-up |
 
