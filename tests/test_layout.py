@@ -7,7 +7,7 @@ import pytest
 from fesmixcells import magic
 from fesmixcells.geometry import Layout
 from fesmixcells.geometry_check import CheckError, ring_report
-from fesmixcells.primitives import guard_ring, ulpd
+from fesmixcells.primitives import guard_ring, mos, ulpd
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -75,3 +75,20 @@ def test_body_fault_patch_removes_the_deep_nwell(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     text = (copy / "fesmixcells" / "primitives" / "ulpd.py").read_text()
     assert '"dnwell"' not in text
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 4])
+def test_buses_land_a_via_over_any_number_of_fingers(fingers):
+    row = mos.row("n", 7000, 150, fingers)
+    # a 260 nm via1 with 85 nm of metal 1 on two opposite sides (via.5a)
+    for bus in (row.source, row.drain):
+        assert bus.x1 - bus.x0 >= 260 + 2 * 85
+
+
+def test_ulpd_of_unequal_rows_joins_the_nfet_drain_bus():
+    sizes = ulpd.Sizes(7000, 1, 16000, 4, 150)
+    layout = ulpd.layout(sizes)
+    vias = [r for r in layout.rects if r.layer == "via1"]
+    nrow = mos.row("n", 7000, 150, 1)
+    # the nfet's drain via sits on its bus, above the 7 um fingers
+    assert any(v.y0 >= nrow.drain.y0 and v.y1 <= nrow.drain.y1 for v in vias)
