@@ -4,11 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import sympy as sp
+
 from fesmixcells.kit import kit_root
+from fesmixcells.primitives import ulpd as cell
 from fesmixcells.sizing import ulpd
 from fesmixcells.sizing.operating_point import (
     QUANTITIES, OperatingPointError, Instance, instances, matrix_impedance, model_parameters, read_table, read_values,
-    required, run, totals, wiring)
+    required, run, small_signal, totals, wiring)
 
 CASE = Path(__file__).parent / "cases" / "ulpd_tt"
 LIMIT = 10
@@ -228,3 +231,58 @@ def test_fingers_of_one_device_add_up(case):
     two = totals(values, case["devices"] + [twin])["nfet"]
     assert two["gm"] == pytest.approx(2 * one["gm"], rel=1e-12)
     assert two["cgd"] == pytest.approx(2 * one["cgd"], rel=1e-12)
+
+
+def test_second_derivation_from_the_cell_netlist_equals_the_first():
+    symbols = {"MN": (ulpd.gm1, 1 / ulpd.ro1, ulpd.cgs1, ulpd.cgd1), "MP": (ulpd.gm2, 1 / ulpd.ro2, ulpd.cgs2, ulpd.cgd2)}
+    elements = []
+    for device in cell.netlist().devices:
+        drain, gate, source, _ = device.nodes
+        gm, gds, cgs, cgd = symbols[device.name]
+        elements += [("gm", drain, source, gate, source, gm), ("g", drain, source, gds),
+                     ("c", gate, source, cgs), ("c", gate, drain, cgd)]
+    first, second = ulpd.scaled(ulpd.coefficients()), ulpd.nodal(elements)
+    for name in first:
+        assert sp.simplify(first[name] - second[name]) == 0, name
+
+
+def test_small_signal_netlist_agrees_with_the_model_parameters(case):
+    first = ulpd.scaled(ulpd.values(case["parameters"]))
+    second = ulpd.nodal(small_signal(case["values"], case["devices"], case["caps"]))
+    for name in first:
+        assert float(first[name]) == pytest.approx(float(second[name]), rel=1e-6), name
+
+
+def mapped(p, mistake):
+    return {
+        "transconductances": ulpd.Parameters(p.gm2, p.gm1, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd1, p.cgd2),
+        "conductances": ulpd.Parameters(p.gm2, p.gm1, p.gds2, p.gds1, p.cgs1, p.cgs2, p.cgd1, p.cgd2),
+        "gate_drain": ulpd.Parameters(p.gm1, p.gm2, p.gds1, p.gds2, p.cgs1, p.cgs2, p.cgd2, p.cgd1),
+        "every_role": p.swapped(),
+    }[mistake]
+
+
+def coefficient_error(case, parameters):
+    first = ulpd.scaled(ulpd.values(parameters))
+    second = ulpd.nodal(small_signal(case["values"], case["devices"], case["caps"]))
+    return max(abs(float(first[name] / second[name]) - 1) for name in "RXAB")
+
+
+@pytest.mark.parametrize("mistake", ["transconductances", "conductances", "gate_drain"])
+def test_small_signal_netlist_catches_a_mapping_mistake(case, mistake):
+    assert coefficient_error(case, mapped(case["parameters"], mistake)) > 0.01
+
+
+def test_small_signal_netlist_cannot_tell_every_role_swapped(case):
+    assert coefficient_error(case, mapped(case["parameters"], "every_role")) < 1e-9
+
+
+@pytest.mark.parametrize("elements, message", [
+    ([("g", "K", "A", 1e-3), ("r", "K", "M", 1e3)], "unknown small-signal element"),
+    ([("g", "M", "A", 1e-3)], "not a node"),
+    ([("g", "K", "A", 1e-3), ("c", "K", "A", 1e-15)], "two poles and one zero"),
+])
+def test_nodal_refuses_a_garbled_netlist(elements, message):
+    with pytest.raises(ulpd.ModelError, match=message):
+        ulpd.nodal(elements)
+

@@ -234,6 +234,25 @@ def model_parameters(values, devices, caps=None):
     )
 
 
+def small_signal(values, devices, caps=None):
+    """Each device's gm, gds and capacitances, and the wiring, as elements of ulpd.nodal at the nodes they join."""
+    nodes = {"A": values["v_a"], "K": values["v_k"], "M": values["v_m"], "VSS": 0.0}
+    elements = []
+    for device in devices:
+        t = terminal(device, values, nodes)
+        forward = values[f"{device.name}_vds"] >= 0
+        drain, source = (device.drain, device.source) if forward else (device.source, device.drain)
+        elements += [
+            ("gm", drain, source, device.gate, source, t["gm"]),
+            ("g", drain, source, t["gds"]),
+            ("c", device.gate, source, t["cgs"]),
+            ("c", device.gate, drain, t["cgd"]),
+            ("c", drain, device.body, t["cdb"]),
+        ]
+    elements += [("c", *sorted(pair), value) for pair, value in (caps or {}).items()]
+    return elements
+
+
 def matrix_impedance(values, devices, caps, frequencies):
     """Z from the same conductances with each device's full, non-reciprocal capacitance matrix.
 

@@ -92,6 +92,56 @@ def coefficients():
     return {"R": sp.simplify(r / scale), "X": sp.factor(x / scale), "A": a, "B": b, "C": c}
 
 
+def nodal(elements, port="K", grounds=("A", "VSS")):
+    """R, X, A, B and C of the impedance at `port`, solved from a small-signal netlist and scaled so that C is 1.
+
+    Elements are ("g", a, b, value) conductances, ("c", a, b, value) capacitors and
+    ("gm", drain, source, gate, control, value) transconductances, with sympy or
+    float values. Each element is stamped where the netlist puts it, so this second
+    derivation does not rely on the roles that coefficients() gives the devices.
+    """
+    nodes = sorted({node for element in elements for node in element[1:-1]} - set(grounds))
+    if port not in nodes:
+        raise ModelError(f"{port} is not a node of the small-signal netlist")
+    index = {node: i for i, node in enumerate(nodes)}
+    matrix = sp.zeros(len(nodes))
+
+    def stamp(row, column, value):
+        if row in index and column in index:
+            matrix[index[row], index[column]] += value
+
+    for element in elements:
+        kind, value = element[0], element[-1]
+        if kind in ("g", "c") and len(element) == 4:
+            a, b = element[1:3]
+            admittance = value if kind == "g" else s * value
+            stamp(a, a, admittance)
+            stamp(b, b, admittance)
+            stamp(a, b, -admittance)
+            stamp(b, a, -admittance)
+        elif kind == "gm" and len(element) == 6:
+            drain, source, gate, control = element[1:5]
+            for row, row_sign in ((drain, 1), (source, -1)):
+                for column, column_sign in ((gate, 1), (control, -1)):
+                    stamp(row, column, row_sign * column_sign * value)
+        else:
+            raise ModelError(f"unknown small-signal element {element!r}")
+
+    k = index[port]
+    numerator = sp.Poly(sp.expand(matrix.adjugate()[k, k]), s)
+    denominator = sp.Poly(sp.expand(matrix.det()), s)
+    if numerator.degree() != 1 or denominator.degree() != 2:
+        raise ModelError(f"impedance is not two poles and one zero: {numerator} / {denominator}")
+    x, r = numerator.all_coeffs()
+    a, b, c = denominator.all_coeffs()
+    return {"R": r / c, "X": x / c, "A": a / c, "B": b / c, "C": c / c}
+
+
+def scaled(terms):
+    """Coefficients divided by C, as nodal() gives them."""
+    return {name: value / terms["C"] for name, value in terms.items()}
+
+
 @lru_cache(maxsize=1)
 def _numeric():
     terms = coefficients()
