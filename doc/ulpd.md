@@ -66,4 +66,4 @@ tests/test_ulpd_model.py holds the derivation to the hand resistance within 0.1%
 
 A second derivation, `fesmixcells.sizing.ulpd.nodal`, stamps each element of a small-signal netlist where the netlist puts it and solves the nodal matrix with sympy, without the roles that the first derivation gives the two devices. Stamped from the cell's own netlist with the model's symbols, it equals the first derivation coefficient by coefficient. Stamped from each device's operating point in the tt case (`operating_point.small_signal`), it gives the same coefficients within 1e-6 as the model parameters do, so the folding of junctions and wiring into the model's slots is held as well. It uses sympy alone, so lcapy is not needed.
 
-Three cases of the .ac comparison are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. The coefficient comparison against the second derivation catches the exchange of gm and gds and the exchange of the gate-drain slots (more than 1% apart in a coefficient, 8.2% in the tt case). It cannot catch the exchange of every parameter, which describes the same circuit with A and K exchanged and gives the same coefficients. Exchanging only gm, or doubling either capacitance group, is caught by both.
+Three cases of the .ac comparison are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. The coefficient comparison against the second derivation catches the exchange of gm and gds and the exchange of the gate-drain slots (more than 1% apart in a coefficient, which the test requires). It cannot catch the exchange of every parameter, which describes the same circuit with A and K exchanged and gives the same coefficients. Exchanging only gm, or doubling either capacitance group, is caught by both.
