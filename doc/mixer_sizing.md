@@ -45,6 +45,25 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 
 The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (41, so 1.025 mA). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.835 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
+The committed table gives the following devices. Every transistor width is the total of its fingers.
+
+| Part | Devices |
+|---|---|
+| RF pair | two nfet_01v8 of 140 um in 56 fingers of 2.5 um, L = 0.15 um |
+| degeneration | 28 res_high_po_1p41 of 1.835 um on each side |
+| quad | four nfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
+| ULPD | nfet_01v8 of 7 um in one finger and pfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
+| bleed | two pfet_01v8 of 205 um in 41 fingers of 5 um, L = 1 um, each under a cascode of 41 um in 41 fingers, L = 0.15 um |
+| bleed reference | pfet_01v8 of 10 um in 2 fingers, L = 1 um, under a cascode of 2 um in 2 fingers, L = 0.15 um |
+| RF replica | nfet_01v8 of 5 um in 2 fingers, L = 0.15 um, over one degeneration unit, under a cascode of 2.5 um in 2 fingers |
+| LO replica | nfet_01v8 diode of 2.5 um in 2 fingers, L = 0.15 um, over a res_high_po_1p41 of 50.965 um |
+| mirror | 4 um fingers of L = 2 um: the IREF diode 8, the pfet bias 2, the bleed bias 4 and the cascode bias 1 nfet fingers, the pfet diode 4, the RF replica output 10 and the LO replica output 4 pfet fingers |
+| cascode gate | pfet_01v8 diode of 1 um, L = 1 um |
+| trim | 4 um fingers of L = 2 um: ITRIM diode 20 and output 2 nfet fingers, pfet diode 4 and return 2 pfet fingers |
+| gate bias | two res_high_po_1p41 of 346.62 um |
+| coupling | four cap_mim_m3_2 squares of 15.665 um on each side |
+| decoupling | cap_mim_m3_2 squares of 20 um on VB, VBB and LOCM, and of 10 um on VBC |
+
 The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 
 | Term | Source |
