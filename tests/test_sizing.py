@@ -37,7 +37,8 @@ def test_drawn_rs_moves_with_the_resistor_corner(tmp_path):
     table = sizes.read()
     high = sizing.figures(CORNERS["ss_cold"], sizing.simulate(CORNERS["ss_cold"], tmp_path / "ss", table))["rs_ohm"]
     low = sizing.figures(CORNERS["ff_cold"], sizing.simulate(CORNERS["ff_cold"], tmp_path / "ff", table))["rs_ohm"]
-    assert high > 26 > 24 > low
+    nominal = sizing.DESIGN.degeneration
+    assert high > 1.05 * nominal > 0.95 * nominal > low
 
 
 def test_gain_formula_against_a_hand_calculation():
@@ -69,8 +70,8 @@ def test_planned_currents_from_the_mirror_ratios():
     # 100 uA * 2 / 8 / 4 = 6.25 uA a finger; 10 fingers into a 1 to 28 replica gives 1.75 mA
     currents = sizing.planned(sizes.read())
     assert currents["pair"] == pytest.approx(1.75e-3)
-    assert currents["bleed"] == pytest.approx(41 * 25e-6)
-    assert currents["quad"] == pytest.approx(1.75e-3 - 1.025e-3)
+    assert currents["bleed"] == pytest.approx(40 * 25e-6)
+    assert currents["quad"] == pytest.approx(1.75e-3 - 1.0e-3)
 
 
 def test_derive_refuses_a_replica_ratio_that_does_not_divide():

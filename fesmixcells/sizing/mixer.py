@@ -30,11 +30,11 @@ class Design:
     pair_current: float = 1.8e-3
     pair_finger_width_um: float = 2.5
     pair_width_um: float = 140.0
-    degeneration: float = 25.0
+    degeneration: float = 20.0
     degeneration_units: int = 28
     replica_ratio: int = 28
     replica_cascode_finger_um: float = 1.25
-    quad_current: float = 0.77e-3
+    quad_current: float = 0.79e-3
     quad_finger_width_um: float = 4.0
     quad_fingers: int = 4
     ulpd_nfet_um: float = 7.0
