@@ -48,8 +48,8 @@ whose cover is not built yet names its open item in signoff/pending.
        corner, and then the gain row after extraction.
      - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
        the prediction and the conv figure side by side at every corner
-       (doc/mixer_sizing.md), and the schematic conv bench gives 4.1 to
-       5.6 dB in ``signoff run signoff/mixer.toml``. C_X is not yet taken
+       (doc/mixer_sizing.md), and the schematic conv bench gives 4.6 to
+       6.1 dB in ``signoff run signoff/mixer.toml`` at commit 8a19556. C_X is not yet taken
        from an extraction, and the gain row after extraction waits for the
        layout (``plan:mixer:sizing``, ``mixer:spec:gain``).
    * - R3, noise at 125 C
@@ -129,7 +129,7 @@ whose cover is not built yet names its open item in signoff/pending.
        required.
      - The crossings study, and the quad current at every corner in the
        sizing report.
-     - Partly covered. Each bleed is 41 fingers of the bleed reference,
+     - Partly covered. Each bleed is 40 fingers of the bleed reference,
        mirrored from IREF, and the sizing report gives the pair, bleed and
        quad currents at every corner (doc/mixer_sizing.md). The crossings
        study is open, ``plan:mixer:crossings``.
@@ -142,8 +142,8 @@ whose cover is not built yet names its open item in signoff/pending.
        extraction, and the node-X factor includes every conductance at X.
      - The sizing report's quad current against the floor at every corner,
        and the gain row after extraction.
-     - Partly covered. The quad carries 0.71 to 0.76 mA a side against a
-       floor of 0.69 to 0.72 mA at every corner, and the node-X factor takes
+     - Partly covered. The quad carries 0.73 to 0.78 mA a side against a
+       floor of 0.68 to 0.72 mA at every corner, and the node-X factor takes
        the pair's, the bleed's and the idle quad device's conductances
        (doc/mixer_sizing.md). C_X is counted from the device capacitances and
        a 15 fF wiring allowance, not yet from an extraction,
@@ -165,5 +165,5 @@ whose cover is not built yet names its open item in signoff/pending.
        every corner's degeneration comes from an .op of the drawn bank.
      - R7's test of the drawn degeneration against .op at ss and ff.
      - Covered by the R7 test. The sizing uses the formula only to choose the
-       unit length (1.835 um for 28 units of 25 ohm), and every figure takes
+       unit length (1.225 um for 28 units of 20 ohm), and every figure takes
        the drawn Rs from the .op.

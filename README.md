@@ -50,7 +50,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 
 | Bench | Cell | What it prints |
 |---|---|---|
-| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the planned quad current of the mixer sizing (0.725 mA) |
+| ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the planned quad current of the mixer sizing (0.75 mA) |
 
 | conv (benches/conv) | mixer | gain_db, the differential IF peak at 250 MHz over the differential RF peak at 2.5 GHz, idd_ma, the mean supply current with IREF, and lo_if_db, the LO at the LO pins over the LO at the IF pins, from a coherent window of two 4 ns periods after 4 ns of start-up |
 

@@ -21,7 +21,7 @@ The schematic mixer is built from thirteen cells that the library writes from on
 
 All bias comes from IREF. The IREF diode is eight fingers, so each nfet mirror finger carries 12.5 uA. Two fingers feed a four-finger pfet diode, whose outputs give 6.25 uA a finger to the RF replica (10 fingers) and the LO replica (4 fingers). The RF replica is two of the pair's 2.5 um fingers over one of its 28 degeneration units, so the pair carries 28 times the replica current. The replica's drain is held near X by a cascode whose gate is LOCM, because the pair's short channel makes its current depend on the drain voltage. Its gate voltage VB reaches the pair gates through the 80 kohm resistors.
 
-The LO replica passes 25 uA through a quad replica diode and a res_high_po_1p41 of 0.30 V, so LOCM sits one quad gate-source voltage above that level and X sits near it. The bleed reference takes four nfet fingers (50 uA) into two pfet fingers, cascoded as the bleeds are, and each bleed is 41 such fingers. The cascode gate VBC comes from a narrow pfet diode to VDD, so that VBC follows the pfet threshold and both bleed devices stay saturated. A current into ITRIM is mirrored down by the bleed ratio into the bleed reference, so each bleed drops by about the current into ITRIM. The deck of tests/test_sizing.py gave 50.8 uA of drop for 50 uA at tt.
+The LO replica passes 25 uA through a quad replica diode and a res_high_po_1p41 of 0.30 V, so LOCM sits one quad gate-source voltage above that level and X sits near it. The bleed reference takes four nfet fingers (50 uA) into two pfet fingers, cascoded as the bleeds are, and each bleed is 40 such fingers. The cascode gate VBC comes from a narrow pfet diode to VDD, so that VBC follows the pfet threshold and both bleed devices stay saturated. A current into ITRIM is mirrored down by the bleed ratio into the bleed reference, so each bleed drops by about the current into ITRIM. The deck of tests/test_sizing.py gave 49.6 uA of drop for 50 uA at tt, at commit 8a19556.
 
 The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one finger only in ngspice's hsa mode. Every own run therefore writes `set ngbehavior=hsa` into its .spiceinit, as signoff's runs have it. Without it a replica of two fingers and the 56-finger pair fall in different bins, so the replica no longer sets the pair current. tests/test_sizing.py holds the two devices to 1% in current a finger.
 
@@ -32,9 +32,9 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | reference current | 100 uA |
 | pair current | 1.8 mA a side |
 | pair | 140 um in 2.5 um fingers, L = 0.15 um |
-| degeneration | 25 ohm of 28 parallel units |
+| degeneration | 20 ohm of 28 parallel units |
 | replica ratio | 28 |
-| quad current | 0.77 mA a side |
+| quad current | 0.79 mA a side |
 | quad | 4 fingers of 4 um, L = 0.15 um |
 | ULPD | nfet 7 um in one finger, pfet 16 um in four, L = 0.15 um |
 | bleed | 5 um fingers of L = 1 um, cascode 1 um fingers of L = 0.15 um |
@@ -43,17 +43,17 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | coupling | 2 pF in 4 units |
 | wiring at X | 15 fF |
 
-The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (41, so 1.025 mA). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.835 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
+The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
 The committed table gives the following devices. Every transistor width is the total of its fingers.
 
 | Part | Devices |
 |---|---|
 | RF pair | two nfet_01v8 of 140 um in 56 fingers of 2.5 um, L = 0.15 um |
-| degeneration | 28 res_high_po_1p41 of 1.835 um on each side |
+| degeneration | 28 res_high_po_1p41 of 1.225 um on each side |
 | quad | four nfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
 | ULPD | nfet_01v8 of 7 um in one finger and pfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
-| bleed | two pfet_01v8 of 205 um in 41 fingers of 5 um, L = 1 um, each under a cascode of 41 um in 41 fingers, L = 0.15 um |
+| bleed | two pfet_01v8 of 200 um in 40 fingers of 5 um, L = 1 um, each under a cascode of 40 um in 40 fingers, L = 0.15 um |
 | bleed reference | pfet_01v8 of 10 um in 2 fingers, L = 1 um, under a cascode of 2 um in 2 fingers, L = 0.15 um |
 | RF replica | nfet_01v8 of 5 um in 2 fingers, L = 0.15 um, over one degeneration unit, under a cascode of 2.5 um in 2 fingers |
 | LO replica | nfet_01v8 diode of 2.5 um in 2 fingers, L = 0.15 um, over a res_high_po_1p41 of 50.965 um |
@@ -79,71 +79,72 @@ The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 
 ## Results
 
-The tables come from `python -m fesmixcells.sizing.mixer --predict build/sizing` at commit a8ba758, ngspice 45 with the kit's combined models. The conv column is the conversion bench's own deck on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same gain and supply at every corner.
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/sizing` at commit 8a19556, ngspice 45 with the kit's combined models. The conv column is the conversion bench's own deck on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same gain and supply at every corner.
 
 | Corner | Rs (ohm) | gm (mS) | R_load (ohm) | C_gate (fF) | LO factor | predicted (dB) | conv (dB) | supply (mA) | LO to IF (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 25.02 | 22.04 | 380 | 171 | 0.960 | 5.89 | 5.36 | 3.93 | 94.2 |
-| tt_cold | 24.53 | 24.88 | 338 | 177 | 0.967 | 5.29 | 5.09 | 3.88 | 94.1 |
-| tt_hot | 26.07 | 18.97 | 435 | 166 | 0.947 | 6.25 | 5.47 | 3.98 | 94.9 |
-| ss_cold | 27.61 | 24.27 | 349 | 196 | 0.962 | 3.72 | 4.12 | 3.82 | 96.9 |
-| ss_hot | 29.35 | 18.32 | 448 | 178 | 0.941 | 5.29 | 4.72 | 3.93 | 97.6 |
-| ff_cold | 21.25 | 25.57 | 331 | 164 | 0.971 | 6.41 | 5.64 | 3.97 | 91.2 |
-| ff_hot | 22.57 | 19.43 | 420 | 162 | 0.946 | 6.35 | 5.34 | 4.05 | 92.8 |
+| tt | 20.00 | 22.08 | 375 | 176 | 0.958 | 6.41 | 5.83 | 3.93 | 93.8 |
+| tt_cold | 19.66 | 24.90 | 334 | 183 | 0.966 | 5.83 | 5.58 | 3.89 | 93.6 |
+| tt_hot | 20.74 | 19.01 | 429 | 171 | 0.946 | 6.77 | 5.94 | 3.97 | 94.5 |
+| ss_cold | 22.10 | 24.29 | 345 | 204 | 0.960 | 4.31 | 4.59 | 3.82 | 96.4 |
+| ss_hot | 23.34 | 18.38 | 442 | 184 | 0.939 | 5.79 | 5.15 | 3.93 | 97.2 |
+| ff_cold | 17.06 | 25.58 | 327 | 168 | 0.970 | 6.95 | 6.12 | 3.97 | 90.8 |
+| ff_hot | 18.00 | 19.44 | 416 | 166 | 0.945 | 6.85 | 5.81 | 4.04 | 92.3 |
 
-The schematic meets the targets before layout at every corner, at least 4 dB of gain (4.12 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction and the conv figure differ by at most 1.01 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
+The schematic meets the targets before layout at every corner, at least 4 dB of gain (4.59 dB at ss_cold) and at most 4.2 mA of supply (4.04 mA at ff_hot). The prediction and the conv figure differ by at most 1.04 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
 
 | Corner | pair (mA) | bleed (mA) | quad (mA) | C_X (fF) | floor (mA) |
 |---|---|---|---|---|---|
-| tt | 1.731 | 1.004 | 0.728 | 118.8 | 0.709 |
-| tt_cold | 1.704 | 0.994 | 0.710 | 118.4 | 0.706 |
-| tt_hot | 1.763 | 1.014 | 0.749 | 119.8 | 0.714 |
-| ss_cold | 1.720 | 0.991 | 0.728 | 120.2 | 0.717 |
-| ss_hot | 1.767 | 1.013 | 0.754 | 120.5 | 0.718 |
-| ff_cold | 1.710 | 0.996 | 0.714 | 115.4 | 0.688 |
-| ff_hot | 1.778 | 1.016 | 0.761 | 121.5 | 0.724 |
+| tt | 1.729 | 0.979 | 0.750 | 118.0 | 0.704 |
+| tt_cold | 1.702 | 0.969 | 0.732 | 117.7 | 0.702 |
+| tt_hot | 1.760 | 0.990 | 0.770 | 118.7 | 0.708 |
+| ss_cold | 1.720 | 0.967 | 0.753 | 119.7 | 0.713 |
+| ss_hot | 1.766 | 0.988 | 0.778 | 119.8 | 0.714 |
+| ff_cold | 1.705 | 0.972 | 0.733 | 114.5 | 0.683 |
+| ff_hot | 1.770 | 0.992 | 0.778 | 119.9 | 0.715 |
 
-The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. The quad carries it at every corner, with 0.6% to spare at tt_cold and 5% at ff_hot. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
+The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. The quad carries it at every corner, with 4.3% to spare at tt_cold and 9.0% at ss_hot. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
 
 The headroom stack at ss_cold, from the same .op, adds up to the 1.8 V supply.
 
 | Item at ss_cold | Volts | Saturation voltage |
 |---|---|---|
-| ULPD drop | 1.348 | |
-| quad drain to source | 0.204 | 0.112 |
-| pair drain to source | 0.200 | 0.086 |
-| degeneration | 0.047 | |
+| ULPD drop | 1.357 | |
+| quad drain to source | 0.199 | 0.113 |
+| pair drain to source | 0.206 | 0.086 |
+| degeneration | 0.038 | |
 | LOCM | 1.213 | |
 
 | Corner | ULPD drop (V) | quad VDS (V) | quad Vdsat (V) | pair VDS (V) | pair Vdsat (V) | degeneration (V) | LOCM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.201 | 0.373 | 0.124 | 0.183 | 0.104 | 0.043 | 1.115 |
-| tt_cold | 1.269 | 0.312 | 0.103 | 0.177 | 0.083 | 0.042 | 1.135 |
-| tt_hot | 1.114 | 0.443 | 0.152 | 0.197 | 0.133 | 0.046 | 1.102 |
-| ss_cold | 1.348 | 0.204 | 0.112 | 0.200 | 0.086 | 0.047 | 1.213 |
-| ss_hot | 1.182 | 0.347 | 0.165 | 0.219 | 0.137 | 0.052 | 1.176 |
-| ff_cold | 1.187 | 0.416 | 0.087 | 0.162 | 0.081 | 0.036 | 1.053 |
-| ff_hot | 1.071 | 0.517 | 0.141 | 0.171 | 0.132 | 0.040 | 1.025 |
+| tt | 1.209 | 0.367 | 0.126 | 0.189 | 0.104 | 0.035 | 1.115 |
+| tt_cold | 1.277 | 0.307 | 0.104 | 0.182 | 0.083 | 0.033 | 1.135 |
+| tt_hot | 1.124 | 0.437 | 0.154 | 0.203 | 0.133 | 0.037 | 1.102 |
+| ss_cold | 1.357 | 0.199 | 0.113 | 0.206 | 0.086 | 0.038 | 1.213 |
+| ss_hot | 1.192 | 0.340 | 0.167 | 0.226 | 0.136 | 0.041 | 1.176 |
+| ff_cold | 1.193 | 0.412 | 0.088 | 0.166 | 0.080 | 0.029 | 1.053 |
+| ff_hot | 1.078 | 0.513 | 0.142 | 0.177 | 0.131 | 0.032 | 1.025 |
 
 ## Trade
 
-Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME` with the settings given, run at commit a8ba758. The settings change only the design targets named, and the table of such a run goes into its own folder.
+Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME` with the settings given, run at commit 8a19556. The settings change only the design targets named, and the table of such a run goes into its own folder.
 
 | Name | Settings | conv gain (dB) | worst corner | supply at most (mA) | quad over floor | largest prediction error (dB) |
 |---|---|---|---|---|---|---|
-| base | quad_current=0.77e-3 | 4.12 to 5.64 | ss_cold | 4.05 | 1.006 to 1.051 | 1.01 |
-| quad70 | quad_current=0.70e-3 | 4.62 to 5.93 | ss_cold | 4.09 | 0.926 to 0.990 | 0.95 |
-| quad84 | quad_current=0.84e-3 | 3.59 to 5.35 | ss_cold | 4.02 | 1.084 to 1.129 | 1.10 |
-| pair160 | pair_width_um=160, replica_ratio=32, degeneration_units=32 | 3.88 to 5.58 | ss_cold | 4.08 | 0.967 to 1.006 | 0.99 |
-| cascode05 | bleed_cascode_length_um=0.5, bleed_cascode_finger_um=2.0 | 3.78 to 5.49 | ss_cold | 4.04 | 0.977 to 1.000 | 1.68 |
+| base | quad_current=0.79e-3 | 4.59 to 6.12 | ss_cold | 4.04 | 1.043 to 1.090 | 1.04 |
+| deg25 | degeneration=25, quad_current=0.77e-3 | 4.12 to 5.64 | ss_cold | 4.05 | 1.006 to 1.051 | 1.01 |
+| quad72 | quad_current=0.72e-3 | 5.09 to 6.40 | ss_cold | 4.08 | 0.963 to 1.026 | 0.97 |
+| quad86 | quad_current=0.86e-3 | 4.24 to 5.93 | ss_cold | 4.02 | 1.097 to 1.142 | 1.11 |
+| pair160 | pair_width_um=160, replica_ratio=32, degeneration_units=32 | 4.37 to 6.08 | ss_cold | 4.07 | 1.001 to 1.044 | 1.04 |
+| cascode05 | bleed_cascode_length_um=0.5, bleed_cascode_finger_um=2.0 | 4.25 to 5.98 | ss_cold | 4.03 | 1.012 to 1.039 | 1.69 |
 
-More bleed (quad70) buys about 0.5 dB but leaves the quad under its floor at every corner. Less bleed (quad84) clears the floor by 8% and loses the 4 dB target at ss_cold. The wider pair adds C_X faster than gain, and the longer bleed cascode adds about 10 fF at X. The base row is the committed sizing, the only one of the five that meets the gain target and the floor together.
+The base row is the committed sizing. More bleed (quad72) buys about 0.5 dB but leaves the quad under its floor at tt, tt_cold, ss_cold and ff_cold. Less bleed (quad86) clears the floor by 10% and keeps only 0.24 dB over the gain target. The 25 ohm degeneration of the planning points (deg25) costs about 0.5 dB and most of the floor margin, so the sizing spends IIP3 margin on a smaller degeneration, as the plan's Budgets section does. The IIP3 and noise of that choice are measured by the two-tone and noise benches, which come next. The wider pair adds C_X faster than gain, and the longer bleed cascode adds about 10 fF at X, and its prediction misses the conv figure by 1.69 dB at ff_hot.
 
 ## Open points
 
 - C_X takes a stated 15 fF of wiring. The floor of design review R9 asks for C_X from an extraction of the drawn rows, which waits for the layout (`plan:mixer:sizing`).
-- The margins are small. Gain is 0.12 dB over the 4 dB target at ss_cold, and the quad clears its floor by 0.6% at tt_cold.
-- R_load is taken at the planned quad current (0.725 mA), while the .op gives 0.710 to 0.761 mA.
+- The margins are small. Gain is 0.59 dB over the 4 dB target at ss_cold, and the quad clears its floor by 4.3% at tt_cold.
+- R_load is taken at the planned quad current (0.75 mA), while the .op gives 0.732 to 0.778 mA.
 - Noise, IIP3, offset and the crossing corners are not run here.
 
 ## Tests

@@ -22,7 +22,7 @@ Note that Z does not change when the two devices' parameters are exchanged. The 
 
 ## Parameters
 
-The `ulpd` bench (benches/ulpd.py) sinks the planned quad current of the mixer sizing from K (0.725 mA, from `fesmixcells.sizing.mixer.planned`) with A on the supply and runs one ngspice deck on the extracted cell. The deck prints the operating point of every finger, runs .ac from 10 MHz to 10 GHz at 20 points a decade, and sweeps the current by 1% either side for the DC slope. fesmixcells.sizing.operating_point reads the printed values and refuses a missing, repeated or unparsed one.
+The `ulpd` bench (benches/ulpd.py) sinks the planned quad current of the mixer sizing from K (0.75 mA, from `fesmixcells.sizing.mixer.planned`) with A on the supply and runs one ngspice deck on the extracted cell. The deck prints the operating point of every finger, runs .ac from 10 MHz to 10 GHz at 20 points a decade, and sweeps the current by 1% either side for the DC slope. fesmixcells.sizing.operating_point reads the printed values and refuses a missing, repeated or unparsed one.
 
 ngspice gives gm and gds at the internal drain and source, behind the diffusion resistances. The reader finds those resistances from the internal vbs and vds against the terminal voltages, because the body carries no current, and refers gm and gds to the terminals. Because each body sits on its own source, every other capacitance of the cell lies across one of the model's node pairs and is folded in.
 
@@ -36,29 +36,29 @@ The gate-to-drain capacitances are taken from the gate's row of the BSIM4 matrix
 
 ## Results
 
-The figures come from the sign-off run of signoff/primitives.toml at commit 4af7519, on the extracted ULPD cell at the mixer's sizes (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long). The coefficients at tt are the following.
+The figures come from the sign-off run of signoff/primitives.toml at commit 8a19556, on the extracted ULPD cell at the mixer's sizes (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long) and at the planned quad current of 0.75 mA. The coefficients at tt are the following.
 
 | Coefficient | Value at tt |
 |---|---|
-| R | 3436 ohm |
-| X | 1.94e-8 ohm s |
-| A | 7.10e-22 s^2 |
-| B | 1.85e-10 s |
-| C | 9.05 |
+| R | 3378 ohm |
+| X | 1.88e-8 ohm s |
+| A | 6.90e-22 s^2 |
+| B | 1.81e-10 s |
+| C | 9.02 |
 
 z_err_pct is the largest error of |Z| from 10 MHz to 10 GHz, and the stretch limit of ulpd_model is 10%. z_err_1g_pct is the same up to 1 GHz. z_err_matrix_pct is the error of a second nodal model with the same conductances and wiring, in which each device keeps its full capacitance matrix. dc_err_pct compares R/C with the DC slope.
 
 | Corner | z_err_pct | z_err_1g_pct | z_err_matrix_pct | R/C (ohm) | DC slope (ohm) | dc_err_pct |
 |---|---|---|---|---|---|---|
-| tt | 7.43 | 0.14 | 0.76 | 379.5 | 379.5 | 0.001 |
-| tt_cold | 6.74 | 0.11 | 0.70 | 338.0 | 338.0 | 0.000 |
-| tt_hot | 6.49 | 0.16 | 0.83 | 434.7 | 434.7 | 0.001 |
-| ss_cold | 6.80 | 0.12 | 0.71 | 348.9 | 348.9 | 0.003 |
-| ss_hot | 7.30 | 0.18 | 0.85 | 448.2 | 448.2 | 0.001 |
-| ff_cold | 6.87 | 0.12 | 0.70 | 331.3 | 331.3 | 0.000 |
-| ff_hot | 5.61 | 0.12 | 0.83 | 420.0 | 420.0 | 0.001 |
+| tt | 7.34 | 0.14 | 0.76 | 374.5 | 374.5 | 0.000 |
+| tt_cold | 6.66 | 0.11 | 0.70 | 333.7 | 333.7 | 0.002 |
+| tt_hot | 6.47 | 0.16 | 0.83 | 429.5 | 429.5 | 0.001 |
+| ss_cold | 6.72 | 0.12 | 0.71 | 344.5 | 344.5 | 0.002 |
+| ss_hot | 7.25 | 0.18 | 0.85 | 442.5 | 442.5 | 0.001 |
+| ff_cold | 6.78 | 0.12 | 0.70 | 327.0 | 327.0 | 0.004 |
+| ff_hot | 5.60 | 0.12 | 0.83 | 415.6 | 415.6 | 0.001 |
 
-The worst corner is tt at 7.43%, within the 10% stretch limit at every corner. The error grows towards 10 GHz and stays under 0.2% up to 1 GHz, which covers the IF band. The matrix model stays under 0.9% at every corner, so nearly all of the error comes from the reciprocal capacitors of the paper's form. BSIM4's drain row responds to the gate (cdg) differently from the gate row to the drain (cgd), most of all in the pfet, which is saturated. A run of the bench on the schematic netlist at tt (`signoff sim signoff/primitives.toml ulpd --corner tt --schematic`, at the same commit) gave 6.66%, so the extracted wiring adds less than a point. At 27 C and below the nfet is in its linear region (gds1 above gm1), and at 125 C it is near saturation, which is why R moves by a factor of two over the corners (2338 to 4800 ohm) while R/C moves by less than 40%. R/C is the R_load of the mixer sizing, which takes the same values from the schematic cell (doc/mixer_sizing.md).
+The worst corner is tt at 7.34%, within the 10% stretch limit at every corner. The error grows towards 10 GHz and stays under 0.2% up to 1 GHz, which covers the IF band. The matrix model stays under 0.9% at every corner, so nearly all of the error comes from the reciprocal capacitors of the paper's form. BSIM4's drain row responds to the gate (cdg) differently from the gate row to the drain (cgd), most of all in the pfet, which is saturated. A run of the bench on the schematic netlist at tt (`signoff sim signoff/primitives.toml ulpd --corner tt --schematic`, at the same commit) gave 6.55%, so the extracted wiring adds less than a point. At 27 C and below the nfet is in its linear region (gds1 above gm1), and at 125 C it is near saturation, which is why R moves by a factor of two over the corners (2306 to 4699 ohm) while R/C moves by about a third. R/C is the R_load of the mixer sizing, which takes the same values from the schematic cell (doc/mixer_sizing.md).
 
 ## Tests
 
