@@ -3,12 +3,9 @@
 from . import sizes
 from .netlist import Subcircuit, capacitor, mosfet, resistor
 from .primitives import ulpd
+from .sizes import nm
 
 PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
-
-
-def nm(um):
-    return sizes.nm(um)
 
 
 def fingers(table, section, count, width_key="finger_width_um", length_key="length_um"):
