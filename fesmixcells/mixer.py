@@ -15,8 +15,8 @@ def fingers(table, section, count, width_key="finger_width_um", length_key="leng
 
 def pair(table):
     cell = Subcircuit("mixer_pair", ("XP", "XN", "GP", "GN", "SP", "SN", "VSS"))
-    width, length = fingers(table, "pair", table["pair"]["fingers"])
     count = table["pair"]["fingers"]
+    width, length = fingers(table, "pair", count)
     cell.devices.append(mosfet("M1", "nfet", "XP", "GP", "SP", "VSS", width, length, count))
     cell.devices.append(mosfet("M2", "nfet", "XN", "GN", "SN", "VSS", width, length, count))
     return cell
