@@ -1,26 +1,14 @@
 import pytest
 
 from fesmixcells import mixer, schematic
+from fesmixcells.sizing.operating_point import body
 
 
 def parse(text):
-    """Top-level connections and each subcircuit's device lines of a SPICE text."""
-    top, bodies, current = set(), {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            current = fields[1]
-            bodies[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current == "mixer":
-            top.add((fields[0].lower(), tuple(fields[1:-1]), fields[-1]))
-        elif current:
-            bodies[current].append(line)
-    return top, bodies
+    """Top-level connections and each subcircuit's element lines of a SPICE text."""
+    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt ")]
+    top = {(words[0].lower(), tuple(words[1:-1]), words[-1]) for words in body(text, "mixer")}
+    return top, {name: list(body(text, name)) for name in names if name != "mixer"}
 
 
 def test_xschem_netlist_matches_the_reference(tmp_path):
