@@ -126,3 +126,202 @@ def conversion(path, f_rf, f_lo):
         "idd_ma": mean(time, waves["idd"], START, STOP) * 1e3,
         "lo_if_db": gain_db(tone_of("vlo", f_lo), tone_of("vif", f_lo)),
     }
+
+
+def read_raw(path):
+    """Vectors of a real, one-plot ngspice raw file written with filetype=ascii."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the raw file: {error.strerror}") from None
+
+    # header
+    fields, index = {}, 0
+    while index < len(lines) and lines[index].strip() not in ("Variables:",):
+        key, colon, value = lines[index].partition(":")
+        if not colon:
+            raise MeasureError(f"{path}:{index + 1}: not a raw header line: {lines[index].strip()[:60]!r}")
+        fields[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header gives no number of variables and points") from None
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, only real data is read")
+    if index + count + 1 >= len(lines) or lines[index + count + 1].strip() != "Values:":
+        raise MeasureError(f"{path}: the variable list is not {count} lines followed by Values:")
+
+    # variables, then each point's values one to a line
+    names = []
+    for number in range(index + 1, index + count + 1):
+        words = lines[number].split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise MeasureError(f"{path}:{number + 1}: not variable {len(names)}: {lines[number].strip()[:60]!r}")
+        names.append(words[1])
+    words = " ".join(lines[index + count + 2:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} words of values, {points * (count + 1)} expected")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: values that are not numbers") from None
+    if list(table[:, 0]) != list(range(points)):
+        raise MeasureError(f"{path}: points are not numbered 0 to {points - 1}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: value that is not finite")
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def noise(path):
+    """Input-referred noise density in nV/sqrt(Hz) and the static gain, from the noise bench's raw file.
+
+    The noise is the output density over the gain of the bench's own .ac run. ngspice's own input
+    referral must agree within 1%, or the noise analysis is driven from another source than the .ac.
+    """
+    vectors = read_raw(path)
+    try:
+        output, referred, gain = (vectors[name] for name in ("onoise_spectrum", "inoise_spectrum", "gain"))
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no vector {missing}") from None
+    if len(gain) != 1:
+        raise MeasureError(f"{path}: {len(gain)} frequency points, one expected")
+    output, referred, gain = float(output[0]), float(referred[0]), float(gain[0])
+    if not (output > 0 and referred > 0 and gain > 0):
+        raise MeasureError(f"{path}: noise and gain must be positive, got {output!r}, {referred!r} and {gain!r}")
+    density = output / gain
+    if abs(density / referred - 1) > 0.01:
+        raise MeasureError(f"{path}: output noise over the .ac gain is {density:.4g} V/sqrt(Hz), "
+                           f"ngspice refers {referred:.4g} to its input")
+    return {"vn_nv": density * 1e9, "static_gain_db": 20 * math.log10(gain)}
+
+
+def contributions(vectors):
+    """Each noise generator's share of the output noise power, from the vectors of a .noise run.
+
+    ngspice writes a device's total and its parts (`onoise.m.X` and `onoise.m.X.id`, or `onoise_r.X`
+    and `onoise_r.X_thermal`); only totals are kept, and they must add up to the output noise.
+    """
+    try:
+        total = float(vectors["onoise_spectrum"][0]) ** 2
+    except (KeyError, IndexError):
+        raise MeasureError("no output noise in the noise vectors") from None
+    names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
+    part = lambda name: any(name[:cut] in names for cut in range(len(name)) if name[cut] in "._")
+    shares = {name: float(vectors[name][0]) ** 2 / total for name in sorted(names) if not part(name)}
+    if not total > 0 or abs(sum(shares.values()) - 1) > 1e-3:
+        raise MeasureError(f"the generators add up to {sum(shares.values()):.4f} of the output noise power")
+    flicker = sum(float(vectors[name][0]) ** 2 for name in names if name.endswith("1overf")) / total
+    return shares, flicker
+
+
+# two-tone bench: start-up, then a coherent window of the tones' and the LO's common period
+TWOTONE_START = 300e-9
+TWOTONE_STOP = 400e-9
+FLOOR_MARGIN_DB = 20.0
+SLOPE_TOLERANCE = 0.3
+
+
+def hann_tone(time, values, frequency, start, stop):
+    """Peak amplitude at `frequency` over a whole number of its periods, Hann weighted.
+
+    The weighting keeps a slow drift of the bias inside the window from spreading a skirt
+    around the tones. A tone on a bin then leaks only into the two bins beside it.
+    """
+    whole(stop - start, 1 / frequency, f"the {frequency:g} Hz tone")
+    time, values, step = window(time, values, start, stop)
+    if frequency * step * 8 > 1:
+        raise MeasureError(f"{1 / (frequency * step):.3g} samples per period of {frequency:g} Hz, fewer than 8")
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (time - start) / (stop - start))
+    return float(2 * abs(np.sum(weight * values * np.exp(-2j * np.pi * frequency * time))) / np.sum(weight))
+
+
+def products(tones, lo, order):
+    """Every |n1 f1 + n2 f2 + m f_lo| with |n1| + |n2| and |m| each at most `order`."""
+    first, second = tones
+    return {abs(n1 * first + n2 * second + m * lo)
+            for n1 in range(-order, order + 1) for n2 in range(-order, order + 1) if abs(n1) + abs(n2) <= order
+            for m in range(-order, order + 1)}
+
+
+def floor_bins(tones, lo, step, top, order=5):
+    """Bins from `step` to `top` that hold no product up to `order`, nor lie beside one."""
+    taken = {round(product / step) for product in products(tones, lo, order)}
+    return [k * step for k in range(1, round(top / step) + 1) if not taken & {k - 1, k, k + 1}]
+
+
+def third_order(time, vif, vrf, f_rf, f_rf2, f_lo, r_ref):
+    """Tones, IM3 products and floor of one two-tone run."""
+    start, stop = TWOTONE_START, TWOTONE_STOP
+    step = 1 / (stop - start)
+    level = lambda values, frequency: hann_tone(time, values, frequency, start, stop)
+    inputs = [dbm(level(vrf, frequency), r_ref) for frequency in (f_rf, f_rf2)]
+    if abs(inputs[0] - inputs[1]) > 0.1:
+        raise MeasureError(f"the tones differ: {inputs[0]:.2f} and {inputs[1]:.2f} dBm")
+    lower, upper = abs(f_rf - f_lo), abs(f_rf2 - f_lo)
+    sides = {
+        "lower": (level(vif, lower), level(vif, abs(2 * f_rf - f_rf2 - f_lo))),
+        "upper": (level(vif, upper), level(vif, abs(2 * f_rf2 - f_rf - f_lo))),
+    }
+    bins = floor_bins((f_rf, f_rf2), f_lo, step, 4 * max(lower, upper))
+    if not bins:
+        raise MeasureError("no bin is free of products for the floor")
+    floor = max(level(vif, frequency) for frequency in bins)
+    return {"input_dbm": sum(inputs) / 2, "sides": sides, "floor": floor}
+
+
+def margin(product, floor):
+    if not product > 0:
+        return -math.inf
+    return 20 * math.log10(product / floor) if floor > 0 else math.inf
+
+
+def intercept(high, low):
+    """IIP3 in dBm from the worse IM3 product of the run at the higher input, with the slope check.
+
+    `high` and `low` are third_order()'s results of two runs at different input powers.
+    """
+    for run in (high, low):
+        for side, (fundamental, product) in run["sides"].items():
+            above = margin(product, run["floor"])
+            if not above >= FLOOR_MARGIN_DB:
+                raise MeasureError(f"the {side} IM3 product at {run['input_dbm']:.1f} dBm is {above:.1f} dB above "
+                                   f"the floor, {FLOOR_MARGIN_DB:g} dB needed")
+    drop = high["input_dbm"] - low["input_dbm"]
+    if not drop >= 1:
+        raise MeasureError(f"the runs are {drop:.2f} dB apart in input, at least 1 dB needed for the slope")
+
+    figures = {}
+    for side in ("lower", "upper"):
+        slope = 20 * math.log10(high["sides"][side][1] / low["sides"][side][1]) / drop
+        if abs(slope - 3) > SLOPE_TOLERANCE:
+            raise MeasureError(f"the {side} IM3 product grows {slope:.2f} dB per dB of input, not 3 within "
+                               f"{SLOPE_TOLERANCE:g}")
+        fundamental, product = high["sides"][side]
+        figures[side] = (high["input_dbm"] + 10 * math.log10(fundamental / product), slope)
+    worse = min(figures, key=lambda side: figures[side][0])
+    return {"iip3_dbm": figures[worse][0], "im3_slope": figures[worse][1], "worse": worse,
+            "floor_margin_db": min(margin(run["sides"][side][1], run["floor"])
+                                   for run in (high, low) for side in ("lower", "upper"))}
+
+
+def twotone(high_path, low_path, f_rf, f_rf2, f_lo, r_ref):
+    runs = []
+    for path in (high_path, low_path):
+        time, waves = read_waveforms(path, ["vif", "vrf"])
+        runs.append(third_order(time, waves["vif"], waves["vrf"], f_rf, f_rf2, f_lo, r_ref))
+    return intercept(*runs)
+
+
+# offset bench: start-up, then 9 LO periods
+OFFSET_START = 4e-9
+OFFSET_STOP = 8e-9
+
+
+def offset(path, f_lo):
+    """Mean differential IF voltage in mV over whole LO periods of the offset bench's window."""
+    time, waves = read_waveforms(path, ["vif"])
+    whole(OFFSET_STOP - OFFSET_START, 1 / f_lo, "the LO")
+    return {"vos_mv": mean(time, waves["vif"], OFFSET_START, OFFSET_STOP) * 1e3}
