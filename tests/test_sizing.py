@@ -138,3 +138,39 @@ def test_replica_and_pair_share_a_bin(tmp_path):
     result = subprocess.run(["ngspice", "-b", "bin.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
     pair, copy = (float(word) for word in result.stdout.split("currents = ")[1].split()[:2])
     assert pair / table["pair"]["fingers"] == pytest.approx(copy / replica, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_worst_corner_of_each_trade_figure(first, second):
+    low = {"conv_gain_db": 4.5, "conv_idd_ma": 3.9, "noise_vn_nv": 2.7, "twotone_iip3_dbm": 2.5, "quad_ma": 0.74,
+           "floor_ma": 0.70}
+    high = {"conv_gain_db": 6.0, "conv_idd_ma": 4.1, "noise_vn_nv": 3.2, "twotone_iip3_dbm": 4.0, "quad_ma": 0.78,
+            "floor_ma": 0.71}
+    row = sizing.worst({first: low, second: high})
+    assert row["corners"] == {"conv_gain_db": first, "conv_idd_ma": second, "noise_vn_nv": second,
+                              "twotone_iip3_dbm": first, "quad_margin": first, "noise_ff_hot": "ff_hot"}
+    assert row["noise_ff_hot"] == (high if second == "ff_hot" else low)["noise_vn_nv"]
+    assert row["quad_margin"] == pytest.approx(0.74 / 0.70)
+
+
+def test_trade_figure_missing_at_one_corner_fails():
+    figures = {"conv_gain_db": 4.5, "quad_ma": 0.74, "floor_ma": 0.70}
+    with pytest.raises(sizing.SizingError, match="conv_gain_db is missing at ff_hot"):
+        sizing.worst({"tt": figures, "ff_hot": {"quad_ma": 0.74, "floor_ma": 0.70}})
+
+
+def test_noise_groups_by_instance():
+    shares = {"onoise.m.xdut.xpair.xm1.msky130_fd_pr__nfet_01v8": 0.5,
+              "onoise.m.xdut.xloadp.xmn.msky130_fd_pr__nfet_01v8": 0.1,
+              "onoise.m.xdut.xloadn.xmn.msky130_fd_pr__nfet_01v8": 0.1,
+              "onoise.m.xdut.xloadp.xmp.msky130_fd_pr__pfet_01v8": 0.05,
+              "onoise_r.xdut.xdegeneration.xrp0.x0.rbody": 0.25}
+    groups = sizing.grouped(shares, 0.2)
+    assert groups["RF pair"] == 0.5 and groups["ULPD nfet"] == pytest.approx(0.2)
+    assert groups["ULPD pfet"] == 0.05 and groups["degeneration"] == 0.25
+    assert groups["flicker, all devices"] == 0.2 and groups["quad"] == 0
+
+
+def test_noise_outside_every_group_fails():
+    with pytest.raises(sizing.SizingError, match="in no group"):
+        sizing.grouped({"onoise_r.rsource": 1.0}, 0.0)

@@ -30,6 +30,7 @@ class Design:
     pair_current: float = 1.8e-3
     pair_finger_width_um: float = 2.5
     pair_width_um: float = 140.0
+    pair_length_um: float = 0.15
     degeneration: float = 20.0
     degeneration_units: int = 28
     replica_ratio: int = 28
@@ -48,6 +49,8 @@ class Design:
     pfet_reference_fingers: int = 4
     bleed_bias_fingers: int = 4
     bleed_reference_fingers: int = 2
+    bleed_finger_width_um: float = 5.0
+    bleed_length_um: float = 1.0
     bleed_cascode_finger_um: float = 1.0
     bleed_cascode_length_um: float = 0.15
     lo_replica_current: float = 25e-6
@@ -111,7 +114,8 @@ def derive(design=DESIGN):
         },
         "cascode_bias": {"width_um": 1.0, "length_um": 1.0},
         "bleed": {
-            "finger_width_um": 5.0, "length_um": 1.0, "reference_fingers": design.bleed_reference_fingers,
+            "finger_width_um": design.bleed_finger_width_um, "length_um": design.bleed_length_um,
+            "reference_fingers": design.bleed_reference_fingers,
             "fingers": bleed_fingers, "cascode_finger_width_um": design.bleed_cascode_finger_um,
             "cascode_length_um": design.bleed_cascode_length_um,
         },
@@ -119,7 +123,8 @@ def derive(design=DESIGN):
             "input_fingers": bleed_ratio, "output_fingers": 2,
             "mirror_fingers": 4, "return_fingers": 2,
         },
-        "pair": {"finger_width_um": design.pair_finger_width_um, "fingers": pair_fingers, "length_um": 0.15},
+        "pair": {"finger_width_um": design.pair_finger_width_um, "fingers": pair_fingers,
+                 "length_um": design.pair_length_um},
         "rf_replica": {
             "fingers": replica_fingers, "cascode_finger_width_um": design.replica_cascode_finger_um,
             "cascode_fingers": 2, "resistor_units": design.degeneration_units // design.replica_ratio,
@@ -147,7 +152,6 @@ def derive(design=DESIGN):
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "mixer.limits.toml"
-BENCH = ROOT / "benches" / "conv" / "conv.sp"
 SPICEINIT = operating_point.SPICEINIT
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
@@ -175,12 +179,13 @@ def corners(path=LIMITS):
         raise SizingError(f"cannot read the corners of {path}: {error}") from None
 
 
-def header(corner):
-    """Models, temperature and parameters of one corner, as signoff gives them."""
+def header(corner, seed=None):
+    """Models, temperature and parameters of one corner, as signoff gives them; with a seed, one mismatch sample."""
     base = kit_root() / "libs.tech" / "combined"
     process, res, cap = corner["process"], corner.get("res", "nom"), corner.get("cap", "nom")
     lines = [f"* {corner['name']}"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines.append(f".param MC_MM_SWITCH={0 if seed is None else 1}")
+    lines.append(".param MC_PR_SWITCH=0")
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
              f"continuous/parameters_cap_{cap}.spice"]
@@ -188,6 +193,8 @@ def header(corner):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice", f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
     lines += [f".include {base / name}" for name in files]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {corner['temp']}")
     lines.append(f".param vdd={corner['vdd']}")
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
@@ -309,21 +316,82 @@ def simulate(corner, folder, table, design=DESIGN):
     return values
 
 
-def conversion(corner, folder, table):
-    """The conversion bench's figures at one corner, from the bench's own deck on the schematic."""
+BENCHES = {
+    "conv": lambda folder, params: measure.conversion(folder / "conv.txt", params["f_rf"], params["f_lo"]),
+    "noise": lambda folder, params: measure.noise(folder / "noise.raw"),
+    "twotone": lambda folder, params: measure.twotone(folder / "twotone.txt", folder / "twotone_low.txt",
+                                                      params["f_rf"], params["f_rf2"], params["f_lo"],
+                                                      params["r_ref"]),
+}
+
+
+def bench(name, corner, folder, table, deck=None):
+    """One bench's figures at one corner, from its own deck (or a copy given as text) on the schematic."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(mixer.netlist(table))
-    title, body = BENCH.read_text().split("\n", 1)
-    (folder / "conv.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
-    ngspice(folder, "conv.sp")
-    params = corner["params"]
+    text = (ROOT / "benches" / name / f"{name}.sp").read_text() if deck is None else deck
+    title, body = text.split("\n", 1)
+    (folder / f"{name}.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
+    ngspice(folder, f"{name}.sp")
     try:
-        return measure.conversion(folder / "conv.txt", params["f_rf"], params["f_lo"])
+        return BENCHES[name](folder, corner["params"])
     except measure.MeasureError as error:
         raise SizingError(f"{corner['name']}: {error}") from None
+
+
+# a quad that switches fully loses 2/pi of the static gain
+SWITCHING_LOSS_DB = 20 * math.log10(math.pi / 2)
+SWITCHING_TOLERANCE_DB = 2.0
+
+
+def switched(static_gain_db, conv_gain_db):
+    """The static gain's excess over the conversion gain and pi/2, refused beyond the tolerance."""
+    excess = static_gain_db - conv_gain_db - SWITCHING_LOSS_DB
+    if not abs(excess) <= SWITCHING_TOLERANCE_DB:
+        raise SizingError(f"the static gain ({static_gain_db:.2f} dB) is {excess:+.2f} dB off the conversion gain "
+                          f"({conv_gain_db:.2f} dB) and pi/2, more than {SWITCHING_TOLERANCE_DB:g} dB, so the noise "
+                          "bench does not hold the quad switched")
+    return excess
+
+
+# noise generators by the mixer instance that holds them
+GROUPS = (
+    ("RF pair", ("xpair",)),
+    ("degeneration", ("xdegeneration",)),
+    ("gate bias resistors", ("xgate_bias",)),
+    ("bleed sources", ("xbleed",)),
+    ("quad", ("xquad",)),
+    ("ULPD nfet", ("xloadp.xmn", "xloadn.xmn")),
+    ("ULPD pfet", ("xloadp.xmp", "xloadn.xmp")),
+    ("mirror bank", ("xmirror",)),
+    ("replicas and trim", ("xrf_replica", "xlo_replica", "xtrim")),
+)
+
+
+def budget(path):
+    """Shares of the output noise power by group, and that of flicker noise, from a noise bench raw file."""
+    try:
+        shares, flicker = measure.contributions(measure.read_raw(path))
+    except measure.MeasureError as error:
+        raise SizingError(f"{path}: {error}") from None
+    return grouped(shares, flicker)
+
+
+def grouped(shares, flicker):
+    """Generator shares summed into the budget's groups; a generator outside every group is refused."""
+    groups = {name: 0.0 for name, _ in GROUPS}
+    for generator, share in shares.items():
+        where = generator.split(".", 2)[-1] if generator.startswith("onoise.") else generator.split(".", 1)[-1]
+        found = [name for name, instances in GROUPS
+                 if any(where.startswith(f"xdut.{instance}.") for instance in instances)]
+        if len(found) != 1:
+            raise SizingError(f"noise generator {generator} is in no group of the budget")
+        groups[found[0]] += share
+    groups["flicker, all devices"] = flicker
+    return groups
 
 
 def switching(amplitude, swing):
@@ -394,26 +462,33 @@ def figures(corner, values, design=DESIGN):
     }
 
 
-def predict(folder, table=None, design=DESIGN, jobs=None, bench=True):
-    """Figures at every locked corner, one ngspice run of one thread per corner at a time."""
+BUDGET_CORNERS = ("ss_hot", "ff_hot")
+
+
+def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone")):
+    """Figures at every locked corner, one ngspice run of one thread per corner and bench at a time."""
     table = sizes.read() if table is None else table
     found = corners()
-    jobs = jobs or min(2 * len(found), os.cpu_count() or 1)
+    jobs = jobs or os.cpu_count() or 1
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design) for corner in found]
-        benches = [pool.submit(conversion, corner, folder / corner["name"] / "conv", table) if bench else None
-                   for corner in found]
+        # longest runs first
+        runs = {(corner["name"], name): pool.submit(bench, name, corner, folder / corner["name"] / name, table)
+                for name in sorted(benches, key=lambda name: name != "twotone") for corner in found}
+        sizing_runs = {corner["name"]: pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design)
+                       for corner in found}
         results = {}
-        for corner, run, conv in zip(found, runs, benches):
-            row = figures(corner, run.result(), design)
-            if conv is not None:
-                figures_of_bench = conv.result()
-                row["conv_gain_db"] = figures_of_bench["gain_db"]
-                row["conv_idd_ma"] = figures_of_bench["idd_ma"]
-                row["conv_lo_if_db"] = figures_of_bench["lo_if_db"]
+        for corner in found:
+            row = figures(corner, sizing_runs[corner["name"]].result(), design)
+            for name in benches:
+                row.update({f"{name}_{key}": value for key, value in runs[corner["name"], name].result().items()
+                            if isinstance(value, float)})
+            if "conv" in benches and "noise" in benches:
+                row["switching_excess_db"] = row["noise_static_gain_db"] - row["conv_gain_db"] - SWITCHING_LOSS_DB
             results[corner["name"]] = row
-    return results
+    budgets = {name: budget(folder / name / "noise" / "noise.raw") for name in BUDGET_CORNERS
+               if "noise" in benches and name in results}
+    return results, budgets
 
 
 COLUMNS = {
@@ -422,10 +497,51 @@ COLUMNS = {
              ("conv_gain_db", "conv (dB)", 2), ("conv_idd_ma", "supply (mA)", 2), ("conv_lo_if_db", "LO to IF (dB)", 1)),
     "quad": (("pair_ma", "pair (mA)", 3), ("bleed_ma", "bleed (mA)", 3), ("quad_ma", "quad (mA)", 3),
              ("c_x_ff", "C_X (fF)", 1), ("floor_ma", "floor (mA)", 3)),
+    "noise": (("noise_vn_nv", "noise (nV/sqrt(Hz))", 2), ("noise_static_gain_db", "static gain (dB)", 2),
+              ("switching_excess_db", "static less conv and pi/2 (dB)", 2), ("twotone_iip3_dbm", "IIP3 (dBm)", 2),
+              ("twotone_im3_slope", "IM3 slope", 2), ("twotone_floor_margin_db", "IM3 over floor (dB)", 1)),
     "headroom": (("drop_v", "ULPD drop (V)", 3), ("quad_vds_v", "quad VDS (V)", 3), ("quad_vdsat_v", "quad Vdsat (V)", 3),
                  ("pair_vds_v", "pair VDS (V)", 3), ("pair_vdsat_v", "pair Vdsat (V)", 3),
                  ("degeneration_v", "degeneration (V)", 3), ("locm_v", "LOCM (V)", 3)),
 }
+
+
+# worst corner of each trade figure, and whether the least or the greatest value is the worse
+TRADE = (("conv_gain_db", "gain (dB)", 2), ("conv_idd_ma", "supply (mA)", 2), ("noise_vn_nv", "noise (nV/sqrt(Hz))", 2),
+         ("noise_ff_hot", "noise at ff_hot (nV/sqrt(Hz))", 2),
+         ("twotone_iip3_dbm", "IIP3 (dBm)", 2), ("quad_margin", "quad over floor", 3))
+WORSE = {"conv_gain_db": min, "conv_idd_ma": max, "noise_vn_nv": max, "twotone_iip3_dbm": min, "quad_margin": min}
+
+
+def worst(results):
+    """The worst value of each trade figure over the corners, with the corner that gave it, and the noise at ff_hot."""
+    row, where = {}, {}
+    if "noise_vn_nv" in results.get("ff_hot", {}):
+        row["noise_ff_hot"], where["noise_ff_hot"] = results["ff_hot"]["noise_vn_nv"], "ff_hot"
+    for key, pick in WORSE.items():
+        values = {corner: (figures["quad_ma"] / figures["floor_ma"] if key == "quad_margin" else figures.get(key))
+                  for corner, figures in results.items()}
+        missing = [corner for corner, value in values.items() if value is None]
+        if len(missing) == len(values):
+            continue
+        if missing:
+            raise SizingError(f"{key} is missing at {', '.join(missing)}")
+        corner = pick(values, key=values.get)
+        row[key], where[key] = values[corner], corner
+    row["corners"] = where
+    return row
+
+
+def trade_line(label, row):
+    cells = [f"{row[key]:.{digits}f} at {row['corners'][key]}" for key, _, digits in TRADE if key in row]
+    return "| " + " | ".join([label] + cells) + " |"
+
+
+def budget_table(budgets):
+    lines = ["| Group | " + " | ".join(budgets) + " |", "|---|" + "---|" * len(budgets)]
+    for group in next(iter(budgets.values())):
+        lines.append(f"| {group} | " + " | ".join(f"{100 * shares[group]:.1f}" for shares in budgets.values()) + " |")
+    return "\n".join(lines)
 
 
 def markdown(results, columns):
@@ -473,9 +589,12 @@ def main(argv=None):
         write(path, design)
         print(f"wrote {path}")
         if args.predict:
-            results = predict(args.predict, sizes.read(path), design)
+            results, budgets = predict(args.predict, sizes.read(path), design)
             for name, columns in COLUMNS.items():
                 print(f"\n{name}\n{markdown(results, columns)}")
+            if budgets:
+                print(f"\nnoise budget, share of the output noise power (%)\n{budget_table(budgets)}")
+            print(f"\ntrade\n{trade_line(Path(args.predict).name, worst(results))}")
     except (SizingError, sizes.SizesError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
