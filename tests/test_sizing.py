@@ -174,3 +174,17 @@ def test_noise_groups_by_instance():
 def test_noise_outside_every_group_fails():
     with pytest.raises(sizing.SizingError, match="in no group"):
         sizing.grouped({"onoise_r.rsource": 1.0}, 0.0)
+
+
+def test_crossings_take_the_typical_parameters():
+    found = {corner["name"]: corner for corner in sizing.crossings()}
+    assert (found["ss_cold_low_passives"]["res"], found["ff_hot_high_passives"]["res"]) == ("low", "high")
+    assert found["ff_hot_1v62"]["vdd"] == 1.62
+    assert all(corner["params"] == CORNERS["tt"]["params"] for corner in found.values())
+
+
+def test_crossings_without_a_typical_corner_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(sizing.SizingError, match="has no corner tt"):
+        sizing.crossings(path)

@@ -179,6 +179,19 @@ def corners(path=LIMITS):
         raise SizingError(f"cannot read the corners of {path}: {error}") from None
 
 
+def crossings(path=LIMITS):
+    """The crossings of the passives and of the supply, run once outside CI, with the typical corner's parameters."""
+    typical = next((corner for corner in corners(path) if corner["name"] == "tt"), None)
+    if typical is None:
+        raise SizingError(f"{path} has no corner tt")
+    common = {"params": typical["params"]}
+    return [
+        {"name": "ss_cold_low_passives", "process": "ss", "vdd": 1.8, "temp": -40, "res": "low", "cap": "low", **common},
+        {"name": "ff_hot_high_passives", "process": "ff", "vdd": 1.8, "temp": 125, "res": "high", "cap": "high", **common},
+        {"name": "ff_hot_1v62", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low", **common},
+    ]
+
+
 def header(corner, seed=None):
     """Models, temperature and parameters of one corner, as signoff gives them; with a seed, one mismatch sample."""
     base = kit_root() / "libs.tech" / "combined"
@@ -465,10 +478,10 @@ def figures(corner, values, design=DESIGN):
 BUDGET_CORNERS = ("ss_hot", "ff_hot")
 
 
-def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone")):
-    """Figures at every locked corner, one ngspice run of one thread per corner and bench at a time."""
+def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone"), found=None):
+    """Figures at every locked corner (or those found), one ngspice run of one thread per corner and bench at a time."""
     table = sizes.read() if table is None else table
-    found = corners()
+    found = corners() if found is None else found
     jobs = jobs or os.cpu_count() or 1
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -579,17 +592,22 @@ def main(argv=None):
     parser.add_argument("--predict", metavar="FOLDER", help="simulate every corner in FOLDER and print the report's tables")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="change a design target; the table then goes to FOLDER, not into the library")
+    parser.add_argument("--crossings", action="store_true",
+                        help="with --predict, simulate the crossings of the passives and the supply instead")
     args = parser.parse_args(argv)
     try:
         design = overrides(args.set)
         if args.set and not args.predict:
             raise SizingError("--set needs --predict, so that the library's table is left as it is")
+        if args.crossings and not args.predict:
+            raise SizingError("--crossings needs --predict")
         path = Path(args.predict) / "sizes.toml" if args.set else sizes.TABLE
         path.parent.mkdir(parents=True, exist_ok=True)
         write(path, design)
         print(f"wrote {path}")
         if args.predict:
-            results, budgets = predict(args.predict, sizes.read(path), design)
+            results, budgets = predict(args.predict, sizes.read(path), design,
+                                       found=crossings() if args.crossings else None)
             for name, columns in COLUMNS.items():
                 print(f"\n{name}\n{markdown(results, columns)}")
             if budgets:
