@@ -15,6 +15,7 @@ from .. import measure, mixer, sizes
 from ..kit import kit_root
 from . import operating_point, ulpd
 
+BOLTZMANN = 1.380649e-23
 # res_high_po_1p41 unit at tt: end resistance and resistance per um of length
 UNIT_END_OHM = 278.0
 UNIT_OHM_PER_UM = 230.0
@@ -456,6 +457,8 @@ def figures(corner, values, design=DESIGN):
     return {
         "rs_ohm": rs,
         "pair_gm_ms": gm * 1e3,
+        "pair_gmbs_ms": values["pair_gmbs"] * 1e3,
+        "coupling_factor": design.coupling / (design.coupling + c_gate),
         "r_load_ohm": values["r_load"],
         "c_gate_ff": c_gate * 1e15,
         "c_x_ff": c_x * 1e15,
@@ -501,7 +504,18 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
             results[corner["name"]] = row
     budgets = {name: budget(folder / name / "noise" / "noise.raw") for name in BUDGET_CORNERS
                if "noise" in benches and name in results}
+    for name, shares in budgets.items():
+        temperature = next(corner["temp"] for corner in found if corner["name"] == name)
+        shares["degeneration, by hand"] = degeneration_share(results[name], temperature)
     return results, budgets
+
+
+def degeneration_share(row, temperature):
+    """The degeneration's share of the noise power by hand: 4kT Rs a side at the source, where the
+    device answers with gm + gmbs, referred to the gate and through the coupling divider to the RF input."""
+    gm, gmbs = row["pair_gm_ms"], row["pair_gmbs_ms"]
+    referred = 2 * 4 * BOLTZMANN * (temperature + 273.15) * row["rs_ohm"] * ((gm + gmbs) / gm) ** 2
+    return referred / row["coupling_factor"] ** 2 / (row["noise_vn_nv"] * 1e-9) ** 2
 
 
 COLUMNS = {
