@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fesmixcells.measure import (MeasureError, floor_bins, intercept, peak_of_dbm, third_order,
-                                 TWOTONE_START, TWOTONE_STOP)
+from fesmixcells import mixer, sizes
+from fesmixcells.measure import (MeasureError, floor_bins, hann_tone, intercept, peak_of_dbm, read_waveforms,
+                                 third_order, TWOTONE_START, TWOTONE_STOP)
+from fesmixcells.sizing import mixer as sizing
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "twotone" / "post.py"
 F_RF, F_RF2, F_LO = 2.5e9, 2.52e9, 2.25e9
@@ -153,3 +155,24 @@ def test_post_without_a_tone_frequency_fails(tmp_path):
     result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                             env={**settings, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 2 and "SIGNOFF_F_RF" in result.stderr
+
+
+def test_one_tone_leaves_the_im3_bins_clear(tmp_path):
+    # the bench's first run with the second tone off: the bins two away from the IF tone hold only
+    # the drift of the bias, which must stay 90 dB under the tone
+    deck = (POST.parent / "twotone.sp").read_text()
+    first, second = "VRFPB RFPB 0 sin(0 {tone_peak / 2} {f_rf2})", "VRFNB RFNB 0 sin(0 {-tone_peak / 2} {f_rf2})"
+    assert first in deck and second in deck and "alterparam" in deck
+    deck = deck.replace(first, "VRFPB RFPB 0 0").replace(second, "VRFNB RFNB 0 0")
+    deck = deck[:deck.index("alterparam")] + ".endc\n.end\n"
+    corner = next(corner for corner in sizing.corners() if corner["name"] == "tt")
+    title, body = deck.split("\n", 1)
+    (tmp_path / ".spiceinit").write_text(sizing.SPICEINIT)
+    (tmp_path / "header.spice").write_text(sizing.header(corner))
+    (tmp_path / "cells.spice").write_text(mixer.netlist(sizes.read()))
+    (tmp_path / "twotone.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
+    sizing.ngspice(tmp_path, "twotone.sp")
+    time, waves = read_waveforms(tmp_path / "twotone.txt", ["vif", "vrf"])
+    level = lambda frequency: hann_tone(time, waves["vif"], frequency, TWOTONE_START, TWOTONE_STOP)
+    for frequency in (230e6, 270e6):
+        assert 20 * math.log10(level(frequency) / level(250e6)) < -90
