@@ -190,7 +190,7 @@ def test_crossings_without_a_typical_corner_fail(tmp_path):
         sizing.crossings(path)
 
 
-def test_degeneration_share_by_hand():
+def test_degeneration_share_in_closed_form():
     # 8kT Rs at 27 C is 6.630e-19 V2/Hz for 20 ohm; (24/20)^2 = 1.44; over 0.9^2 and 3 nV squared
     row = {"pair_gm_ms": 20.0, "pair_gmbs_ms": 4.0, "rs_ohm": 20.0, "coupling_factor": 0.9, "noise_vn_nv": 3.0}
     assert sizing.degeneration_share(row, 27) == pytest.approx(6.6304e-19 * 1.44 / 0.81 / 9e-18, rel=1e-4)

@@ -1,30 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from fesmixcells import measure
+from fesmixcells import measure, post
 
-
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        f_rf = float(os.environ["SIGNOFF_F_RF"])
-        f_lo = float(os.environ["SIGNOFF_F_LO"])
-    except KeyError as missing:
-        print(f"conv: {missing} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
-        print(f"conv: {error}", file=sys.stderr)
-        return 2
-    try:
-        figures = measure.conversion(folder / "conv.txt", f_rf, f_lo)
-    except measure.MeasureError as error:
-        print(f"conv: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+sys.exit(post.main("conv", lambda folder, f_rf, f_lo: measure.conversion(folder / "conv.txt", f_rf, f_lo),
+                   ("F_RF", "F_LO")))

@@ -506,12 +506,12 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
                if "noise" in benches and name in results}
     for name, shares in budgets.items():
         temperature = next(corner["temp"] for corner in found if corner["name"] == name)
-        shares["degeneration, by hand"] = degeneration_share(results[name], temperature)
+        shares["degeneration, closed form"] = degeneration_share(results[name], temperature)
     return results, budgets
 
 
 def degeneration_share(row, temperature):
-    """The degeneration's share of the noise power by hand: 4kT Rs a side at the source, where the
+    """The degeneration's share of the noise power in closed form: 4kT Rs a side at the source, where the
     device answers with gm + gmbs, referred to the gate and through the coupling divider to the RF input."""
     gm, gmbs = row["pair_gm_ms"], row["pair_gmbs_ms"]
     referred = 2 * 4 * BOLTZMANN * (temperature + 273.15) * row["rs_ohm"] * ((gm + gmbs) / gm) ** 2
