@@ -28,11 +28,15 @@ whose cover is not built yet names its open item in signoff/pending.
        Benches centre the LO on LOCM, and the noise and bandwidth benches hold
        LOP and LON at LOCM plus and minus 0.281 V. The noise bench prints its
        static gain.
-     - The noise bench's static_gain_db, compared once with conv.gain_db plus
-       3.9 dB.
-     - Open, ``plan:mixer:schematic``. The schematic mixer has DC-coupled LO
-       pins and the LOCM output, and its conv bench centres the LO on LOCM.
-       The noise bench that covers the finding is not written yet.
+     - The noise bench's static_gain_db, compared at tt with conv.gain_db
+       plus 3.92 dB within 2 dB by tests/test_noise.py, which also plants a
+       balanced LO (tests/faults/noise_lo_balanced.patch) and one held 50 mV
+       either side of LOCM (noise_lo_weak.patch).
+     - Covered on the schematic. The static gain exceeds conv and pi/2 by
+       0.58 to 1.52 dB at every corner (doc/mixer_sizing.md, from the sizing
+       run at commit b332047). The balanced LO leaves no gain, which the
+       noise measurement refuses, and the weak LO falls about 10 dB short,
+       which the switching check refuses.
    * - R2, conversion gain
      - The prototype's 3.0 dB had a 0.8 V LO, no coupling network, ideal bleed
        sources and no parasitics. The locked 0.56 V LO, the coupling divider,
@@ -48,8 +52,8 @@ whose cover is not built yet names its open item in signoff/pending.
        corner, and then the gain row after extraction.
      - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
        the prediction and the conv figure side by side at every corner
-       (doc/mixer_sizing.md), and the schematic conv bench gives 4.6 to
-       6.1 dB in ``signoff run signoff/mixer.toml`` at commit 8a19556. C_X is not yet taken
+       (doc/mixer_sizing.md), and the schematic conv bench gives 5.27 to
+       6.74 dB in ``signoff run signoff/mixer.toml`` at commit 3a03dce. C_X is not yet taken
        from an extraction, and the gain row after extraction waits for the
        layout (``plan:mixer:sizing``, ``mixer:spec:gain``).
    * - R3, noise at 125 C
@@ -62,11 +66,16 @@ whose cover is not built yet names its open item in signoff/pending.
        80 kohm, a separate bleed allocation, a smaller degeneration paid for
        from the IIP3 margin and more pair current. The schematic targets
        3.5 nV/sqrt(Hz) at the worst corner.
-     - A noise contribution table from the noise bench at ss_hot and ff_hot,
-       in the sizing report.
-     - Open, ``mixer:spec:noise``. The schematic mixer has the 2 pF coupling,
-       80 kohm gate bias resistors and a bleed of its own. The noise bench
-       and its contribution table are not written yet.
+     - The noise budget of doc/mixer_sizing.md, from the noise bench's own
+       generators at ss_hot and ff_hot in
+       ``python -m fesmixcells.sizing.mixer --predict build/sizing`` at
+       commit b332047, with the degeneration's share also in closed form.
+     - Covered on the schematic. The worst corner is ss_hot at
+       3.17 nV/sqrt(Hz), under the 3.5 nV/sqrt(Hz) target. The pair gives
+       61% of the output noise power, the bleed 13 to 15%, the degeneration
+       11 to 13%, the ULPD loads 9 to 12% and the gate bias resistors under
+       1%. The row after extraction waits for the layout
+       (``mixer:spec:noise``).
    * - R4, split-diffusion pair
      - The pseudo-differential RF pair has four diffusion nets (two sources on
        separate degeneration, X and Y). Strips shared between A and B fingers
@@ -132,7 +141,9 @@ whose cover is not built yet names its open item in signoff/pending.
      - Partly covered. Each bleed is 40 fingers of the bleed reference,
        mirrored from IREF, and the sizing report gives the pair, bleed and
        quad currents at every corner (doc/mixer_sizing.md). The crossings
-       study is open, ``plan:mixer:crossings``.
+       study runs on the schematic with ``--crossings``. The bleed tracks the
+       pair there, and the quad falls 1.2% under its floor at ss, -40 C with
+       low passives, which stays listed under ``plan:mixer:crossings``.
    * - R9, quad current floor
      - Every planning point left the quad 0.3 to 0.45 mA a side, under the
        plan's floor of 1.5 C_X A omega, and the sizing factor left out the
@@ -143,7 +154,7 @@ whose cover is not built yet names its open item in signoff/pending.
      - The sizing report's quad current against the floor at every corner,
        and the gain row after extraction.
      - Partly covered. The quad carries 0.73 to 0.78 mA a side against a
-       floor of 0.68 to 0.72 mA at every corner, and the node-X factor takes
+       floor of 0.68 to 0.71 mA at every corner, and the node-X factor takes
        the pair's, the bleed's and the idle quad device's conductances
        (doc/mixer_sizing.md). C_X is counted from the device capacitances and
        a 15 fF wiring allowance, not yet from an extraction,
@@ -154,9 +165,14 @@ whose cover is not built yet names its open item in signoff/pending.
      - medium
      - The third planning point records a second sizing. The schematic
        target stays 3.5 nV/sqrt(Hz).
-     - The noise bench at every corner, and the trade table in the sizing
-       report.
-     - Open, ``mixer:spec:noise``
+     - The noise bench at every corner in ``signoff run
+       signoff/mixer.toml``, and the trade table of doc/mixer_sizing.md
+       (fourteen sizings at commit 3472168, with the noise at ff_hot and the
+       IIP3 at its worst corner).
+     - Covered on the schematic. The chosen sizing (15 ohm of degeneration)
+       gives 2.25 to 3.17 nV/sqrt(Hz) with an IIP3 of at least 1.69 dBm, so
+       the schematic meets the noise target and an IIP3 of -1 dBm together.
+       The row after extraction waits for the layout (``mixer:spec:noise``).
    * - R11, unit formula
      - The unit formula 278 + 230 l ohm was said to be low for 0.5 um units,
        because the kit's head resistance has a voltage coefficient.
@@ -165,5 +181,5 @@ whose cover is not built yet names its open item in signoff/pending.
        every corner's degeneration comes from an .op of the drawn bank.
      - R7's test of the drawn degeneration against .op at ss and ff.
      - Covered by the R7 test. The sizing uses the formula only to choose the
-       unit length (1.225 um for 28 units of 20 ohm), and every figure takes
+       unit length (0.615 um for 28 units of 15 ohm), and every figure takes
        the drawn Rs from the .op.

@@ -29,7 +29,7 @@ In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meet
 | fesmixcells.sizes | the reader and checker of the sizes table, fesmixcells/sizing/mixer_sizes.toml |
 | fesmixcells.mixer | the mixer's cell netlists from the sizes table, and how the mixer joins them |
 | fesmixcells.schematic | the xschem symbol of each mixer cell, the generator of xschem/mixer.sch and the batch netlist of it |
-| fesmixcells.measure | the waveform reader, the single-bin tone measurement and the dBm referral of the benches |
+| fesmixcells.measure | the waveform and raw-file readers, the tone measurement, the dBm referral, the input-referred noise and its generators, the IIP3 with its floor and slope checks, and the IF offset of the benches |
 
 Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
 
@@ -44,7 +44,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the ring check and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also simulates every corner and prints the tables of doc/mixer_sizing.md.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of doc/mixer_sizing.md. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners.
 
 ## Benches
 
@@ -53,11 +53,14 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the planned quad current of the mixer sizing (0.75 mA) |
 
 | conv (benches/conv) | mixer | gain_db, the differential IF peak at 250 MHz over the differential RF peak at 2.5 GHz, idd_ma, the mean supply current with IREF, and lo_if_db, the LO at the LO pins over the LO at the IF pins, from a coherent window of two 4 ns periods after 4 ns of start-up |
+| noise (benches/noise) | mixer | vn_nv, the output noise density at 250 MHz over the gain of an .ac run from the differential RF input, with LOP and LON held at LOCM plus and minus half the LO peak, and static_gain_db, that gain |
+| twotone (benches/twotone) | mixer | iip3_dbm, from the worse IM3 product at 230 or 290 MHz for two tones of p_tone_dbm, im3_slope, its growth in dB per dB against a second run 5 dB lower, and floor_margin_db, the least height of an IM3 product over the floor, from a Hann-weighted 100 ns window after 300 ns of start-up |
+| offset (benches/offset) | mixer | vos_mv, the mean differential IF voltage over 9 LO periods after 4 ns of start-up, with the LO running and the RF inputs grounded |
 
-The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing and conv figures in doc/mixer_sizing.md.
+The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing, bench figures, noise budget and trade table in doc/mixer_sizing.md.
 
 ## Sign-off
 
 signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex, and runs the ulpd bench on the extracted ULPD at every corner for the stretch row ulpd_model. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
 
-signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv bench at every corner. Until the layout exists the gain and supply rows are met on the schematic only, and they stay in signoff/pending with the other rows that have no bench yet.
+signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv, noise and twotone benches at every corner and the offset bench on 40 mismatch samples at tt. Until the layout exists the gain, supply, noise, IIP3 and offset rows are met on the schematic only, and they stay in signoff/pending with the rows that wait for the layout and the Verilog-A model.

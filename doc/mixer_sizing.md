@@ -32,7 +32,7 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | reference current | 100 uA |
 | pair current | 1.8 mA a side |
 | pair | 140 um in 2.5 um fingers, L = 0.15 um |
-| degeneration | 20 ohm of 28 parallel units |
+| degeneration | 15 ohm of 28 parallel units |
 | replica ratio | 28 |
 | quad current | 0.79 mA a side |
 | quad | 4 fingers of 4 um, L = 0.15 um |
@@ -43,14 +43,14 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | coupling | 2 pF in 4 units |
 | wiring at X | 15 fF |
 
-The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
+The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (0.615 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
 The committed table gives the following devices. Every transistor width is the total of its fingers.
 
 | Part | Devices |
 |---|---|
 | RF pair | two nfet_01v8 of 140 um in 56 fingers of 2.5 um, L = 0.15 um |
-| degeneration | 28 res_high_po_1p41 of 1.225 um on each side |
+| degeneration | 28 res_high_po_1p41 of 0.615 um on each side |
 | quad | four nfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
 | ULPD | nfet_01v8 of 7 um in one finger and pfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
 | bleed | two pfet_01v8 of 200 um in 40 fingers of 5 um, L = 1 um, each under a cascode of 40 um in 40 fingers, L = 0.15 um |
@@ -79,80 +79,174 @@ The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 
 ## Results
 
-The tables come from `python -m fesmixcells.sizing.mixer --predict build/sizing` at commit 8a19556, ngspice 45 with the kit's combined models. The conv column is the conversion bench's own deck on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same gain and supply at every corner.
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/sizing` at commit b332047, ngspice 45 with the kit's combined models. The conv, noise and twotone columns are those benches' own decks on the schematic, and `signoff run signoff/mixer.toml` at commit 3a03dce gave the same figures at every corner.
 
 | Corner | Rs (ohm) | gm (mS) | R_load (ohm) | C_gate (fF) | LO factor | predicted (dB) | conv (dB) | supply (mA) | LO to IF (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.00 | 22.08 | 375 | 176 | 0.958 | 6.41 | 5.83 | 3.93 | 93.8 |
-| tt_cold | 19.66 | 24.90 | 334 | 183 | 0.966 | 5.83 | 5.58 | 3.89 | 93.6 |
-| tt_hot | 20.74 | 19.01 | 429 | 171 | 0.946 | 6.77 | 5.94 | 3.97 | 94.5 |
-| ss_cold | 22.10 | 24.29 | 345 | 204 | 0.960 | 4.31 | 4.59 | 3.82 | 96.4 |
-| ss_hot | 23.34 | 18.38 | 442 | 184 | 0.939 | 5.79 | 5.15 | 3.93 | 97.2 |
-| ff_cold | 17.06 | 25.58 | 327 | 168 | 0.970 | 6.95 | 6.12 | 3.97 | 90.8 |
-| ff_hot | 18.00 | 19.44 | 416 | 166 | 0.945 | 6.85 | 5.81 | 4.04 | 92.3 |
+| tt | 14.98 | 22.10 | 375 | 182 | 0.958 | 7.10 | 6.48 | 3.94 | 93.2 |
+| tt_cold | 14.78 | 24.92 | 334 | 190 | 0.966 | 6.55 | 6.24 | 3.90 | 93.0 |
+| tt_hot | 15.42 | 19.04 | 429 | 176 | 0.946 | 7.44 | 6.59 | 3.98 | 93.9 |
+| ss_cold | 16.60 | 24.32 | 345 | 213 | 0.959 | 5.09 | 5.27 | 3.84 | 95.8 |
+| ss_hot | 17.32 | 18.43 | 442 | 190 | 0.938 | 6.51 | 5.82 | 3.94 | 96.5 |
+| ff_cold | 12.87 | 25.59 | 327 | 173 | 0.970 | 7.63 | 6.74 | 3.98 | 90.2 |
+| ff_hot | 13.42 | 19.45 | 416 | 171 | 0.945 | 7.47 | 6.41 | 4.05 | 91.7 |
 
-The schematic meets the targets before layout at every corner, at least 4 dB of gain (4.59 dB at ss_cold) and at most 4.2 mA of supply (4.04 mA at ff_hot). The prediction and the conv figure differ by at most 1.04 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
+The schematic meets the gain and supply targets before layout at every corner, at least 4 dB of gain (5.27 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction and the conv figure differ by at most 1.06 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
 
 | Corner | pair (mA) | bleed (mA) | quad (mA) | C_X (fF) | floor (mA) |
 |---|---|---|---|---|---|
-| tt | 1.729 | 0.979 | 0.750 | 118.0 | 0.704 |
-| tt_cold | 1.702 | 0.969 | 0.732 | 117.7 | 0.702 |
-| tt_hot | 1.760 | 0.990 | 0.770 | 118.7 | 0.708 |
-| ss_cold | 1.720 | 0.967 | 0.753 | 119.7 | 0.713 |
-| ss_hot | 1.766 | 0.988 | 0.778 | 119.8 | 0.714 |
-| ff_cold | 1.705 | 0.972 | 0.733 | 114.5 | 0.683 |
-| ff_hot | 1.770 | 0.992 | 0.778 | 119.9 | 0.715 |
+| tt | 1.730 | 0.979 | 0.751 | 117.0 | 0.698 |
+| tt_cold | 1.703 | 0.969 | 0.734 | 116.9 | 0.697 |
+| tt_hot | 1.761 | 0.990 | 0.772 | 117.5 | 0.700 |
+| ss_cold | 1.725 | 0.967 | 0.757 | 119.1 | 0.710 |
+| ss_hot | 1.771 | 0.988 | 0.782 | 119.0 | 0.709 |
+| ff_cold | 1.704 | 0.972 | 0.733 | 113.5 | 0.676 |
+| ff_hot | 1.768 | 0.992 | 0.777 | 117.9 | 0.703 |
 
-The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. The quad carries it at every corner, with 4.3% to spare at tt_cold and 9.0% at ss_hot. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
+The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. The quad carries it at every corner, with 5.3% to spare at tt_cold and 10.3% at ss_hot. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
 
 The headroom stack at ss_cold, from the same .op, adds up to the 1.8 V supply.
 
 | Item at ss_cold | Volts | Saturation voltage |
 |---|---|---|
-| ULPD drop | 1.357 | |
-| quad drain to source | 0.199 | 0.113 |
-| pair drain to source | 0.206 | 0.086 |
-| degeneration | 0.038 | |
+| ULPD drop | 1.359 | |
+| quad drain to source | 0.198 | 0.114 |
+| pair drain to source | 0.215 | 0.086 |
+| degeneration | 0.029 | |
 | LOCM | 1.213 | |
 
 | Corner | ULPD drop (V) | quad VDS (V) | quad Vdsat (V) | pair VDS (V) | pair Vdsat (V) | degeneration (V) | LOCM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.209 | 0.367 | 0.126 | 0.189 | 0.104 | 0.035 | 1.115 |
-| tt_cold | 1.277 | 0.307 | 0.104 | 0.182 | 0.083 | 0.033 | 1.135 |
-| tt_hot | 1.124 | 0.437 | 0.154 | 0.203 | 0.133 | 0.037 | 1.102 |
-| ss_cold | 1.357 | 0.199 | 0.113 | 0.206 | 0.086 | 0.038 | 1.213 |
-| ss_hot | 1.192 | 0.340 | 0.167 | 0.226 | 0.136 | 0.041 | 1.176 |
-| ff_cold | 1.193 | 0.412 | 0.088 | 0.166 | 0.080 | 0.029 | 1.053 |
-| ff_hot | 1.078 | 0.513 | 0.142 | 0.177 | 0.131 | 0.032 | 1.025 |
+| tt | 1.210 | 0.367 | 0.126 | 0.197 | 0.104 | 0.026 | 1.115 |
+| tt_cold | 1.277 | 0.307 | 0.105 | 0.191 | 0.082 | 0.025 | 1.135 |
+| tt_hot | 1.124 | 0.437 | 0.154 | 0.212 | 0.132 | 0.027 | 1.102 |
+| ss_cold | 1.359 | 0.198 | 0.114 | 0.215 | 0.086 | 0.029 | 1.213 |
+| ss_hot | 1.194 | 0.339 | 0.167 | 0.236 | 0.136 | 0.031 | 1.176 |
+| ff_cold | 1.193 | 0.412 | 0.088 | 0.174 | 0.080 | 0.022 | 1.053 |
+| ff_hot | 1.077 | 0.513 | 0.142 | 0.185 | 0.130 | 0.024 | 1.025 |
+
+## Noise, IIP3 and offset
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| noise | .ac and .noise at 250 MHz in one deck, LOP and LON held at LOCM plus and minus 0.281 V, an ideal balun from one input source | vn_nv, the output density over the .ac gain, which must agree with ngspice's own input referral within 1%, and static_gain_db |
+| twotone | two transients of 400 ns, tones of p_tone_dbm each (-25 dBm) and then 5 dB lower, a Hann-weighted window from 300 to 400 ns | iip3_dbm from the worse IM3 product of the first run, im3_slope and floor_margin_db |
+| offset | a transient of 8 ns with the LO running and the RF inputs grounded, 40 mismatch samples at tt | vos_mv, the mean differential IF over 9 LO periods from 4 ns |
+
+The two-tone window is the 100 ns period of the three tones, so every product falls on a 10 MHz bin. The gate bias network (80 kohm behind 2 pF) settles with a time constant near 180 ns, and its drift modulates the IF tones. In exploratory runs with 4 ns of start-up, which are not committed, that drift spread a skirt from each tone into the IM3 bins, and the two IM3 products then grew by unequal slopes on either side of 3 (2.67 for the upper product at ff_cold). The bench therefore starts its window at 300 ns and weights it with a Hann window, under which a steady tone on a bin leaks only into the two bins beside it. tests/test_twotone.py runs the bench at tt with one tone and holds the bins two away from it (where the IM3 products fall) 90 dB under it. The IM3 product at 230 MHz is taken against the fundamental at 250 MHz, and that at 290 MHz against 270 MHz. The floor is the largest bin up to 1.08 GHz that lies neither on nor beside a product n1 f_rf + n2 f_rf2 + m f_lo with |n1| + |n2| and |m| each at most 5. Each product must stand 20 dB above it in both runs, and each must grow 3 dB per dB of input within 0.3.
+
+| Corner | noise (nV/sqrt(Hz)) | static gain (dB) | static less conv and pi/2 (dB) | IIP3 (dBm) | IM3 slope | IM3 over floor (dB) |
+|---|---|---|---|---|---|---|
+| tt | 2.59 | 11.30 | 0.90 | 3.76 | 2.99 | 51.8 |
+| tt_cold | 2.25 | 10.75 | 0.58 | 3.78 | 2.99 | 54.9 |
+| tt_hot | 3.09 | 11.82 | 1.31 | 3.40 | 2.98 | 53.2 |
+| ss_cold | 2.27 | 10.38 | 1.18 | 1.69 | 2.99 | 59.5 |
+| ss_hot | 3.17 | 11.23 | 1.49 | 2.58 | 2.98 | 56.1 |
+| ff_cold | 2.26 | 11.44 | 0.78 | 4.78 | 2.99 | 53.5 |
+| ff_hot | 3.06 | 11.85 | 1.52 | 3.54 | 2.99 | 56.0 |
+
+The schematic meets the noise and IIP3 targets before layout at every corner, at most 3.5 nV/sqrt(Hz) (3.17 at ss_hot) and at least -1 dBm (1.69 dBm at ss_cold). The static gain exceeds the conversion gain by pi/2 (3.92 dB) and 0.58 to 1.52 dB more, because the locked LO drive switches the quad softly (the LO factor above). tests/test_noise.py holds the excess at tt within 2 dB, which a quad held balanced or nearly so would miss (design review R1).
+
+The offset's sigma over the 40 samples is 4.27 mV at tt (`signoff run signoff/mixer.toml` at commit 3a03dce), against the 8 mV target. tests/test_offset.py runs one sample 100 ns longer and finds the mean over its last 4 ns within 0.05 mV of the bench's window.
+
+## Noise budget
+
+The budget comes from the noise bench's own generators at ss_hot and ff_hot, in the same sizing run. ngspice writes each device's noise at the output, and the shares of the output noise power are grouped by the mixer instance that holds each device. The shares add up to the output noise within 0.1%, and a generator outside every group is refused.
+
+| Group | ss_hot (%) | ff_hot (%) |
+|---|---|---|
+| RF pair | 61.2 | 60.7 |
+| degeneration | 13.3 | 10.8 |
+| gate bias resistors | 0.4 | 0.8 |
+| bleed sources | 14.6 | 13.3 |
+| quad | 1.5 | 2.6 |
+| ULPD nfet | 1.0 | 6.6 |
+| ULPD pfet | 8.0 | 5.2 |
+| mirror bank | 0.0 | 0.0 |
+| replicas and trim | 0.0 | 0.0 |
+| flicker, all devices | 14.1 | 18.8 |
+| degeneration, closed form | 12.9 | 9.7 |
+
+The mirror bank, the replicas and the trim reach the IF pins in common mode only, so they give nothing to the differential output. The last row is the degeneration's share in closed form, 4kT Rs a side at the source, where the device answers with gm + gmbs, referred through the coupling divider to the RF input. It agrees with the simulated share within 11%, so the body effect ((gm + gmbs)^2 / gm^2, 1.31 to 1.41 at these corners in the sizing deck's .op) and the divider (1.18 to 1.20 in power) account for nearly all of the difference from 8kT Rs.
+
+In the architecture's third planning point the pair gave 43 to 49% of the noise power at ff_hot, the ULPD loads 19 to 29% and flicker noise of all devices 22 to 26%. In this sizing the pair's share is larger (61%) and the loads' smaller (12% at ff_hot), because the smaller degeneration raises gm_eff and with it the gain that divides the load's noise. Flicker noise is 19% at ff_hot and 14% at ss_hot. The bleed sources give 13 to 15%.
 
 ## Trade
 
-Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME` with the settings given, run at commit 8a19556. The settings change only the design targets named, and the table of such a run goes into its own folder.
+Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME` with the settings given, run at commit 3472168. The settings change only the design targets named, around the committed sizing (base), and the table of each run goes into its own folder. Each figure is the worst over the seven corners, with the corner where it falls, and the noise at ff_hot is given as well.
 
-| Name | Settings | conv gain (dB) | worst corner | supply at most (mA) | quad over floor | largest prediction error (dB) |
+| Name | Settings | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | noise at ff_hot | IIP3 (dBm) | quad over floor |
+|---|---|---|---|---|---|---|---|
+| base | quad_current=0.79e-3 | 5.27 at ss_cold | 4.05 at ff_hot | 3.17 at ss_hot | 3.06 | 1.69 at ss_cold | 1.053 at tt_cold |
+| deg10 | degeneration=10, degeneration_units=56 | 6.02 at ss_cold | 4.05 at ff_hot | 3.03 at ss_hot | 2.95 | 0.80 at ss_cold | 1.062 at tt_cold |
+| deg20 | degeneration=20 | 4.59 at ss_cold | 4.04 at ff_hot | 3.32 at ss_hot | 3.18 | 2.46 at ss_cold | 1.044 at tt_cold |
+| deg25 | degeneration=25 | 3.95 at ss_cold | 4.04 at ff_hot | 3.47 at ss_hot | 3.31 | 3.13 at ss_cold | 1.033 at tt_cold |
+| deg30 | degeneration=30 | 3.34 at ss_cold | 4.05 at ff_hot | 3.62 at ss_hot | 3.43 | 3.70 at ss_cold | 1.021 at tt_cold |
+| quad72 | quad_current=0.72e-3 | 5.77 at ss_cold | 4.08 at ff_hot | 3.16 at ss_hot | 3.06 | 1.94 at ss_cold | 0.971 at tt_cold |
+| quad86 | quad_current=0.86e-3 | 4.93 at ss_cold | 4.02 at ff_hot | 3.17 at ss_hot | 3.07 | 1.49 at ss_cold | 1.107 at tt_cold |
+| pair120 | pair_width_um=120, replica_ratio=24, degeneration_units=48 | 4.71 at ss_cold | 4.25 at ff_hot | 3.25 at ss_hot | 3.11 | 1.57 at ss_cold | 1.224 at tt_cold |
+| pair160 | pair_width_um=160, replica_ratio=32, degeneration_units=32 | 5.08 at ss_cold | 4.08 at ff_hot | 3.11 at ss_hot | 3.02 | 1.39 at ss_cold | 1.010 at tt_cold |
+| pair_l018 | pair_length_um=0.18 | 4.98 at ff_hot | 4.10 at ff_hot | 3.40 at ff_hot | 3.40 | 1.43 at ss_cold | 1.030 at tt_cold |
+| bleed_l2 | bleed_length_um=2, bleed_finger_width_um=10 | 5.00 at ss_cold | 4.04 at ff_hot | 3.12 at ss_hot | 3.02 | 1.81 at ss_cold | 1.058 at tt_cold |
+| cascode05 | bleed_cascode_length_um=0.5, bleed_cascode_finger_um=2.0 | 4.94 at ss_cold | 4.03 at ff_hot | 3.06 at ss_hot | 2.96 | 1.43 at ss_cold | 1.021 at tt_cold |
+| ulpd_small | ulpd_nfet_um=6, ulpd_pfet_um=12 | 5.04 at ss_cold | 4.01 at ff_hot | 3.21 at ss_hot | 3.20 | -0.50 at ss_cold | 1.036 at tt_cold |
+| ulpd_large | ulpd_nfet_um=10, ulpd_pfet_um=20 | 4.77 at ss_cold | 4.07 at ff_hot | 3.19 at ss_hot | 3.06 | 3.40 at ss_cold | 1.064 at tt_cold |
+
+The point chosen is base, with 15 ohm of degeneration. It meets every target, with 1.27 dB of gain over 4 dB, 0.33 nV/sqrt(Hz) under 3.5, 2.69 dB of IIP3 over -1 dBm, 0.15 mA under 4.2 mA and 5.3% over the quad's floor. The sizing at commit 2adc239 had 20 ohm (deg20), which kept only 0.59 dB over the gain target. Each step of 5 ohm trades about 0.7 dB of gain against 0.8 dB of IIP3, so 10 ohm keeps only 1.80 dB of IIP3 margin, and 25 and 30 ohm miss the gain target. The gain is the figure that extraction is expected to lower most, because C_X and the gate's load grow with the wiring.
+
+- Bleed current. More bleed (quad72) adds 0.5 dB but leaves the quad 2.9% under its floor at tt_cold. Less bleed (quad86) costs 0.34 dB.
+- Pair width and length. The 160 um pair adds C_X and loses gain and IIP3 for 0.06 nV/sqrt(Hz) less noise. The 120 um pair loses 0.56 dB of gain, and its replica of 12 fingers plans 1.8 mA instead of 1.75 mA, so its supply is 4.25 mA. A 0.18 um pair moves the worst gain and noise to ff_hot (3.40 nV/sqrt(Hz)) and loses 0.26 dB of IIP3.
+- Bleed kind. A bleed of L = 2 um at twice the width (bleed_l2) lowers the noise by 0.05 nV/sqrt(Hz) and loses 0.27 dB of gain. A 0.5 um cascode (cascode05) gives the least noise of the bleed rows, loses 0.33 dB of gain, and its prediction misses conv by 1.71 dB at ff_hot. The resistor bleed was rejected in the architecture's third planning point, because its current does not track the pair's, and it is not run here.
+- ULPD size. The smaller load (6 and 12 um) misses the IIP3 target (-0.50 dBm at ss_cold), and its static gain exceeds conv and pi/2 by 2.20 dB at ss_cold, past the switching check's tolerance. The larger load (10 and 20 um) adds 1.7 dB of IIP3 and loses 0.5 dB of gain.
+
+## Degeneration sweep
+
+The degeneration rows of the trade (10 to 30 ohm, every other target unchanged) are compared at tt with the reference paper's Table I (Implementation of Ultra Low Power Diode load based Gilbert cell Mixer for Wireless Applications, Section IV), which varies a degeneration inductor from 1 to 20 nH at 2.5 GHz. OIP3 is IIP3 plus the conversion gain.
+
+| Degeneration | gain at tt (dB) | IIP3 at tt (dBm) | OIP3 at tt (dBm) | noise at tt (nV/sqrt(Hz)) |
+|---|---|---|---|---|
+| 10 ohm | 7.17 | 3.00 | 10.17 | 2.48 |
+| 15 ohm (base) | 6.48 | 3.76 | 10.24 | 2.59 |
+| 20 ohm | 5.83 | 4.41 | 10.24 | 2.71 |
+| 25 ohm | 5.22 | 4.97 | 10.19 | 2.82 |
+| 30 ohm | 4.64 | 5.43 | 10.07 | 2.94 |
+
+| Ls (nH), the paper's Table I | 1 | 5 | 10 | 15 | 20 |
+|---|---|---|---|---|---|
+| conversion gain (dB) | 7.782 | 6.591 | 4.217 | 2.005 | 0.171 |
+| IIP3 (dBm) | 8.996 | 11.490 | 12.854 | 14.319 | 15.807 |
+| OIP3 (dBm) | 16.778 | 18.081 | 17.071 | 16.324 | 15.978 |
+
+The trend is the paper's. More degeneration lowers the gain and raises the IIP3 by about as much, so the OIP3 stays within 0.2 dB here (within 2.1 dB in the paper). The paper's range is wider, 7.6 dB of gain against 2.5 dB here, and its IIP3 is higher. Its 0.18 um process, inductive degeneration and drive differ from this design, so only the trend is compared, and the sweep gates nothing.
+
+## Crossings
+
+`python -m fesmixcells.sizing.mixer --predict build/crossings --crossings` runs the same decks once at the crossings of the passives and of the supply, with the typical corner's parameters, at commit 3472168. These corners are not locked and are not run in CI.
+
+| Crossing | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | quad (mA) | floor (mA) |
 |---|---|---|---|---|---|---|
-| base | quad_current=0.79e-3 | 4.59 to 6.12 | ss_cold | 4.04 | 1.043 to 1.090 | 1.04 |
-| deg25 | degeneration=25, quad_current=0.77e-3 | 4.12 to 5.64 | ss_cold | 4.05 | 1.006 to 1.051 | 1.01 |
-| quad72 | quad_current=0.72e-3 | 5.09 to 6.40 | ss_cold | 4.08 | 0.963 to 1.026 | 0.97 |
-| quad86 | quad_current=0.86e-3 | 4.24 to 5.93 | ss_cold | 4.02 | 1.097 to 1.142 | 1.11 |
-| pair160 | pair_width_um=160, replica_ratio=32, degeneration_units=32 | 4.37 to 6.08 | ss_cold | 4.07 | 1.001 to 1.044 | 1.04 |
-| cascode05 | bleed_cascode_length_um=0.5, bleed_cascode_finger_um=2.0 | 4.25 to 5.98 | ss_cold | 4.03 | 1.012 to 1.039 | 1.69 |
+| ss, -40 C, low passives | 5.75 | 3.95 | 2.23 | 1.70 | 0.764 | 0.773 |
+| ff, 125 C, high passives | 6.40 | 3.94 | 3.10 | 4.20 | 0.754 | 0.640 |
+| ff, 125 C, 1.62 V | 5.47 | 3.92 | 3.09 | 1.82 | 0.743 | 0.730 |
 
-The base row is the committed sizing. More bleed (quad72) buys about 0.5 dB but leaves the quad under its floor at tt, tt_cold, ss_cold and ff_cold. Less bleed (quad86) clears the floor by 10% and keeps only 0.24 dB over the gain target. The 25 ohm degeneration of the planning points (deg25) costs about 0.5 dB and most of the floor margin, so the sizing spends IIP3 margin on a smaller degeneration, as the plan's Budgets section does. The IIP3 and noise of that choice are measured by the two-tone and noise benches, which come next. The wider pair adds C_X faster than gain, and the longer bleed cascode adds about 10 fF at X, and its prediction misses the conv figure by 1.69 dB at ff_hot.
+Every target holds at the crossings. One miss is listed. At ss, -40 C with low passives the quad carries 0.764 mA against a floor of 0.773 mA (1.2% under). The low LO replica resistor sets LOCM 89 mV lower than at ss_cold, so the pair works at 0.150 V of drain voltage and its drain capacitance raises C_X to 129.7 fF. The gain there is still 5.75 dB, so the miss is not mended before C_X comes from an extraction (`plan:mixer:crossings`).
 
 ## Open points
 
 - C_X takes a stated 15 fF of wiring. The floor of design review R9 asks for C_X from an extraction of the drawn rows, which waits for the layout (`plan:mixer:sizing`).
-- The margins are small. Gain is 0.59 dB over the 4 dB target at ss_cold, and the quad clears its floor by 4.3% at tt_cold.
-- R_load is taken at the planned quad current (0.75 mA), while the .op gives 0.732 to 0.778 mA.
-- Noise, IIP3, offset and the crossing corners are not run here.
+- The gain margin is 1.27 dB over the 4 dB target at ss_cold, and the quad clears its floor by 5.3% at tt_cold.
+- R_load is taken at the planned quad current (0.75 mA), while the .op gives 0.733 to 0.782 mA.
+- Every figure here is on the schematic. The rows after extraction wait for the layout.
 
 ## Tests
 
 | Test | What it holds |
 |---|---|
-| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula and the floor against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, and a missing ngspice or garbled limits file |
+| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula, the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file |
 | tests/test_sizes.py | the committed table against the generator, and a missing, garbled, incomplete or off-grid table and a size just under each kit minimum refused |
 | tests/test_mixer_cells.py | only the four kit devices, no multiplier, separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table |
 | tests/test_schematic.py | xschem's netlist of xschem/mixer.sch against the library's own mixer netlist, and the committed schematic against its generator |
 | tests/test_conv.py, tests/test_measure.py | the conv post script and the tone measurement on synthetic waveforms, and missing or garbled files |
+| tests/test_noise.py | the noise bench's own deck with a lone 1 kohm resistor in place of the mixer (sqrt(4kTR) within 1%) and with a 1 kohm and 3 kohm divider (referred through its gain of 0.75), the divider's shares against hand values, a missing generator, a garbled raw file and a gain from another drive refused, the static gain against conv and pi/2 at tt within 2 dB, the planted faults tests/faults/noise_lo_balanced.patch and noise_lo_weak.patch, and the switching check just inside and outside its tolerance |
+| tests/test_twotone.py | a cubic of known coefficients gives its IIP3 within 0.2 dB, IM3 products of unequal size in both orders give the worse, products 19.9 and 20.1 dB over the floor, slopes just inside and outside 3 plus or minus 0.3, a spur that does not scale, unequal tones and a product under the floor refused, the floor bins, the post script with missing or garbled runs, and one tone at tt that leaves the IM3 bins 90 dB under it |
+| tests/test_offset.py | the mean over whole LO periods of either sign, a window of part periods and a short run refused, the post script with missing or garbled runs, and one mismatch sample whose mean 100 ns later is within 0.05 mV |
