@@ -75,8 +75,12 @@ def whole(span, period, what):
         raise MeasureError(f"window of {span:g} s is {count:.6f} periods of {what}, not a whole number")
 
 
-def tone(time, values, frequency, start, stop, period=None):
-    """Peak amplitude at `frequency` over start <= t < stop, from one DFT bin by the rectangle rule."""
+def tone(time, values, frequency, start, stop, period=None, hann=False):
+    """Peak amplitude at `frequency` over start <= t < stop, from one DFT bin by the rectangle rule.
+
+    With `hann` the window is Hann weighted, which keeps a slow drift of the bias inside the window
+    from spreading a skirt around the tones. A tone on a bin then leaks only into the two bins beside it.
+    """
     if not frequency > 0:
         raise MeasureError(f"tone frequency must be positive, got {frequency!r}")
     whole(stop - start, 1 / frequency, f"the {frequency:g} Hz tone")
@@ -85,7 +89,8 @@ def tone(time, values, frequency, start, stop, period=None):
     time, values, step = window(time, values, start, stop)
     if frequency * step * 8 > 1:
         raise MeasureError(f"{1 / (frequency * step):.3g} samples per period of {frequency:g} Hz, fewer than 8")
-    return float(2 * abs(np.mean(values * np.exp(-2j * np.pi * frequency * time))))
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (time - start) / (stop - start)) if hann else np.ones_like(time)
+    return float(2 * abs(np.sum(weight * values * np.exp(-2j * np.pi * frequency * time))) / np.sum(weight))
 
 
 def mean(time, values, start, stop):
@@ -208,10 +213,12 @@ def contributions(vectors):
         total = float(vectors["onoise_spectrum"][0]) ** 2
     except (KeyError, IndexError):
         raise MeasureError("no output noise in the noise vectors") from None
+    if not total > 0:
+        raise MeasureError(f"output noise of {total!r} V2/Hz, not positive")
     names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
     part = lambda name: any(name[:cut] in names for cut in range(len(name)) if name[cut] in "._")
     shares = {name: float(vectors[name][0]) ** 2 / total for name in sorted(names) if not part(name)}
-    if not total > 0 or abs(sum(shares.values()) - 1) > 1e-3:
+    if abs(sum(shares.values()) - 1) > 1e-3:
         raise MeasureError(f"the generators add up to {sum(shares.values()):.4f} of the output noise power")
     flicker = sum(float(vectors[name][0]) ** 2 for name in names if name.endswith("1overf")) / total
     return shares, flicker
@@ -222,20 +229,6 @@ TWOTONE_START = 300e-9
 TWOTONE_STOP = 400e-9
 FLOOR_MARGIN_DB = 20.0
 SLOPE_TOLERANCE = 0.3
-
-
-def hann_tone(time, values, frequency, start, stop):
-    """Peak amplitude at `frequency` over a whole number of its periods, Hann weighted.
-
-    The weighting keeps a slow drift of the bias inside the window from spreading a skirt
-    around the tones. A tone on a bin then leaks only into the two bins beside it.
-    """
-    whole(stop - start, 1 / frequency, f"the {frequency:g} Hz tone")
-    time, values, step = window(time, values, start, stop)
-    if frequency * step * 8 > 1:
-        raise MeasureError(f"{1 / (frequency * step):.3g} samples per period of {frequency:g} Hz, fewer than 8")
-    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (time - start) / (stop - start))
-    return float(2 * abs(np.sum(weight * values * np.exp(-2j * np.pi * frequency * time))) / np.sum(weight))
 
 
 def products(tones, lo, order):
@@ -256,7 +249,7 @@ def third_order(time, vif, vrf, f_rf, f_rf2, f_lo, r_ref):
     """Tones, IM3 products and floor of one two-tone run."""
     start, stop = TWOTONE_START, TWOTONE_STOP
     step = 1 / (stop - start)
-    level = lambda values, frequency: hann_tone(time, values, frequency, start, stop)
+    level = lambda values, frequency: tone(time, values, frequency, start, stop, hann=True)
     inputs = [dbm(level(vrf, frequency), r_ref) for frequency in (f_rf, f_rf2)]
     if abs(inputs[0] - inputs[1]) > 0.1:
         raise MeasureError(f"the tones differ: {inputs[0]:.2f} and {inputs[1]:.2f} dBm")

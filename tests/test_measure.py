@@ -67,3 +67,12 @@ def test_dbm_by_hand():
 def test_gain_of_no_output_is_refused():
     with pytest.raises(MeasureError):
         gain_db(0, 0.01)
+
+
+def test_hann_window_leaks_a_tone_only_into_the_bins_beside_it():
+    time = 300e-9 + 1e-12 * np.arange(100_001)
+    values = 0.2 * np.cos(2 * np.pi * 250e6 * time + 0.4)
+    read = lambda frequency: tone(time, values, frequency, 300e-9, 400e-9, hann=True)
+    assert read(250e6) == pytest.approx(0.2, rel=1e-9)
+    assert read(240e6) == pytest.approx(0.1, rel=1e-6) and read(260e6) == pytest.approx(0.1, rel=1e-6)
+    assert read(230e6) < 1e-9 and read(270e6) < 1e-9

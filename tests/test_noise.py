@@ -56,6 +56,11 @@ def test_shares_of_the_divider_by_hand(tmp_path):
     assert flicker == 0
 
 
+def test_silent_output_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        contributions({"onoise_spectrum": [0.0], "onoise_r1": [0.0]})
+
+
 def test_missing_generator_fails(tmp_path):
     vectors = read_raw(run(tmp_path, "noise_divider.spice"))
     vectors = {name: value for name, value in vectors.items() if ".r2" not in name}

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from fesmixcells import mixer, sizes
-from fesmixcells.measure import (MeasureError, floor_bins, hann_tone, intercept, peak_of_dbm, read_waveforms,
-                                 third_order, TWOTONE_START, TWOTONE_STOP)
+from fesmixcells.measure import (MeasureError, floor_bins, intercept, peak_of_dbm, read_waveforms, third_order,
+                                 tone, TWOTONE_START, TWOTONE_STOP)
 from fesmixcells.sizing import mixer as sizing
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "twotone" / "post.py"
@@ -173,6 +173,6 @@ def test_one_tone_leaves_the_im3_bins_clear(tmp_path):
     (tmp_path / "twotone.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
     sizing.ngspice(tmp_path, "twotone.sp")
     time, waves = read_waveforms(tmp_path / "twotone.txt", ["vif", "vrf"])
-    level = lambda frequency: hann_tone(time, waves["vif"], frequency, TWOTONE_START, TWOTONE_STOP)
+    level = lambda frequency: tone(time, waves["vif"], frequency, TWOTONE_START, TWOTONE_STOP, hann=True)
     for frequency in (230e6, 270e6):
         assert 20 * math.log10(level(frequency) / level(250e6)) < -90
