@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fesmixcells import mixer, sizes
+from fesmixcells import sizes
 from fesmixcells.measure import MeasureError, mean, offset, read_waveforms
 from fesmixcells.sizing import mixer as sizing
 
@@ -72,12 +72,8 @@ def test_start_up_is_long_enough(tmp_path):
     # one mismatch sample, run 100 ns longer than the bench
     deck = (ROOT / "benches" / "offset" / "offset.sp").read_text()
     assert "tran 1p 8n 0 2p" in deck
-    title, body = deck.replace("tran 1p 8n 0 2p", "tran 1p 104n 0 2p").split("\n", 1)
-    (tmp_path / ".spiceinit").write_text(sizing.SPICEINIT)
-    (tmp_path / "header.spice").write_text(sizing.header(CORNERS["tt"], seed=1))
-    (tmp_path / "cells.spice").write_text(mixer.netlist(sizes.read()))
-    (tmp_path / "offset.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
-    subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=600)
+    deck = deck.replace("tran 1p 8n 0 2p", "tran 1p 104n 0 2p")
+    sizing.run_deck("offset", CORNERS["tt"], tmp_path, sizes.read(), deck=deck, seed=1)
     time, waves = read_waveforms(tmp_path / "offset.txt", ["vif"])
     early = offset(tmp_path / "offset.txt", 2.25e9)["vos_mv"]
     late = mean(time, waves["vif"], 100e-9, 104e-9) * 1e3

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fesmixcells import mixer, sizes
+from fesmixcells import sizes
 from fesmixcells.measure import (MeasureError, floor_bins, intercept, peak_of_dbm, read_waveforms, third_order,
                                  tone, TWOTONE_START, TWOTONE_STOP)
 from fesmixcells.sizing import mixer as sizing
@@ -166,12 +166,7 @@ def test_one_tone_leaves_the_im3_bins_clear(tmp_path):
     deck = deck.replace(first, "VRFPB RFPB 0 0").replace(second, "VRFNB RFNB 0 0")
     deck = deck[:deck.index("alterparam")] + ".endc\n.end\n"
     corner = next(corner for corner in sizing.corners() if corner["name"] == "tt")
-    title, body = deck.split("\n", 1)
-    (tmp_path / ".spiceinit").write_text(sizing.SPICEINIT)
-    (tmp_path / "header.spice").write_text(sizing.header(corner))
-    (tmp_path / "cells.spice").write_text(mixer.netlist(sizes.read()))
-    (tmp_path / "twotone.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
-    sizing.ngspice(tmp_path, "twotone.sp")
+    sizing.run_deck("twotone", corner, tmp_path, sizes.read(), deck=deck)
     time, waves = read_waveforms(tmp_path / "twotone.txt", ["vif", "vrf"])
     level = lambda frequency: tone(time, waves["vif"], frequency, TWOTONE_START, TWOTONE_STOP, hann=True)
     for frequency in (230e6, 270e6):

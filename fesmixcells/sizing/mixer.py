@@ -339,17 +339,23 @@ BENCHES = {
 }
 
 
-def bench(name, corner, folder, table, deck=None):
-    """One bench's figures at one corner, from its own deck (or a copy given as text) on the schematic."""
+def run_deck(name, corner, folder, table, deck=None, seed=None):
+    """A bench's own deck (or a copy given as text) on the schematic at one corner, in its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "header.spice").write_text(header(corner))
+    (folder / "header.spice").write_text(header(corner, seed))
     (folder / "cells.spice").write_text(mixer.netlist(table))
     text = (ROOT / "benches" / name / f"{name}.sp").read_text() if deck is None else deck
     title, body = text.split("\n", 1)
     (folder / f"{name}.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
     ngspice(folder, f"{name}.sp")
+    return folder
+
+
+def bench(name, corner, folder, table, deck=None):
+    """One bench's figures at one corner, from its own deck (or a copy given as text) on the schematic."""
+    folder = run_deck(name, corner, folder, table, deck)
     try:
         return BENCHES[name](folder, corner["params"])
     except measure.MeasureError as error:
