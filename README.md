@@ -30,6 +30,7 @@ In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meet
 | fesmixcells.mixer | the mixer's cell netlists from the sizes table, and how the mixer joins them |
 | fesmixcells.schematic | the xschem symbol of each mixer cell, the generator of xschem/mixer.sch and the batch netlist of it |
 | fesmixcells.measure | the waveform and raw-file readers, the tone measurement, the dBm referral, the input-referred noise and its generators, the IIP3 with its floor and slope checks, and the IF offset of the benches |
+| fesmixcells.post | the post command that the mixer benches share, which measures the run folder that signoff names and prints the figures |
 
 Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
 
