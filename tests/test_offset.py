@@ -79,3 +79,9 @@ def test_start_up_is_long_enough(tmp_path):
     late = mean(time, waves["vif"], 100e-9, 104e-9) * 1e3
     assert abs(early) > 0.5
     assert early == pytest.approx(late, abs=0.05)
+
+
+def test_post_with_a_garbled_lo_frequency_fails(tmp_path):
+    waveform(tmp_path, 1e-3)
+    result = post(tmp_path, SIGNOFF_F_LO="fast")
+    assert result.returncode == 2 and "fast" in result.stderr and not result.stdout
