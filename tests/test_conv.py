@@ -1,11 +1,10 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from tests import post_command
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "conv" / "post.py"
 
@@ -21,10 +20,8 @@ def waveforms(folder, if_peak=0.0178, leak=1e-6):
 
 
 def post(folder, **environment):
-    settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_F_RF": "2.5e9", "SIGNOFF_F_LO": "2.25e9"}
-    settings.update(environment)
-    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
-                          env={**os.environ, **settings})
+    return post_command.run(POST, {"SIGNOFF_DIR": str(folder), "SIGNOFF_F_RF": "2.5e9", "SIGNOFF_F_LO": "2.25e9",
+                                   **environment})
 
 
 def figures(result):
@@ -70,7 +67,5 @@ def test_short_run_fails(tmp_path):
 
 def test_missing_corner_parameter_fails(tmp_path):
     waveforms(tmp_path)
-    settings = {key: value for key, value in os.environ.items() if key != "SIGNOFF_F_LO"}
-    result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
-                            env={**settings, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_F_RF": "2.5e9"})
+    result = post(tmp_path, SIGNOFF_F_LO=None)
     assert result.returncode == 2 and "SIGNOFF_F_LO" in result.stderr

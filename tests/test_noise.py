@@ -1,8 +1,6 @@
 import math
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +8,7 @@ import pytest
 from fesmixcells import sizes
 from fesmixcells.measure import MeasureError, contributions, noise, read_raw
 from fesmixcells.sizing import mixer as sizing
+from tests import post_command
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "noise" / "noise.sp"
@@ -69,14 +68,12 @@ def test_missing_generator_fails(tmp_path):
 
 
 def post(folder, **environment):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings.update(environment)
-    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=settings)
+    return post_command.run(POST, {"SIGNOFF_DIR": str(folder), **environment})
 
 
 def test_post_prints_both_figures(tmp_path):
     run(tmp_path, "noise_resistor.spice")
-    result = post(tmp_path, SIGNOFF_DIR=str(tmp_path))
+    result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     found = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(found) == {"vn_nv", "static_gain_db"}
@@ -84,8 +81,8 @@ def test_post_prints_both_figures(tmp_path):
 
 
 def test_post_without_its_folder_fails(tmp_path):
-    assert post(tmp_path).returncode == 2
-    result = post(tmp_path, SIGNOFF_DIR=str(tmp_path))
+    assert post(tmp_path, SIGNOFF_DIR=None).returncode == 2
+    result = post(tmp_path)
     assert result.returncode == 1 and "cannot read" in result.stderr and not result.stdout
 
 

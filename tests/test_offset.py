@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,7 @@ import pytest
 from fesmixcells import sizes
 from fesmixcells.measure import MeasureError, mean, offset, read_waveforms
 from fesmixcells.sizing import mixer as sizing
+from tests import post_command
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "offset" / "post.py"
@@ -39,10 +37,7 @@ def test_short_run_is_refused(tmp_path):
 
 
 def post(folder, **environment):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_F_LO": "2.25e9"})
-    settings.update(environment)
-    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=settings)
+    return post_command.run(POST, {"SIGNOFF_DIR": str(folder), "SIGNOFF_F_LO": "2.25e9", **environment})
 
 
 def test_post_prints_the_offset(tmp_path):
@@ -62,9 +57,7 @@ def test_post_of_missing_or_garbled_run_fails(tmp_path):
 
 
 def test_post_without_the_lo_frequency_fails(tmp_path):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
-                            env={**settings, "SIGNOFF_DIR": str(tmp_path)})
+    result = post(tmp_path, SIGNOFF_F_LO=None)
     assert result.returncode == 2 and "SIGNOFF_F_LO" in result.stderr
 
 

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +8,7 @@ from fesmixcells import sizes
 from fesmixcells.measure import (MeasureError, floor_bins, intercept, peak_of_dbm, read_waveforms, third_order,
                                  tone, TWOTONE_START, TWOTONE_STOP)
 from fesmixcells.sizing import mixer as sizing
+from tests import post_command
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "twotone" / "post.py"
 F_RF, F_RF2, F_LO = 2.5e9, 2.52e9, 2.25e9
@@ -111,11 +109,8 @@ def test_floor_bins_hold_no_product():
 
 
 def post(folder, **environment):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_F_RF": str(F_RF), "SIGNOFF_F_RF2": str(F_RF2),
-                     "SIGNOFF_F_LO": str(F_LO), "SIGNOFF_R_REF": "50"})
-    settings.update(environment)
-    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=settings)
+    return post_command.run(POST, {"SIGNOFF_DIR": str(folder), "SIGNOFF_F_RF": str(F_RF), "SIGNOFF_F_RF2": str(F_RF2),
+                                   "SIGNOFF_F_LO": str(F_LO), "SIGNOFF_R_REF": "50", **environment})
 
 
 def write(folder, name, p_dbm):
@@ -151,9 +146,7 @@ def test_post_of_garbled_run_fails(tmp_path):
 
 
 def test_post_without_a_tone_frequency_fails(tmp_path):
-    settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
-                            env={**settings, "SIGNOFF_DIR": str(tmp_path)})
+    result = post(tmp_path, SIGNOFF_F_RF=None)
     assert result.returncode == 2 and "SIGNOFF_F_RF" in result.stderr
 
 
