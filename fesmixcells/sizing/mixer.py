@@ -367,9 +367,13 @@ SWITCHING_LOSS_DB = 20 * math.log10(math.pi / 2)
 SWITCHING_TOLERANCE_DB = 2.0
 
 
+def switching_excess(static_gain_db, conv_gain_db):
+    return static_gain_db - conv_gain_db - SWITCHING_LOSS_DB
+
+
 def switched(static_gain_db, conv_gain_db):
     """The static gain's excess over the conversion gain and pi/2, refused beyond the tolerance."""
-    excess = static_gain_db - conv_gain_db - SWITCHING_LOSS_DB
+    excess = switching_excess(static_gain_db, conv_gain_db)
     if not abs(excess) <= SWITCHING_TOLERANCE_DB:
         raise SizingError(f"the static gain ({static_gain_db:.2f} dB) is {excess:+.2f} dB off the conversion gain "
                           f"({conv_gain_db:.2f} dB) and pi/2, more than {SWITCHING_TOLERANCE_DB:g} dB, so the noise "
@@ -506,7 +510,7 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
                 row.update({f"{name}_{key}": value for key, value in runs[corner["name"], name].result().items()
                             if isinstance(value, float)})
             if "conv" in benches and "noise" in benches:
-                row["switching_excess_db"] = row["noise_static_gain_db"] - row["conv_gain_db"] - SWITCHING_LOSS_DB
+                row["switching_excess_db"] = switching_excess(row["noise_static_gain_db"], row["conv_gain_db"])
             results[corner["name"]] = row
     budgets = {name: budget(folder / name / "noise" / "noise.raw") for name in BUDGET_CORNERS
                if "noise" in benches and name in results}
