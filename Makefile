@@ -24,6 +24,8 @@ signoff: $(VENV)/installed layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS || status=1; \
+	for cell in pair quad; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --net VSS --devices || status=1; done; \
+	$(PY) -m fesmixcells.geometry_check build/gds/bleed.gds --net VDD --devices || status=1; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	exit $$status
 

@@ -1,25 +1,24 @@
 """Every cell that the library builds, with its layout and its schematic netlist."""
 
 from . import sizes
-from .mixer import load_sizes
+from .mixer import bleed_sizes, load_sizes, pair_sizes, quad_sizes
 from .netlist import Subcircuit
-from .primitives import guard_ring, ulpd
+from .primitives import bleed, guard_ring, pair, quad, ulpd
 
 
 def ring_ptap_netlist():
     return Subcircuit("ring_ptap", ("VSS",))
 
 
-def ulpd_layout():
-    return ulpd.layout(load_sizes(sizes.read()))
+def from_table(module, read_sizes):
+    """The layout and netlist writers of a primitive at the sizes that the mixer uses."""
+    return (lambda: module.layout(read_sizes(sizes.read())), lambda: module.netlist(read_sizes(sizes.read())))
 
 
-def ulpd_netlist():
-    return ulpd.netlist(load_sizes(sizes.read()))
-
-
-# the primitives at the sizes that the mixer uses
 CELLS = {
-    "ulpd": (ulpd_layout, ulpd_netlist),
+    "ulpd": from_table(ulpd, load_sizes),
     "ring_ptap": (guard_ring.ring_cell, ring_ptap_netlist),
+    "pair": from_table(pair, pair_sizes),
+    "quad": from_table(quad, quad_sizes),
+    "bleed": from_table(bleed, bleed_sizes),
 }

@@ -29,16 +29,19 @@ LAYERS = {
     # magic draws via1 with its metal enclosure included
     "via1": ("via.1a", rule("via.1a") + 2 * rule("via.4a")),
     "m2": ("m2.1", rule("m2.1")),
+    # magic draws via2 with its metal 2 enclosure included
+    "via2": ("via2.1a", rule("via2.1a") + 2 * rule("via2.4")),
+    "m3": ("m3.1", rule("m3.1")),
 }
 
 # magic paints later types over earlier ones, so contacts follow their layers
 PAINT_ORDER = [
     "dnwell", "nwell", "ndiff", "pdiff", "ptap", "ntap", "poly", "li",
-    "ndc", "pdc", "psc", "nsc", "pc", "m1", "m2", "mcon", "via1",
+    "ndc", "pdc", "psc", "nsc", "pc", "m1", "m2", "m3", "mcon", "via1", "via2",
 ]
 
 # layers that may carry a port label
-METALS = ("li", "m1", "m2")
+METALS = ("li", "m1", "m2", "m3")
 
 
 def snap(value):

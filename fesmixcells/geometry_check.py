@@ -1,17 +1,32 @@
-"""Checks of drawn geometry read back from GDS: closed guard rings and their port label."""
+"""Checks of drawn geometry read back from GDS: guard rings, their port label, and dummy ends of device islands."""
 
 import argparse
 import sys
+import traceback
 from pathlib import Path
 
 # sky130 GDS layer and datatype
 GDS = {
+    "diff": (65, 20),
     "tap": (65, 44),
+    "poly": (66, 20),
     "licon": (66, 44),
     "li": (67, 20),
     "mcon": (67, 44),
     "m1": (68, 20),
     "m1_label": (68, 5),
+    "via": (68, 44),
+    "m2": (69, 20),
+    "via2": (69, 44),
+    "m3": (70, 20),
+}
+
+# each cut joins the conductors below it to those above it; "sd" is diffusion outside the gates
+CUTS = {
+    "licon": (("sd", "tap", "poly"), ("li",)),
+    "mcon": (("li",), ("m1",)),
+    "via": (("m1",), ("m2",)),
+    "via2": (("m2",), ("m3",)),
 }
 
 
@@ -56,10 +71,53 @@ def loops(layout, top, name):
     return [(polygon.holes() == 1, polygon) for polygon in region(layout, top, name).each()]
 
 
-def ring_report(path, cell=None, net=None):
-    """Problems of the guard ring in a ring-only cell; an empty list is a closed, contacted ring."""
+def hole(loop):
+    """The region inside a closed loop."""
     import klayout.db as db
 
+    return db.Region(db.Polygon(list(loop.each_point_hull()))) - db.Region(loop)
+
+
+def ring_problems(layout, top, loop):
+    """Problems of the metal and cuts over one closed loop of tap."""
+    import klayout.db as db
+
+    problems = []
+    ring = db.Region(loop)
+    for name in ("li", "m1"):
+        over = [p.holes() == 1 for p in (region(layout, top, name) & ring).each()]
+        if over != [True]:
+            problems.append(f"{name} over the tap is not one closed loop")
+    outer = ring.bbox()
+    inner = (db.Region(outer) - ring).bbox()
+    sides = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+    }
+    for name in ("licon", "mcon"):
+        cuts = region(layout, top, name) & ring
+        for side, band in sides.items():
+            if (cuts & db.Region(band)).is_empty():
+                problems.append(f"no {name} cuts on the {side} side")
+    return problems
+
+
+def label_problems(layout, top, net):
+    if net is None:
+        return []
+    index = layout.find_layer(*GDS["m1_label"])
+    texts = []
+    if index is not None:
+        texts = [s.text.string for s in top.shapes(index).each() if s.is_text()]
+    if net not in texts:
+        return [f"no {net} label on metal 1"]
+    return []
+
+
+def ring_report(path, cell=None, net=None):
+    """Problems of the guard ring in a ring-only cell; an empty list is a closed, contacted ring."""
     layout, top = load(path, cell)
     problems = []
     tap = loops(layout, top, "tap")
@@ -68,32 +126,115 @@ def ring_report(path, cell=None, net=None):
     elif not tap[0][0]:
         problems.append("tap diffusion is open")
     else:
-        ring = db.Region(tap[0][1])
-        for name in ("li", "m1"):
-            over = [p.holes() == 1 for p in (region(layout, top, name) & ring).each()]
-            if over != [True]:
-                problems.append(f"{name} over the tap is not one closed loop")
-        outer = ring.bbox()
-        inner = (db.Region(outer) - ring).bbox()
-        sides = {
-            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
-            "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
-            "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
-        }
-        for name in ("licon", "mcon"):
-            cuts = region(layout, top, name) & ring
-            for side, band in sides.items():
-                if (cuts & db.Region(band)).is_empty():
-                    problems.append(f"no {name} cuts on the {side} side")
-    if net is not None:
-        index = layout.find_layer(*GDS["m1_label"])
-        texts = []
-        if index is not None:
-            texts = [s.text.string for s in top.shapes(index).each() if s.is_text()]
-        if net not in texts:
-            problems.append(f"no {net} label on metal 1")
+        problems += ring_problems(layout, top, tap[0][1])
+    return problems + label_problems(layout, top, net)
+
+
+class Nets:
+    """Nets of the merged conductor polygons: a union-find joined wherever a cut overlaps a conductor."""
+
+    def __init__(self, conductors, cuts):
+        import klayout.db as db
+
+        self.parent = []
+        self.node = {}
+        for name, shapes in conductors.items():
+            for polygon in shapes.each():
+                self.node[(name, polygon)] = self.new()
+        for cut, (below, above) in CUTS.items():
+            nodes = {polygon: self.new() for polygon in cuts[cut].each()}
+            if not nodes:
+                continue
+            for name in below + above:
+                for polygon in conductors[name].each():
+                    mine = self.node[(name, polygon)]
+                    for piece in cuts[cut].overlapping(db.Region(polygon)).each():
+                        self.join(mine, nodes[piece])
+
+    def new(self):
+        self.parent.append(len(self.parent))
+        return len(self.parent) - 1
+
+    def root(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        self.parent[self.root(a)] = self.root(b)
+
+    def net(self, name, polygon):
+        return self.root(self.node[(name, polygon)])
+
+
+def um(layout, value):
+    return f"{value * layout.dbu:.3f}"
+
+
+def island_problems(layout, island, gates, sd, nets):
+    """Each end of one island whose end gate does not have one net on both sides."""
+    import klayout.db as db
+
+    fingers = list(gates.interacting(db.Region(island)).each())
+    box = island.bbox()
+    place = f"island at ({um(layout, box.left)}, {um(layout, box.bottom)}) um"
+    if not fingers:
+        return [f"{place}: no gate over it, so it ends in no dummy finger"]
+    centres = [f.bbox().center() for f in fingers]
+    xs, ys = [c.x for c in centres], [c.y for c in centres]
+    if max(xs) - min(xs) >= max(ys) - min(ys):
+        fingers.sort(key=lambda f: f.bbox().center().x)
+        ends = ("left", "right")
+    else:
+        fingers.sort(key=lambda f: f.bbox().center().y)
+        ends = ("bottom", "top")
+    problems = []
+    for gate, end in ((fingers[0], ends[0]), (fingers[-1], ends[1])):
+        pieces = list(sd.interacting(db.Region(gate)).each())
+        found = {nets.net("sd", piece) for piece in pieces}
+        if len(pieces) < 2:
+            problems.append(f"{place}: {end} end is not a dummy finger (diffusion on one side of its gate only)")
+        elif len(found) != 1:
+            problems.append(f"{place}: {end} end is not a dummy finger (its sides are on {len(found)} nets)")
     return problems
+
+
+def device_ring_problems(layout, top, gates):
+    """Problems of the ring around a device group: the innermost closed tap loop holding every gate."""
+    tap = loops(layout, top, "tap")
+    around = [loop for closed, loop in tap if closed and (gates - hole(loop)).is_empty()]
+    if not around:
+        if not tap:
+            return ["no closed tap ring around the devices (no tap at all)"]
+        return [f"no closed tap ring around the devices (none of {len(tap)} tap polygon(s) is a closed loop "
+                "holding every gate)"]
+    around.sort(key=lambda loop: loop.area())
+    problems = [ring_problems(layout, top, loop) for loop in around]
+    if any(not found for found in problems):
+        return []
+    return problems[0]
+
+
+def device_report(path, cell=None, net=None):
+    """Problems of a device group: island ends that are not dummy fingers, its ring, and its label."""
+    layout, top = load(path, cell)
+    diff = region(layout, top, "diff")
+    poly = region(layout, top, "poly")
+    gates = (diff & poly).merged()
+    if gates.is_empty():
+        return [f"no transistor in {top.name}"] + label_problems(layout, top, net)
+    sd = (diff - poly).merged()
+    conductors = {"sd": sd}
+    for name in ("tap", "poly", "li", "m1", "m2", "m3"):
+        conductors[name] = region(layout, top, name)
+    nets = Nets(conductors, {name: region(layout, top, name) for name in CUTS})
+    problems = []
+    # islands from the top left, row by row
+    for island in sorted(diff.each(), key=lambda p: (-p.bbox().top, p.bbox().left)):
+        problems += island_problems(layout, island, gates, sd, nets)
+    problems += device_ring_problems(layout, top, gates)
+    return problems + label_problems(layout, top, net)
 
 
 def main(argv=None):
@@ -101,15 +242,21 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--net")
+    parser.add_argument("--devices", action="store_true",
+                        help="the cell is a device group: require transistors, dummy ends and a ring around them")
     args = parser.parse_args(argv)
+    kind, report = ("device check", device_report) if args.devices else ("ring check", ring_report)
     try:
-        problems = ring_report(args.gds, args.cell, args.net)
+        problems = report(args.gds, args.cell, args.net)
     except CheckError as error:
-        print(f"ring check FAIL: {error}")
-        return 1
+        problems = [str(error)]
+    except Exception:
+        # a crash is a failure, never a pass
+        traceback.print_exc()
+        problems = ["the check crashed"]
     for problem in problems:
         print(f"  {problem}")
-    print(f"ring check {'FAIL' if problems else 'PASS'}: {args.gds}")
+    print(f"{kind} {'FAIL' if problems else 'PASS'}: {args.gds}")
     return 1 if problems else 0
 
 

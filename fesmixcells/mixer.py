@@ -2,7 +2,7 @@
 
 from . import sizes
 from .netlist import Subcircuit, capacitor, mosfet, resistor
-from .primitives import ulpd
+from .primitives import bleed as bleed_primitive, pair as pair_primitive, quad as quad_primitive, ulpd
 from .sizes import nm
 
 PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
@@ -13,23 +13,22 @@ def fingers(table, section, count, width_key="finger_width_um", length_key="leng
     return nm(table[section][width_key]) * count, nm(table[section][length_key])
 
 
+def pair_sizes(table):
+    section = table["pair"]
+    return pair_primitive.Sizes(nm(section["finger_width_um"]), section["fingers"], nm(section["length_um"]))
+
+
 def pair(table):
-    cell = Subcircuit("mixer_pair", ("XP", "XN", "GP", "GN", "SP", "SN", "VSS"))
-    count = table["pair"]["fingers"]
-    width, length = fingers(table, "pair", count)
-    cell.devices.append(mosfet("M1", "nfet", "XP", "GP", "SP", "VSS", width, length, count))
-    cell.devices.append(mosfet("M2", "nfet", "XN", "GN", "SN", "VSS", width, length, count))
-    return cell
+    return pair_primitive.netlist(pair_sizes(table), name="mixer_pair")
+
+
+def quad_sizes(table):
+    section = table["quad"]
+    return quad_primitive.Sizes(nm(section["finger_width_um"]), section["fingers"], nm(section["length_um"]))
 
 
 def quad(table):
-    cell = Subcircuit("mixer_quad", ("IFP", "IFN", "LOP", "LON", "XP", "XN", "VSS"))
-    count = table["quad"]["fingers"]
-    width, length = fingers(table, "quad", count)
-    for name, drain, gate, source in (("M1", "IFP", "LOP", "XP"), ("M2", "IFN", "LON", "XP"),
-                                      ("M3", "IFN", "LOP", "XN"), ("M4", "IFP", "LON", "XN")):
-        cell.devices.append(mosfet(name, "nfet", drain, gate, source, "VSS", width, length, count))
-    return cell
+    return quad_primitive.netlist(quad_sizes(table), name="mixer_quad")
 
 
 def load_sizes(table):
@@ -42,17 +41,14 @@ def load(table):
     return ulpd.netlist(load_sizes(table), name="mixer_ulpd")
 
 
-def bleed(table):
-    cell = Subcircuit("mixer_bleed", ("VDD", "XP", "XN", "VBB", "VBC"))
+def bleed_sizes(table):
     section = table["bleed"]
-    count = section["fingers"]
-    width, length = fingers(table, "bleed", count)
-    cascode_width, cascode_length = fingers(table, "bleed", count, "cascode_finger_width_um", "cascode_length_um")
-    for side in ("P", "N"):
-        cell.devices.append(mosfet(f"M{side}", "pfet", f"C{side}", "VBB", "VDD", "VDD", width, length, count))
-        cell.devices.append(mosfet(f"M{side}C", "pfet", f"X{side}", "VBC", f"C{side}", "VDD",
-                                   cascode_width, cascode_length, count))
-    return cell
+    return bleed_primitive.Sizes(nm(section["finger_width_um"]), nm(section["length_um"]), section["fingers"],
+                                 nm(section["cascode_finger_width_um"]), nm(section["cascode_length_um"]))
+
+
+def bleed(table):
+    return bleed_primitive.netlist(bleed_sizes(table), name="mixer_bleed")
 
 
 def degeneration(table):
