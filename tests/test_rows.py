@@ -68,6 +68,26 @@ def test_wrong_kit_name_is_refused_for_the_magic_start_up_file():
         magicrc("nokit")
 
 
+@pytest.mark.parametrize("order, refused, drawn", [("ABBA", 6, 8), ("ABAB", 3, 4)])
+def test_pairs_that_do_not_divide_into_the_order_are_refused(order, refused, drawn):
+    stack.interdigitated("S", ("DA", "DB"), ("GA", "GB"), drawn, order)
+    with pytest.raises(GeometryError, match="order"):
+        stack.interdigitated("S", ("DA", "DB"), ("GA", "GB"), refused, order)
+
+
+def test_unknown_finger_order_is_refused():
+    with pytest.raises(GeometryError, match="AABB"):
+        stack.interdigitated("S", ("DA", "DB"), ("GA", "GB"), 4, "AABB")
+
+
+@pytest.mark.parametrize("order, drains", [("ABBA", "ABBA"), ("ABAB", "ABAB")])
+def test_shared_source_puts_each_pair_of_fingers_on_its_drain(order, drains):
+    isle = stack.interdigitated("S", ("DA", "DB"), ("GA", "GB"), 4, order)
+    assert isle.strips[2::2][:4] == tuple(f"D{device}" for device in drains)
+    assert set(isle.strips[1::2]) == {"S"}
+    assert isle.gates[1:-1] == tuple(f"G{device}" for device in drains for _ in range(2))
+
+
 def test_island_without_shorted_dummies_is_refused():
     with pytest.raises(GeometryError, match="dummy"):
         stack.Island(("S", "D", "S", "D"), ("S", "G", "S"))

@@ -48,16 +48,6 @@ def netlist(sizes=Sizes(), name="bleed"):
     return circuit
 
 
-def sources(order, pairs):
-    """The bleed devices on one diffusion, a pair of fingers on each drain, sides in ABBA order."""
-    drains = [("CP", "CN")[(order + (k % 4 in (1, 2))) % 2] for k in range(pairs)]
-    strips = ["VDD", "VDD"]
-    for drain in drains:
-        strips += [drain, "VDD"]
-    strips.append("VDD")
-    return stack.Island(tuple(strips), ("VDD",) + ("VBB",) * (2 * pairs) + ("VDD",))
-
-
 def cell(sizes=Sizes(), name="bleed", drawing=DRAWING):
     # each row holds both sides, so a side's fingers a row give the pairs of a main row
     per_row = sizes.fingers // ROWS
@@ -65,8 +55,11 @@ def cell(sizes=Sizes(), name="bleed", drawing=DRAWING):
     cascode = (sizes.cascode_finger_width, sizes.cascode_length)
     a = stack.island("CP", "XP", "VBC", per_row)
     b = stack.island("CN", "XN", "VBC", per_row)
-    upper = stack.Row("p", *main, (sources(0, per_row),), frozenset({"VDD"}), "up")
-    lower = stack.Row("p", *main, (sources(1, per_row),), frozenset({"CP", "CN"}), "down")
+    # ABBA on the upper row and BAAB on the lower, so both sides share a centroid in two dimensions
+    upper = stack.Row("p", *main, (stack.interdigitated("VDD", ("CP", "CN"), ("VBB", "VBB"), per_row),),
+                      frozenset({"VDD"}), "up")
+    lower = stack.Row("p", *main, (stack.interdigitated("VDD", ("CN", "CP"), ("VBB", "VBB"), per_row),),
+                      frozenset({"CP", "CN"}), "down")
 
     # the cascode rows sit under the middle of the main rows, the lower one moved by a strip
     first = stack.Row("p", *cascode, (a, b), frozenset({"CP", "CN"}), "up")

@@ -78,6 +78,29 @@ def island(source, drain, gate, fingers):
     return Island(tuple(strips), (source,) + (gate,) * fingers + (source,))
 
 
+# which device each pair of fingers belongs to, repeating along the island
+ORDERS = {"ABBA": (0, 1, 1, 0), "ABAB": (0, 1)}
+
+
+def interdigitated(source, drains, gates, pairs, order="ABBA"):
+    """Two devices on one diffusion that share their source, each pair of fingers on a drain strip of its own."""
+    if order not in ORDERS:
+        raise GeometryError(f"unknown finger order {order!r}; orders are {', '.join(ORDERS)}")
+    positive("pairs of fingers", pairs)
+    pattern = ORDERS[order]
+    if pairs % len(pattern):
+        raise GeometryError(f"{pairs} pairs of fingers do not divide into the order {order}")
+    strips = [source, source]
+    fingers = [source]
+    for k in range(pairs):
+        device = pattern[k % len(pattern)]
+        strips += [drains[device], source]
+        fingers += [gates[device]] * 2
+    strips.append(source)
+    fingers.append(source)
+    return Island(tuple(strips), tuple(fingers))
+
+
 @dataclass(frozen=True)
 class Row:
     kind: str
