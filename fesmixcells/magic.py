@@ -57,6 +57,46 @@ def write(layout, build="build", run=True):
     return script
 
 
+def extract(gds, cell, folder):
+    """Devices and coupling capacitances of one cell of a GDS, as folder/CELL.spice; no wire resistance."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise MagicError(f"no GDS at {gds}")
+    netlist = folder / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+
+    # Magic writes the .ext file beside the cell, and a cell read from GDS has no folder of its own
+    lines = [
+        "drc off",
+        f"cd {folder.as_posix()}",
+        f"gds read {gds.as_posix()}",
+        f"if {{[cellname list exists {cell}] eq 0}} {{ error {{no cell {cell} in the GDS}} }}",
+        f"load {cell}",
+        "select top cell",
+        "expand",
+        "extract do local",
+        "extract no resistance",
+        "extract do capacitance",
+        "extract do coupling",
+        "extract all",
+        "ext2spice format ngspice",
+        "ext2spice hierarchy off",
+        "ext2spice subcircuit top on",
+        "ext2spice cthresh 0",
+        "ext2spice merge none",
+        f"ext2spice -o {netlist.as_posix()}",
+        "quit -noprompt",
+    ]
+    script = folder / f"{cell}_extract.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    run_script(script, folder / f"{cell}_extract.log")
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise MagicError(f"Magic wrote no netlist for {cell}; see {folder / f'{cell}_extract.log'}")
+    return netlist
+
+
 def run_script(script, log):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
     try:
