@@ -2,11 +2,12 @@
 Design review
 =============
 
-The findings of the design review of the architecture (R1 to R7) and of its
-review of the bleed alternative and the third planning point (R8 to R11) were
-taken into the fesmixcells architecture as stated, and no requirement was
-eased. Each row below names the test or run that covers its finding. A row
-whose cover is not built yet names its open item in signoff/pending.
+The findings of the design review of the architecture (R1 to R7), of its
+review of the bleed alternative and the third planning point (R8 to R11) and
+of its review of the mixer layout plan (R12 to R15) were taken into the
+fesmixcells architecture as stated, and no requirement was eased. Each row
+below names the test or run that covers its finding. A row whose cover is
+not built yet names its open item in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +88,14 @@ whose cover is not built yet names its open item in signoff/pending.
        every island end. The geometry check expects these dummies.
      - LVS of the RF pair instance in signoff/primitives.toml, and the
        geometry check's test.
-     - Open, ``plan:primitives:pair``
+     - Covered. The pair cell draws each device in diffusion islands of its
+       own, with a shorted dummy finger at both ends of every island, and
+       ``signoff run signoff/primitives.toml`` matches its 2 devices and 7
+       ports in lvs (at commit 7ad5529). ``python -m fesmixcells.geometry_check
+       build/gds/pair.gds --net VSS --devices`` finds a dummy at both ends of
+       every island in ``make signoff``, and tests/test_geometry_check.py
+       removes a dummy from the first and from the last island, and leaves
+       an island with no gate, each of which the check names.
    * - R5, DAC common-mode current
      - A 0.3 mA steering DAC puts 0.15 mA into each IF node at every code,
        which is 40% of the ULPD current. Cutting the bleed to suit fails the
@@ -183,3 +191,61 @@ whose cover is not built yet names its open item in signoff/pending.
      - Covered by the R7 test. The sizing uses the formula only to choose the
        unit length (0.615 um for 28 units of 15 ohm), and every figure takes
        the drawn Rs from the .op.
+   * - R12, junction areas
+     - The schematic's transistors carry no drain and source areas or
+       perimeters, so the kit model takes no junction capacitance. The
+       schematic read 6.48 dB at tt and 5.27 dB at ss_cold, and 6.20 and
+       4.91 dB with the areas that the kit's own symbols give.
+     - medium
+     - The netlist writer gives each transistor the areas and perimeters of
+       its drawn diffusion.
+     - A test of one row's written areas against Magic's extraction of the
+       same row, and the sizing report's figures.
+     - Open. The rows are drawn, but the netlist writer does not yet take
+       their areas, ``plan:mixer:sizing``.
+   * - R13, capacitance at X
+     - X carried about 51 fF in the library's plain rows against a 15 fF
+       allowance, 24.6 fF of it between the pair's drain and source stripes.
+       With every drawn parasitic the gain at ss_cold was 3.28 dB, 0.28 dB
+       over the row, and holding the quad at its R9 floor dropped it to
+       2.64 dB.
+     - high
+     - The sizing is closed on the extracted drawn rows before the top cell
+       is drawn. The pair's drawing is chosen for the least drain-to-source
+       coupling, after at least three drawings have been extracted. The R9
+       floor becomes a printed diagnostic. The target stays 4 dB at every
+       corner.
+     - The sizing report on the extracted rows at every corner and at the
+       crossings, and then the gain row after extraction.
+     - Open in part. The drawing study extracts six drawings of the pair
+       row and chooses drains on local interconnect only, 93 aF/um from
+       drain to source against 171 aF/um with metal 1 over both terminals.
+       With the quad and the bleed cascodes it puts 33.66 fF of wiring on
+       XP against 47.23 fF for the plain rows (``python -m
+       fesmixcells.sizing.drawing build/drawing`` at commit 7ad5529). The
+       sizing on these rows is open, ``plan:mixer:sizing``.
+   * - R14, merged extraction
+     - Magic's extraction writes one transistor a finger. A 41 ns two-tone
+       run took 69.5 s on such a netlist against 5.1 s on the schematic, so
+       the two-tone bench alone would take about 65 minutes on 2 cores.
+     - high
+     - The benches simulate the project's own merged extraction, with mult
+       equal to the finger count, compared once at tt with signoff's
+       extraction.
+     - The comparison at tt (gain and IIP3 within 0.1 dB, offset sigma
+       within its sampling error) and the time of .ci/run on 2 cores.
+     - Open. The drawing study's own extraction writes one device a finger
+       and does not merge, ``plan:mixer:sizing``.
+   * - R15, mirror of a one-row pair
+     - A pair drawn in one row in ABBA order is its own mirror image, so XP
+       joins the outer islands and XN the inner ones. With 14-finger islands
+       their trunks are about 24 and 8 um, about 1.4 fF apart.
+     - low
+     - The pair is drawn in two crossed rows, AB above BA, which the mirror
+       maps P onto N.
+     - The extraction's XP and XN capacitances within 1 fF.
+     - Covered. The pair and the bleed cascodes are drawn in crossed rows,
+       and the drawing study gives XN less XP of 0.01 fF for the pair,
+       0.00 fF for the quad and -0.03 fF for the bleed, 33.64 fF on XN and
+       33.66 fF on XP in all (at commit 7ad5529). tests/test_drawing.py
+       holds the chosen rows' XP and XN within 1 fF.

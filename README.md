@@ -1,6 +1,6 @@
 # fesmixcells
 
-fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters. The mixer exists as a schematic so far, in xschem, made of cells that the library writes from one sizes table.
+fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters. The mixer exists as a schematic so far, in xschem, made of cells that the library writes from one sizes table. The three rows that meet at the mixer's X nodes (the RF pair, the switching quad and the bleed sources) are drawn as cells at the table's sizes, ahead of the mixer's top layout.
 
 ## Cells
 
@@ -8,9 +8,26 @@ fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout
 |---|---|---|
 | ulpd | the ULPD load: a pfet_01v8 in n-well and an nfet_01v8 in an isolated p-well inside deep n-well, in series from A to K | A (supply side), K (IF side), VSS (substrate ring) |
 | ring_ptap | a closed substrate guard ring of p-taps with local interconnect and metal 1 over it | VSS |
+| pair | the RF pair, two nfet_01v8 in diffusion islands of their own, in two crossed rows inside a p-tap ring | XP XN GP GN SP SN VSS |
+| quad | the switching quad, four nfet_01v8 in two crossed rows, each row on one shared IF drain, inside a p-tap ring | IFP IFN LOP LON XP XN VSS |
+| bleed | the two cascoded pfet_01v8 bleed sources, interleaved, in one n-well inside an n-tap ring | VDD XP XN VBB VBC |
 | mixer | schematic only: the RF pair, the switching quad, two ULPD loads, the cascoded bleeds, the degeneration, gate bias and coupling, the RF and LO replicas, the mirror bank, the trim input and the decoupling | VDD VSS IREF RFP RFN LOP LON LOCM ITRIM IFP IFN |
 
 In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meets the pfet's drain, its source is K, its gate is A, and its body is K through a p-tap ring inside the deep n-well. An n-tap ring on A sits in the n-well collar of the deep n-well and also holds the pfet. An outer p-tap ring on VSS ties the substrate, so that the cell's p-well is only isolated while the deep n-well is drawn. The cell is drawn at the mixer's sizes from the sizes table (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long). The generator's defaults are the provisional sizes of the architecture (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers), which the ULPD test case keeps.
+
+The pair, the quad and the bleed are stacks of diffusion rows with routing channels between them. Each diffusion island ends in a dummy finger at both ends, whose gate, drain and source are all tied to the island's outer strip, so that it carries no current and LVS drops it. Each strip has local interconnect over its contacts and a metal 1 stripe into the channel above or below, where it lands on a metal 2 track of its net. Metal 3 straps at the sides join a net's tracks in different channels. Every cell reads its sizes from the sizes table and writes its netlist from the same sizes.
+
+| Cell | Rows | Sizes |
+|---|---|---|
+| pair | upper row M1 then M2, lower row M2 then M1, one island of 28 fingers each, sources at both island ends and drains inside | 56 fingers of 2.5 um a device, L = 0.15 um |
+| quad | upper row M1 and M4 on IFP, lower row M2 and M3 on IFN, the X sources inside each device | 4 fingers of 4 um a device, L = 0.15 um |
+| bleed | two main rows of 40 fingers on a shared VDD source, pairs of fingers in ABBA order (BAAB on the second row), and two cascode rows of one island a side, crossed | main 40 fingers of 5 um a side, L = 1 um, cascode 40 fingers of 1 um a side, L = 0.15 um |
+
+The rows of the pair and of the bleed's cascodes are crossed (A then B above B then A), so both devices share one centroid and the mirror about the vertical axis maps P onto N. The lower row is shifted by one strip, so that in the channel between the rows the drains of the two rows land between each other. Their X tracks change level half-way along, XN over XP on metal 3, so that no drain stripe passes a track of the other X net. The quad's rows put LOP on M1 (upper left) and M3 (lower right) and LON on M4 and M2, so each LO phase has a common centroid and XP and XN each take one side.
+
+The pair's and the bleed's drains carry only local interconnect across the diffusion, with metal 1 from the diffusion's edge, because metal 1 stripes over both terminals put most of the drain-to-source capacitance on X. The quad keeps metal 1 over every strip, because its X strips are sources, and local interconnect alone would add tens of ohms there. The document Drawing study for X gives the figures behind these choices.
+
+Each finger's gate is contacted at one end only, from a poly bar beside the island on the side away from the drains (the pair, the bleed's rows) or away from X (the quad). The bar carries poly contacts along its length under local interconnect. Between the stripes that cross the bar, via stacks at every other strip join it to the gate's metal 2 track. This strapping leaves 7.9 ohm of gate resistance on each device of the pair at 2.5 GHz, by the drawing study's estimate.
 
 ## Library
 
@@ -18,14 +35,15 @@ In the ULPD cell the pfet's source is A and its gate is K. The nfet's drain meet
 |---|---|
 | fesmixcells.rules | layout rule values in nm, keyed by their SkyWater rule names |
 | fesmixcells.geometry | rectangles on Magic layers on the 5 nm grid, refusing widths under the rule minimum |
-| fesmixcells.magic | the Tcl writer and the batch run of Magic that saves the .mag and writes the GDS |
+| fesmixcells.magic | the Tcl writer, the batch run of Magic that saves the .mag and writes the GDS, and the extraction of one cell of a GDS in c mode with coupling capacitances |
 | fesmixcells.netlist | the SPICE subcircuit writer |
-| fesmixcells.primitives | the transistor row, the guard ring and the ULPD cell |
-| fesmixcells.geometry_check | the guard-ring check on GDS read back with the klayout module |
+| fesmixcells.primitives | the transistor row, the guard ring, the ULPD cell, the stacked rows with their channels (stack, with islands of one device and islands of two devices on a shared source in ABBA or ABAB order), and the pair, quad and bleed cells |
+| fesmixcells.geometry_check | the check on GDS read back with the klayout module: a ring-only cell's ring, and in a device group the dummy finger at both ends of every island and the closed ring around every gate |
 | fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
 | fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy |
 | fesmixcells.sizing.operating_point | the ULPD bench deck, the reader of its operating point and the model parameters taken from it |
 | fesmixcells.sizing.mixer | the mixer sizing: the sizes table from the design targets, and the gain, quad current and headroom predicted at every corner |
+| fesmixcells.sizing.drawing | the drawing study for X: drawings of the pair, quad and bleed rows extracted in c mode, their capacitance on X by net, and their source resistance, gate resistance and area |
 | fesmixcells.sizes | the reader and checker of the sizes table, fesmixcells/sizing/mixer_sizes.toml |
 | fesmixcells.mixer | the mixer's cell netlists from the sizes table, and how the mixer joins them |
 | fesmixcells.schematic | the xschem symbol of each mixer cell, the generator of xschem/mixer.sch and the batch netlist of it |
@@ -42,10 +60,10 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 
 | Command | What it does |
 |---|---|
-| `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the ring check and prints signoff/pending |
+| `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the geometry checks and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of doc/mixer_sizing.md. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of doc/mixer_sizing.md. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study.
 
 ## Benches
 
@@ -58,10 +76,18 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | twotone (benches/twotone) | mixer | iip3_dbm, from the worse IM3 product at 230 or 290 MHz for two tones of p_tone_dbm, im3_slope, its growth in dB per dB against a second run 5 dB lower, and floor_margin_db, the least height of an IM3 product over the floor, from a Hann-weighted 100 ns window after 300 ns of start-up |
 | offset (benches/offset) | mixer | vos_mv, the mean differential IF voltage over 9 LO periods after 4 ns of start-up, with the LO running and the RF inputs grounded |
 
-The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing, bench figures, noise budget and trade table in doc/mixer_sizing.md.
+The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing, bench figures, noise budget and trade table in doc/mixer_sizing.md. The drawings of the rows at X, their figures and the choice among them are in Drawing study for X.
 
 ## Sign-off
 
-signoff/primitives.toml includes the locked primitives limits and lists the ULPD and ring cells for drc, lvs and pex, and runs the ulpd bench on the extracted ULPD at every corner for the stretch row ulpd_model. Its fault entry plants tests/faults/ulpd_body_substrate.patch, which removes the deep n-well from the ULPD generator, and expects lvs of the ULPD to fail. The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1.
+signoff/primitives.toml includes the locked primitives limits and lists the ULPD, ring, pair, quad and bleed cells for drc, lvs and pex, and runs the ulpd bench on the extracted ULPD at every corner for the stretch row ulpd_model. Its fault entries plant three patches of tests/faults in a copy of the project.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| ulpd_body_substrate | removes the deep n-well from the ULPD generator | lvs of the ULPD |
+| lo_gate_swap | gives the quad's lower row the gates of its upper row, in the layout only | lvs of the quad |
+| pair_ring_removed | draws the pair's ring into a layout that is thrown away | the geometry check of the pair |
+
+The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1. `make signoff` also runs the check with `--devices` on the pair, the quad and the bleed. It requires that the first and last gate over every diffusion island have one net on both sides, and that a closed tap loop with the same metal and cuts holds every gate.
 
 signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv, noise and twotone benches at every corner and the offset bench on 40 mismatch samples at tt. Until the layout exists the gain, supply, noise, IIP3 and offset rows are met on the schematic only, and they stay in signoff/pending with the rows that wait for the layout and the Verilog-A model.

@@ -233,7 +233,7 @@ Every target holds at the crossings. One miss is listed. At ss, -40 C with low p
 
 ## Open points
 
-- C_X takes a stated 15 fF of wiring. The floor of design review R9 asks for C_X from an extraction of the drawn rows, which waits for the layout (`plan:mixer:sizing`).
+- C_X takes a stated 15 fF of wiring. The rows at X are now drawn, and the drawing study puts 33.66 fF of wiring on XP and 33.64 fF on XN from the chosen pair, quad and bleed rows, before any route. The sizing is not yet closed on these rows, and the floor of design review R9 still takes the stated 15 fF (`plan:mixer:sizing`).
 - The gain margin is 1.27 dB over the 4 dB target at ss_cold, and the quad clears its floor by 5.3% at tt_cold.
 - R_load is taken at the planned quad current (0.75 mA), while the .op gives 0.733 to 0.782 mA.
 - Every figure here is on the schematic. The rows after extraction wait for the layout.
