@@ -1,20 +1,15 @@
 import math
-from pathlib import Path
 
 import pytest
 
 from fesmixcells import magic, sizes
 from fesmixcells.geometry import Layout
 from fesmixcells.mixer import pair_sizes
-from fesmixcells.primitives import pair
+from fesmixcells.primitives import bleed, pair, quad
 from fesmixcells.sizing import drawing
 from fesmixcells.sizing.drawing import StudyError
 from fesmixcells.sizing.mixer import ngspice
 from fesmixcells.sizing.operating_point import SPICEINIT
-
-
-def variant(row, name):
-    return next(v for v in drawing.VARIANTS if (v.row, v.name) == (row, name))
 
 
 @pytest.fixture(scope="module")
@@ -50,6 +45,14 @@ def test_chosen_rows_equal_on_both_x_and_under_the_plain_rows(results):
     assert abs(xp - xn) < 1.0
     plain = sum(r["parts"]["total"] for (row, name), r in results.items() if name == "plain")
     assert xp < plain
+
+
+def test_chosen_drawings_are_the_cells_drawings():
+    cells = {"pair": pair, "quad": quad, "bleed": bleed}
+    chosen = [v for v in drawing.VARIANTS if v.chosen]
+    assert len(chosen) == 3
+    for v in chosen:
+        assert drawing.drawing_of(v) == cells[v.row].DRAWING
 
 
 def test_source_strip_against_hand_calculation():

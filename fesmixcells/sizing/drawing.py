@@ -10,7 +10,6 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import magic, sizes
-from ..geometry import Layout
 from ..mixer import bleed_sizes, pair_sizes, quad_sizes
 from ..primitives import bleed, mos, pair, quad, stack
 from ..rules import rule
@@ -61,7 +60,6 @@ class Strips:
 class Variant:
     row: str
     name: str
-    text: str
     chosen: bool
     # devices on X over devices drawn: a plain row draws one device of the several on X
     scale: int = 1
@@ -99,21 +97,20 @@ def plain(name, kind, width, length, fingers, drain, gate, source, well=False):
     return layout, [diffusion]
 
 
+# the drawings are described in the drawing study
 VARIANTS = (
-    Variant("pair", "plain", "the library's plain row: one island, metal 1 over every strip, buses above and below",
-            False),
-    Variant("pair", "m1", "two crossed rows of islands, metal 1 over every strip", False),
-    Variant("pair", "li_drains", "two crossed rows, drains on local interconnect only, sources under metal 1", True),
-    Variant("pair", "li_sources", "two crossed rows, sources on local interconnect only, drains under metal 1", False),
-    Variant("pair", "wide", "two crossed rows, metal 1 over every strip, contact to gate 0.155 um", False),
-    Variant("pair", "wide_li_drains", "two crossed rows, drains on local interconnect only, contact to gate 0.155 um",
-            False),
-    Variant("quad", "plain", "the library's plain row of one device, X on the source bus", False, scale=2),
-    Variant("quad", "m1", "two crossed rows on shared IF drains, metal 1 over every strip", True),
-    Variant("quad", "li_sources", "two crossed rows, the X sources on local interconnect only", False),
-    Variant("bleed", "plain", "the library's plain row of one cascode, in an n-well", False),
-    Variant("bleed", "m1", "main and crossed cascode rows, metal 1 over every strip", False),
-    Variant("bleed", "li_drains", "main and crossed cascode rows, cascode drains on local interconnect only", True),
+    Variant("pair", "plain", False),
+    Variant("pair", "m1", False),
+    Variant("pair", "li_drains", True),
+    Variant("pair", "li_sources", False),
+    Variant("pair", "wide", False),
+    Variant("pair", "wide_li_drains", False),
+    Variant("quad", "plain", False, scale=2),
+    Variant("quad", "m1", True),
+    Variant("quad", "li_sources", False),
+    Variant("bleed", "plain", False),
+    Variant("bleed", "m1", False),
+    Variant("bleed", "li_drains", True),
 )
 
 WIDE = 155
