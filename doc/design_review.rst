@@ -34,7 +34,7 @@ not built yet names its open item in signoff/pending.
        balanced LO (tests/faults/noise_lo_balanced.patch) and one held 50 mV
        either side of LOCM (noise_lo_weak.patch).
      - Covered on the schematic. The static gain exceeds conv and pi/2 by
-       0.58 to 1.52 dB at every corner (doc/mixer_sizing.md, from the sizing
+       0.58 to 1.52 dB at every corner (Mixer sizing, from the sizing
        run at commit b332047). The balanced LO leaves no gain, which the
        noise measurement refuses, and the weak LO falls about 10 dB short,
        which the switching check refuses.
@@ -53,7 +53,7 @@ not built yet names its open item in signoff/pending.
        corner, and then the gain row after extraction.
      - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
        the prediction and the conv figure side by side at every corner
-       (doc/mixer_sizing.md), and the schematic conv bench gives 5.27 to
+       (Mixer sizing), and the schematic conv bench gives 5.27 to
        6.74 dB in ``signoff run signoff/mixer.toml`` at commit 3a03dce. C_X is not yet taken
        from an extraction, and the gain row after extraction waits for the
        layout (``plan:mixer:sizing``, ``mixer:spec:gain``).
@@ -67,7 +67,7 @@ not built yet names its open item in signoff/pending.
        80 kohm, a separate bleed allocation, a smaller degeneration paid for
        from the IIP3 margin and more pair current. The schematic targets
        3.5 nV/sqrt(Hz) at the worst corner.
-     - The noise budget of doc/mixer_sizing.md, from the noise bench's own
+     - The noise budget of Mixer sizing, from the noise bench's own
        generators at ss_hot and ff_hot in
        ``python -m fesmixcells.sizing.mixer --predict build/sizing`` at
        commit b332047, with the degeneration's share also in closed form.
@@ -148,7 +148,7 @@ not built yet names its open item in signoff/pending.
        sizing report.
      - Partly covered. Each bleed is 40 fingers of the bleed reference,
        mirrored from IREF, and the sizing report gives the pair, bleed and
-       quad currents at every corner (doc/mixer_sizing.md). The crossings
+       quad currents at every corner (Mixer sizing). The crossings
        study runs on the schematic with ``--crossings``. The bleed tracks the
        pair there, and the quad falls 1.2% under its floor at ss, -40 C with
        low passives, which stays listed under ``plan:mixer:crossings``.
@@ -164,7 +164,7 @@ not built yet names its open item in signoff/pending.
      - Partly covered. The quad carries 0.73 to 0.78 mA a side against a
        floor of 0.68 to 0.71 mA at every corner, and the node-X factor takes
        the pair's, the bleed's and the idle quad device's conductances
-       (doc/mixer_sizing.md). C_X is counted from the device capacitances and
+       (Mixer sizing). C_X is counted from the device capacitances and
        a 15 fF wiring allowance, not yet from an extraction,
        ``plan:mixer:sizing``.
    * - R10, schematic noise target
@@ -174,7 +174,7 @@ not built yet names its open item in signoff/pending.
      - The third planning point records a second sizing. The schematic
        target stays 3.5 nV/sqrt(Hz).
      - The noise bench at every corner in ``signoff run
-       signoff/mixer.toml``, and the trade table of doc/mixer_sizing.md
+       signoff/mixer.toml``, and the trade table of Mixer sizing
        (fourteen sizings at commit 3472168, with the noise at ff_hot and the
        IIP3 at its worst corner).
      - Covered on the schematic. The chosen sizing (15 ohm of degeneration)

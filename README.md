@@ -63,7 +63,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the geometry checks and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of doc/mixer_sizing.md. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study.
 
 ## Benches
 
@@ -76,7 +76,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | twotone (benches/twotone) | mixer | iip3_dbm, from the worse IM3 product at 230 or 290 MHz for two tones of p_tone_dbm, im3_slope, its growth in dB per dB against a second run 5 dB lower, and floor_margin_db, the least height of an IM3 product over the floor, from a Hann-weighted 100 ns window after 300 ns of start-up |
 | offset (benches/offset) | mixer | vos_mv, the mean differential IF voltage over 9 LO periods after 4 ns of start-up, with the LO running and the RF inputs grounded |
 
-The ULPD derivation and its figures per corner are in doc/ulpd.md, and the mixer's sizing, bench figures, noise budget and trade table in doc/mixer_sizing.md. The drawings of the rows at X, their figures and the choice among them are in Drawing study for X.
+The documents in doc/ are ULPD small-signal impedance (the ULPD derivation and its figures per corner), Mixer sizing (the mixer's sizing, bench figures, noise budget and trade table), Drawing study for X (the drawings of the rows at X, their figures and the choice among them) and Design review (the test or run that covers each finding of the design review).
 
 ## Sign-off
 

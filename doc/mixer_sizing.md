@@ -71,7 +71,7 @@ The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 | gm | .op of one pair device at its planned current, drain at 0.30 V, source on its own drawn bank |
 | Rs | .op of the drawn bank at the planned current |
 | gm_eff | gm / (1 + gm Rs) |
-| R_load | the ULPD model of doc/ulpd.md at the planned quad current |
+| R_load | the ULPD model of ULPD small-signal impedance at the planned quad current |
 | coupling factor | Cc / (Cc + C_gate), with C_gate the pair's gate capacitance and its gate-drain capacitance times the gain to X |
 | node-X factor | \|g_q / (g_q + g_x + j omega C_X)\| at 2.5 GHz, with g_q the conducting quad device's gm and gmbs and g_x the conductances of the pair, the bleed and the idle quad device, from the mixer's .op with the LO held switched |
 | LO factor | the fundamental of a switch that steers fully only past 2 sqrt(2) I_q / gm_q, over that of a hard switch, for the 0.562 V LO |
