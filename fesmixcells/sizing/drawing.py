@@ -24,7 +24,7 @@ SHEET = {"li": 12.8, "m1": 0.125, "poly": 48.2}
 CUT_RESISTANCE = {"ndc": 185.0, "pdc": 585.0, "pc": 152.0, "mcon": 9.3}
 # cut pitch along a contact, as Magic writes the cuts to GDS
 CUT_PITCH = {"licon": 340, "mcon": 360}
-CUT = 170
+CUT = stack.CUT
 
 FREQUENCY = 2.5e9
 # the pair's C_gate at tt in the mixer sizing (182 fF over 140 um), taken for every gate
