@@ -2,7 +2,7 @@
 
 from . import sizes
 from .netlist import Subcircuit, capacitor, mosfet, resistor
-from .primitives import bleed as bleed_primitive, pair as pair_primitive, quad as quad_primitive, ulpd
+from .primitives import bleed as bleed_primitive, mos as row, pair as pair_primitive, quad as quad_primitive, ulpd
 from .sizes import nm
 
 PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
@@ -11,6 +11,12 @@ PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP
 def fingers(table, section, count, width_key="finger_width_um", length_key="length_um"):
     """Width and length in nm of a device of `count` fingers of a section's finger."""
     return nm(table[section][width_key]) * count, nm(table[section][length_key])
+
+
+def row_device(name, kind, drain, gate, source, body, width, length, count):
+    """A device of a cell not drawn yet, with the junctions that the library's row drawer gives it."""
+    return mosfet(name, kind, drain, gate, source, body, width, length, count,
+                  row.junctions(width // count, count))
 
 
 def pair_sizes(table):
@@ -85,8 +91,8 @@ def rf_replica(table):
     cascode_count = table["rf_replica"]["cascode_fingers"]
     cascode_width = nm(table["rf_replica"]["cascode_finger_width_um"]) * cascode_count
     # cascoded so that the replica's drain sits near X, as the pair's does
-    cell.devices.append(mosfet("M1", "nfet", "DR", "VB", "SR", "VSS", width, length, count))
-    cell.devices.append(mosfet("M2", "nfet", "VB", "LOCM", "DR", "VSS", cascode_width, nm(table["quad"]["length_um"]),
+    cell.devices.append(row_device("M1", "nfet", "DR", "VB", "SR", "VSS", width, length, count))
+    cell.devices.append(row_device("M2", "nfet", "VB", "LOCM", "DR", "VSS", cascode_width, nm(table["quad"]["length_um"]),
                                cascode_count))
     unit = nm(table["degeneration"]["unit_length_um"])
     for index in range(table["rf_replica"]["resistor_units"]):
@@ -98,7 +104,7 @@ def lo_replica(table):
     cell = Subcircuit("mixer_lo_replica", ("LOCM", "VSS"))
     section = table["lo_replica"]
     width = nm(section["finger_width_um"]) * section["fingers"]
-    cell.devices.append(mosfet("M1", "nfet", "LOCM", "LOCM", "VL", "VSS", width, nm(table["quad"]["length_um"]),
+    cell.devices.append(row_device("M1", "nfet", "LOCM", "LOCM", "VL", "VSS", width, nm(table["quad"]["length_um"]),
                                section["fingers"]))
     cell.devices.append(resistor("R1", "VL", "VSS", "VSS", nm(section["resistor_length_um"])))
     return cell
@@ -111,7 +117,7 @@ def mirror(table):
     def unit(name, kind, drain, gate, count):
         rail = "VSS" if kind == "nfet" else "VDD"
         width, length = fingers(table, "mirror", count)
-        cell.devices.append(mosfet(name, kind, drain, gate, rail, rail, width, length, count))
+        cell.devices.append(row_device(name, kind, drain, gate, rail, rail, width, length, count))
 
     # nfet side from IREF
     unit("MREF", "nfet", "IREF", "IREF", section["reference_fingers"])
@@ -126,15 +132,15 @@ def mirror(table):
 
     # cascode gate, low enough for both bleed devices to stay saturated
     bias = table["cascode_bias"]
-    cell.devices.append(mosfet("MPC", "pfet", "VBC", "VBC", "VDD", "VDD", nm(bias["width_um"]), nm(bias["length_um"]), 1))
+    cell.devices.append(row_device("MPC", "pfet", "VBC", "VBC", "VDD", "VDD", nm(bias["width_um"]), nm(bias["length_um"]), 1))
 
     # bleed reference, cascoded as the bleeds are
     bleed_section = table["bleed"]
     count = bleed_section["reference_fingers"]
     width, length = fingers(table, "bleed", count)
     cascode_width, cascode_length = fingers(table, "bleed", count, "cascode_finger_width_um", "cascode_length_um")
-    cell.devices.append(mosfet("MBR", "pfet", "CR", "VBB", "VDD", "VDD", width, length, count))
-    cell.devices.append(mosfet("MBRC", "pfet", "VBB", "VBC", "CR", "VDD", cascode_width, cascode_length, count))
+    cell.devices.append(row_device("MBR", "pfet", "CR", "VBB", "VDD", "VDD", width, length, count))
+    cell.devices.append(row_device("MBRC", "pfet", "VBB", "VBC", "CR", "VDD", cascode_width, cascode_length, count))
     return cell
 
 
@@ -147,7 +153,7 @@ def trim(table):
                                            ("MRET", "pfet", "VBB", "VT", section["return_fingers"])):
         rail = "VSS" if kind == "nfet" else "VDD"
         width, length = fingers(table, "mirror", count)
-        cell.devices.append(mosfet(name, kind, drain, gate, rail, rail, width, length, count))
+        cell.devices.append(row_device(name, kind, drain, gate, rail, rail, width, length, count))
     return cell
 
 
@@ -181,19 +187,56 @@ INSTANCES = (
 )
 
 
+# cells drawn as rows ahead of the top layout, with the nets of the floorplan's routes
+DRAWN = {"mixer_pair": pair_primitive.PORTS, "mixer_quad": quad_primitive.PORTS, "mixer_bleed": bleed_primitive.PORTS,
+         "mixer_ulpd": ulpd.PORTS}
+ROUTES = ("XP", "XN", "IFP", "IFN", "GP", "GN")
+
+
 def cells(table=None):
     """Every cell of the mixer by name."""
     table = sizes.read() if table is None else table
     return {cell.name: cell for cell in (writer(table) for writer in WRITERS)}
 
 
-def netlist(table=None):
-    """The mixer with every cell it uses, as one SPICE text."""
-    found = cells(table)
+def allowance_lines(allowances):
+    """A capacitor to VSS for each route of the floorplan; a route missing, unknown or negative is refused."""
+    missing = [net for net in ROUTES if net not in allowances]
+    unknown = [net for net in allowances if net not in ROUTES]
+    if missing or unknown:
+        raise sizes.SizesError(f"route allowances missing for {' '.join(missing) or 'no net'}, "
+                               f"unknown for {' '.join(unknown) or 'no net'}")
+    lines = []
+    for net in ROUTES:
+        value = allowances[net]
+        if not isinstance(value, (int, float)) or not value >= 0:
+            raise sizes.SizesError(f"the route allowance of {net} is {value!r}, not a capacitance of 0 F or more")
+        lines.append(f"Croute_{net} {net} VSS {value:.6g}")
+    return lines
+
+
+def netlist(table=None, replaced=None, allowances=None):
+    """The mixer with every cell it uses, as one SPICE text.
+
+    replaced gives a drawn cell's extracted subcircuit text in place of its own, and allowances a capacitance
+    in F for each route of the floorplan; both are for the sizing on the drawn rows, never for sign-off.
+    """
+    found = {name: cell.spice() for name, cell in cells(table).items()}
+    ports = {name: cell.ports for name, cell in cells(table).items()}
+    for name, text in (replaced or {}).items():
+        if name not in DRAWN:
+            raise sizes.SizesError(f"{name} is not a drawn cell of the mixer")
+        head = next((line.split() for line in text.splitlines() if line.lower().startswith(".subckt")), None)
+        if head is None or head[1] != name or tuple(head[2:]) != tuple(ports[name]):
+            raise sizes.SizesError(f"the netlist given for {name} does not open with .subckt {name} "
+                                   f"{' '.join(ports[name])}")
+        found[name] = text
     top = [f".subckt mixer {' '.join(PORTS)}"]
     for instance, cell, nets in INSTANCES:
-        if len(nets) != len(found[cell].ports):
-            raise sizes.SizesError(f"{instance} gives {len(nets)} nets to the {len(found[cell].ports)} ports of {cell}")
+        if len(nets) != len(ports[cell]):
+            raise sizes.SizesError(f"{instance} gives {len(nets)} nets to the {len(ports[cell])} ports of {cell}")
         top.append(f"{instance} {' '.join(nets)} {cell}")
+    if allowances is not None:
+        top += allowance_lines(allowances)
     top.append(".ends mixer")
-    return "".join(cell.spice() for cell in found.values()) + "\n".join(top) + "\n"
+    return "".join(found.values()) + "\n".join(top) + "\n"

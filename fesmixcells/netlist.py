@@ -31,11 +31,19 @@ class Device:
         return f"X{self.name} {' '.join(self.nodes)} {self.model} {params}".rstrip()
 
 
-def mosfet(name, kind, drain, gate, source, body, width, length, fingers):
-    """One device of `fingers` fingers; width is the total in nm, as the kit's symbols take it."""
+def mosfet(name, kind, drain, gate, source, body, width, length, fingers, junctions=None):
+    """One device of `fingers` fingers; width is the total in nm, as the kit's symbols take it.
+
+    junctions are its drawn ad, as, pd and ps in um2 and um, totals over the fingers; without them the kit's
+    model takes no junction capacitance.
+    """
     if kind not in MODELS:
         raise NetlistError(f"unknown device kind {kind!r}")
     params = (("L", microns(length)), ("W", microns(width)), ("nf", fingers))
+    if junctions is not None:
+        if len(junctions) != 4 or not all(isinstance(v, (int, float)) and v > 0 for v in junctions):
+            raise NetlistError(f"{name}: junctions {junctions!r} are not four positive areas and perimeters")
+        params += tuple((key, f"{value:.6g}") for key, value in zip(("ad", "as", "pd", "ps"), junctions))
     return Device(name, MODELS[kind], (drain, gate, source, body), params)
 
 

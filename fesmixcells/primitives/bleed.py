@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 from ..geometry import GeometryError, positive
 from ..netlist import Subcircuit, mosfet
 from ..rules import GRID
-from . import stack
+from . import diffusion, stack
 
 PORTS = ("VDD", "XP", "XN", "VBB", "VBC")
 ROWS = 2
@@ -36,15 +36,17 @@ class Sizes:
                 raise GeometryError(f"{value} nm is off the {GRID} nm grid")
 
 
-def netlist(sizes=Sizes(), name="bleed"):
+def netlist(sizes=Sizes(), name="bleed", drawing=DRAWING):
     circuit = Subcircuit(name, PORTS)
     width = sizes.finger_width * sizes.fingers
     cascode = sizes.cascode_finger_width * sizes.fingers
+    found = stack.junctions(cell(sizes, name, drawing))
     for side in ("P", "N"):
         circuit.devices.append(mosfet(f"M{side}", "pfet", f"C{side}", "VBB", "VDD", "VDD", width, sizes.length,
-                                      sizes.fingers))
+                                      sizes.fingers, diffusion.terminals(found, f"C{side}", "VBB", "VDD")))
         circuit.devices.append(mosfet(f"M{side}C", "pfet", f"X{side}", "VBC", f"C{side}", "VDD", cascode,
-                                      sizes.cascode_length, sizes.fingers))
+                                      sizes.cascode_length, sizes.fingers,
+                                      diffusion.terminals(found, f"X{side}", "VBC", f"C{side}")))
     return circuit
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from ..geometry import GeometryError, Layout, positive
 from ..rules import GRID, rule
+from . import diffusion
 
 DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
 
@@ -21,6 +22,17 @@ class Row:
     drain: object
     gate: object
     diffusion: object
+
+
+def ends():
+    return max(rule("poly.7"), rule("licon.11") + rule("licon.1") + rule("licon.5c"))
+
+
+def junctions(finger_width, fingers):
+    """ad, as, pd and ps of a row's device in um2 and um, with its sources on the even strips."""
+    strips = tuple("S" if j % 2 == 0 else "D" for j in range(fingers + 1))
+    found = diffusion.split(strips, ("G",) * fingers, finger_width, ends(), 2 * rule("licon.11") + rule("licon.1"))
+    return diffusion.terminals(found, "D", "G", "S")
 
 
 def row(kind, finger_width, length, fingers, name="row"):
@@ -42,7 +54,7 @@ def row(kind, finger_width, length, fingers, name="row"):
     cut = rule("licon.1")
     to_gate = rule("licon.11")
     inner = 2 * to_gate + cut
-    end = max(rule("poly.7"), to_gate + cut + rule("licon.5c"))
+    end = ends()
     pitch = length + inner
     span = 2 * end + fingers * length + (fingers - 1) * inner
     w = finger_width

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..geometry import GeometryError, positive
 from ..netlist import Subcircuit, mosfet
 from ..rules import GRID
-from . import stack
+from . import diffusion, stack
 
 PORTS = ("XP", "XN", "GP", "GN", "SP", "SN", "VSS")
 ROWS = 2
@@ -35,11 +35,13 @@ class Sizes:
             raise GeometryError("the pair's finger width and length must lie on the grid")
 
 
-def netlist(sizes=Sizes(), name="pair"):
+def netlist(sizes=Sizes(), name="pair", drawing=DRAWING):
     circuit = Subcircuit(name, PORTS)
     width = sizes.finger_width * sizes.fingers
-    circuit.devices.append(mosfet("M1", "nfet", "XP", "GP", "SP", "VSS", width, sizes.length, sizes.fingers))
-    circuit.devices.append(mosfet("M2", "nfet", "XN", "GN", "SN", "VSS", width, sizes.length, sizes.fingers))
+    found = stack.junctions(cell(sizes, name, drawing))
+    for device, drain, gate, source in (("M1", "XP", "GP", "SP"), ("M2", "XN", "GN", "SN")):
+        circuit.devices.append(mosfet(device, "nfet", drain, gate, source, "VSS", width, sizes.length, sizes.fingers,
+                                      diffusion.terminals(found, drain, gate, source)))
     return circuit
 
 

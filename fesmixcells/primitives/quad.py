@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..geometry import GeometryError, positive
 from ..netlist import Subcircuit, mosfet
 from ..rules import GRID
-from . import stack
+from . import diffusion, stack
 
 PORTS = ("IFP", "IFN", "LOP", "LON", "XP", "XN", "VSS")
 
@@ -31,11 +31,13 @@ class Sizes:
             raise GeometryError("the quad's finger width and length must lie on the grid")
 
 
-def netlist(sizes=Sizes(), name="quad"):
+def netlist(sizes=Sizes(), name="quad", drawing=DRAWING):
     circuit = Subcircuit(name, PORTS)
     width = sizes.finger_width * sizes.fingers
+    found = stack.junctions(cell(sizes, name, drawing))
     for device, drain, gate, source in DEVICES:
-        circuit.devices.append(mosfet(device, "nfet", drain, gate, source, "VSS", width, sizes.length, sizes.fingers))
+        circuit.devices.append(mosfet(device, "nfet", drain, gate, source, "VSS", width, sizes.length, sizes.fingers,
+                                      diffusion.terminals(found, drain, gate, source)))
     return circuit
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from ..geometry import GeometryError, Layout, positive
 from ..rules import GRID, rule
+from . import diffusion
 from .guard_ring import WIDTH as RING_WIDTH, ring
 
 DIFFUSION = {"n": ("ndiff", "ndc", "ptap"), "p": ("pdiff", "pdc", "ntap")}
@@ -176,6 +177,16 @@ def end(drawing):
 def span(row, isle, drawing):
     gates = len(isle.gates)
     return 2 * end(drawing) + gates * row.length + (gates - 1) * (2 * drawing.gap + CUT)
+
+
+def junctions(cell):
+    """Drain and source areas and perimeters of every device of a cell, as diffusion.split keys them."""
+    found = diffusion.merge_into()
+    for row in cell.rows:
+        for isle in row.islands:
+            diffusion.merge(found, diffusion.split(isle.strips, isle.gates, row.width, end(cell.drawing),
+                                                   pitch(row, cell.drawing) - row.length))
+    return found
 
 
 def row_span(row, drawing):

@@ -38,8 +38,11 @@ class Sizes:
 
 def netlist(sizes=Sizes(), name="ulpd"):
     circuit = Subcircuit(name, PORTS)
-    circuit.devices.append(mosfet("MP", "pfet", "M", "K", "A", "A", sizes.pfet_width, sizes.length, sizes.pfet_fingers))
-    circuit.devices.append(mosfet("MN", "nfet", "M", "A", "K", "K", sizes.nfet_width, sizes.length, sizes.nfet_fingers))
+    # each row's sources on its even strips: A for the pfet, K for the nfet
+    circuit.devices.append(mosfet("MP", "pfet", "M", "K", "A", "A", sizes.pfet_width, sizes.length, sizes.pfet_fingers,
+                                  mos.junctions(sizes.pfet_width // sizes.pfet_fingers, sizes.pfet_fingers)))
+    circuit.devices.append(mosfet("MN", "nfet", "M", "A", "K", "K", sizes.nfet_width, sizes.length, sizes.nfet_fingers,
+                                  mos.junctions(sizes.nfet_width // sizes.nfet_fingers, sizes.nfet_fingers)))
     return circuit
 
 

@@ -11,8 +11,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import measure, mixer, sizes
+from .. import extraction, magic, measure, mixer, sizes
 from ..kit import kit_root
+from ..primitives import bleed as bleed_cell, pair as pair_cell, quad as quad_cell, ulpd as ulpd_cell
 from . import operating_point, ulpd
 
 BOLTZMANN = 1.380649e-23
@@ -61,6 +62,11 @@ class Design:
     coupling: float = 2e-12
     coupling_units: int = 4
     wiring_at_x: float = 15e-15
+    # routes of the floorplan outside the drawn rows, each net to VSS: two routes of about 47 um on X (quad to
+    # pair, quad to bleed), and the floorplan's budgets less what lies inside the cells on the IF and gate nets
+    route_x: float = 8e-15
+    route_if: float = 13e-15
+    route_gate: float = 7e-15
 
 
 DESIGN = Design()
@@ -339,13 +345,13 @@ BENCHES = {
 }
 
 
-def run_deck(name, corner, folder, table, deck=None, seed=None):
-    """A bench's own deck (or a copy given as text) on the schematic at one corner, in its own folder."""
+def run_deck(name, corner, folder, table, deck=None, seed=None, cells=None):
+    """A bench's own deck (or a copy given as text) on the schematic, or on the cells given, at one corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner, seed))
-    (folder / "cells.spice").write_text(mixer.netlist(table))
+    (folder / "cells.spice").write_text(mixer.netlist(table) if cells is None else cells)
     text = (ROOT / "benches" / name / f"{name}.sp").read_text() if deck is None else deck
     title, body = text.split("\n", 1)
     (folder / f"{name}.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
@@ -353,9 +359,9 @@ def run_deck(name, corner, folder, table, deck=None, seed=None):
     return folder
 
 
-def bench(name, corner, folder, table, deck=None):
+def bench(name, corner, folder, table, deck=None, cells=None):
     """One bench's figures at one corner, from its own deck (or a copy given as text) on the schematic."""
-    folder = run_deck(name, corner, folder, table, deck)
+    folder = run_deck(name, corner, folder, table, deck, cells=cells)
     try:
         return BENCHES[name](folder, corner["params"])
     except measure.MeasureError as error:
@@ -437,8 +443,8 @@ def predicted_gain(gm, rs, r_load, coupling, c_gate, g_quad, g_x, c_x, frequency
     return 2 / math.pi * gm_eff * r_load * divider * node_x * lo_factor
 
 
-def figures(corner, values, design=DESIGN):
-    """The sizing's figures of one corner from its simulated values."""
+def figures(corner, values, design=DESIGN, wiring=None):
+    """The sizing's figures of one corner from its simulated values; wiring at X in F, else the design's."""
     get = lambda part, quantity: values[f"mixer_{part}_{quantity}"]
     params = corner["params"]
     lo_amplitude = measure.peak_of_dbm(params["p_lo_dbm"], params["r_ref"])
@@ -447,7 +453,7 @@ def figures(corner, values, design=DESIGN):
     c_x = (get("balanced_pair", "cdd") + get("balanced_pair", "cgdo") + get("balanced_pair", "capbd")
            + sum(get(q, "css") + get(q, "cgso") + get(q, "capbs") for q in ("balanced_quad1", "balanced_quad2"))
            + get("balanced_bleed", "cdd") + get("balanced_bleed", "cgdo") + get("balanced_bleed", "capbd")
-           + design.wiring_at_x)
+           + (design.wiring_at_x if wiring is None else wiring))
     quad_current = get("balanced_quad1", "id") + get("balanced_quad2", "id")
     gm_balanced = get("balanced_quad1", "gm") + get("balanced_quad2", "gm")
     swing = 2 * math.sqrt(2) * quad_current / gm_balanced
@@ -490,30 +496,72 @@ def figures(corner, values, design=DESIGN):
 
 BUDGET_CORNERS = ("ss_hot", "ff_hot")
 
+# the drawn cells, the library cell that draws each, and its sizes from the table
+ROWS = {"mixer_pair": ("pair", pair_cell, mixer.pair_sizes), "mixer_quad": ("quad", quad_cell, mixer.quad_sizes),
+        "mixer_bleed": ("bleed", bleed_cell, mixer.bleed_sizes), "mixer_ulpd": ("ulpd", ulpd_cell, mixer.load_sizes)}
 
-def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone"), found=None):
-    """Figures at every locked corner (or those found), one ngspice run of one thread per corner and bench at a time."""
+
+def allowances(design=DESIGN):
+    return {"XP": design.route_x, "XN": design.route_x, "IFP": design.route_if, "IFN": design.route_if,
+            "GP": design.route_gate, "GN": design.route_gate}
+
+
+def drawn(folder, table):
+    """The drawn rows at the table's sizes, each merged extraction renamed to its mixer cell, and the
+    wiring capacitance that the rows put on XP and on XN in F."""
+    folder = Path(folder).resolve()
+    replaced, wiring = {}, {"XP": 0.0, "XN": 0.0}
+    for name, (cell, drawer, sized) in ROWS.items():
+        try:
+            magic.write(drawer.layout(sized(table), name=cell), folder)
+            path = extraction.extract(folder / "gds" / f"{cell}.gds", cell, folder / "extract", drawer.PORTS)
+        except (magic.MagicError, extraction.ExtractionError) as error:
+            raise SizingError(f"the drawn {cell} row: {error}") from None
+        netlist = extraction.parse(path.read_text())
+        replaced[name] = netlist.spice(name=name)
+        if cell != "ulpd":
+            capacitance = extraction.net_capacitance(netlist)
+            for net in wiring:
+                wiring[net] += capacitance.get(net, 0.0)
+    return replaced, wiring
+
+
+def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone"), found=None,
+            rows=False):
+    """Figures at every locked corner (or those found), one ngspice run of one thread per corner and bench at a time.
+
+    With rows, the benches run on the merged extractions of the drawn rows with the route allowances, and the
+    C_X of the quad's floor takes the rows' wiring and the X route in place of the design's wiring allowance.
+    """
     table = sizes.read() if table is None else table
     found = corners() if found is None else found
     jobs = jobs or os.cpu_count() or 1
     folder = Path(folder)
+    cells, wiring = None, None
+    if rows:
+        replaced, on_x = drawn(folder / "rows", table)
+        cells = mixer.netlist(table, replaced, allowances(design))
+        (folder / "rows" / "cells.spice").write_text(cells)
+        wiring = max(on_x.values()) + design.route_x
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         # longest runs first
-        runs = {(corner["name"], name): pool.submit(bench, name, corner, folder / corner["name"] / name, table)
+        runs = {(corner["name"], name): pool.submit(bench, name, corner, folder / corner["name"] / name, table,
+                                                    cells=cells)
                 for name in sorted(benches, key=lambda name: name != "twotone") for corner in found}
         sizing_runs = {corner["name"]: pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design)
                        for corner in found}
         results = {}
         for corner in found:
-            row = figures(corner, sizing_runs[corner["name"]].result(), design)
+            row = figures(corner, sizing_runs[corner["name"]].result(), design, wiring)
             for name in benches:
                 row.update({f"{name}_{key}": value for key, value in runs[corner["name"], name].result().items()
                             if isinstance(value, float)})
             if "conv" in benches and "noise" in benches:
                 row["switching_excess_db"] = switching_excess(row["noise_static_gain_db"], row["conv_gain_db"])
             results[corner["name"]] = row
+    # the budget groups the schematic's devices by name, which the extractions renumber
     budgets = {name: budget(folder / name / "noise" / "noise.raw") for name in BUDGET_CORNERS
-               if "noise" in benches and name in results}
+               if "noise" in benches and name in results and not rows}
     for name, shares in budgets.items():
         temperature = next(corner["temp"] for corner in found if corner["name"] == name)
         shares["degeneration, closed form"] = degeneration_share(results[name], temperature)
@@ -618,20 +666,25 @@ def main(argv=None):
                         help="change a design target; the table then goes to FOLDER, not into the library")
     parser.add_argument("--crossings", action="store_true",
                         help="with --predict, simulate the crossings of the passives and the supply instead")
+    parser.add_argument("--rows", action="store_true",
+                        help="with --predict, run the benches on the drawn rows' merged extractions and the routes")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: one a processor)")
     args = parser.parse_args(argv)
     try:
         design = overrides(args.set)
         if args.set and not args.predict:
             raise SizingError("--set needs --predict, so that the library's table is left as it is")
-        if args.crossings and not args.predict:
-            raise SizingError("--crossings needs --predict")
+        if (args.crossings or args.rows) and not args.predict:
+            raise SizingError("--crossings and --rows need --predict")
+        if args.jobs is not None and args.jobs < 1:
+            raise SizingError(f"--jobs {args.jobs} is not a count of runs")
         path = Path(args.predict) / "sizes.toml" if args.set else sizes.TABLE
         path.parent.mkdir(parents=True, exist_ok=True)
         write(path, design)
         print(f"wrote {path}")
         if args.predict:
-            results, budgets = predict(args.predict, sizes.read(path), design,
-                                       found=crossings() if args.crossings else None)
+            results, budgets = predict(args.predict, sizes.read(path), design, jobs=args.jobs,
+                                       found=crossings() if args.crossings else None, rows=args.rows)
             for name, columns in COLUMNS.items():
                 print(f"\n{name}\n{markdown(results, columns)}")
             if budgets:
