@@ -1,6 +1,8 @@
 import copy
 import re
 
+import pytest
+
 from fesmixcells import mixer, sizes
 from fesmixcells.netlist import CAPACITOR, MODELS, RESISTOR
 
@@ -32,10 +34,11 @@ def test_only_kit_devices_and_no_multiplier():
 def test_degeneration_and_replica_are_separate_units():
     table = sizes.read()
     units = lines_of(mixer.degeneration(table))
-    assert len(units) == 2 * table["degeneration"]["units"] == 56
+    assert len(units) == 2 * table["degeneration"]["units"] == 112
     assert all(words[-1] == f"l={table['degeneration']['unit_length_um']:g}" for words in units)
+    # one replica unit for every 28 pair units
     replica = [words for words in lines_of(mixer.rf_replica(table)) if RESISTOR in words]
-    assert len(replica) == 1 and replica[0][-1] == units[0][-1]
+    assert len(replica) == 2 and all(words[-1] == units[0][-1] for words in replica)
 
 
 def test_gate_bias_is_at_least_80_kohm_at_tt():
@@ -63,3 +66,37 @@ def test_loads_take_the_table_sizes():
     text = mixer.load(sizes.read()).spice()
     assert "sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1" in text
     assert "sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4" in text
+
+
+def test_every_transistor_has_junctions():
+    for cell in mixer.cells().values():
+        for words in lines_of(cell):
+            if "fet_01v8" in " ".join(words):
+                params = dict(word.split("=") for word in words if "=" in word)
+                assert all(float(params[key]) > 0 for key in ("ad", "as", "pd", "ps")), words
+
+
+ROUTES = {"XP": 8e-15, "XN": 8e-15, "IFP": 13e-15, "IFN": 13e-15, "GP": 7e-15, "GN": 7e-15}
+
+
+def test_route_allowances_on_their_nets():
+    lines = mixer.netlist(allowances=ROUTES).splitlines()
+    assert "Croute_XP XP VSS 8e-15" in lines
+    assert "Croute_GN GN VSS 7e-15" in lines
+    assert lines[-1] == ".ends mixer"
+
+
+def test_route_allowance_missing_or_negative_refused():
+    for allowances in ({k: v for k, v in ROUTES.items() if k != "IFN"}, {**ROUTES, "XN": -1e-15},
+                       {**ROUTES, "GP": "7f"}, {**ROUTES, "LOP": 1e-15}):
+        with pytest.raises(sizes.SizesError):
+            mixer.netlist(allowances=allowances)
+
+
+def test_replaced_cell_must_fill_its_ports():
+    good = ".subckt mixer_ulpd A K VSS\nR1 A K 1k\n.ends mixer_ulpd\n"
+    assert good in mixer.netlist(replaced={"mixer_ulpd": good})
+    for name, text in (("mixer_ulpd", good.replace("A K VSS", "K A VSS")), ("mixer_ulpd", "R1 A K 1k\n"),
+                       ("mixer_trim", good.replace("mixer_ulpd", "mixer_trim"))):
+        with pytest.raises(sizes.SizesError):
+            mixer.netlist(replaced={name: text})

@@ -33,8 +33,8 @@ class Design:
     pair_finger_width_um: float = 2.5
     pair_width_um: float = 140.0
     pair_length_um: float = 0.15
-    degeneration: float = 15.0
-    degeneration_units: int = 28
+    degeneration: float = 10.0
+    degeneration_units: int = 56
     replica_ratio: int = 28
     replica_cascode_finger_um: float = 1.25
     quad_current: float = 0.79e-3

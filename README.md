@@ -1,6 +1,6 @@
 # fesmixcells
 
-fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters. The mixer exists as a schematic so far, in xschem, made of cells that the library writes from one sizes table. The three rows that meet at the mixer's X nodes (the RF pair, the switching quad and the bleed sources) are drawn as cells at the table's sizes, ahead of the mixer's top layout.
+fesmixcells is a Python 3.11 library that writes Magic 8.3 Tcl for analog layout primitives on SKY130, and the receive-chain blocks built from them. The first block is a 2.5 GHz double-balanced Gilbert down-conversion mixer with ultra-low-power-diode (ULPD) loads. The library draws every device row from layers through its own geometry, writes one Magic script per cell, and writes each cell's SPICE netlist from the same parameters. Every transistor of a netlist carries the drain and source areas and perimeters of its drawn diffusion, so that the kit's models simulate its junction capacitance. The mixer exists as a schematic so far, in xschem, made of cells that the library writes from one sizes table. The three rows that meet at the mixer's X nodes (the RF pair, the switching quad and the bleed sources) are drawn as cells at the table's sizes, ahead of the mixer's top layout.
 
 ## Cells
 
@@ -36,8 +36,9 @@ Each finger's gate is contacted at one end only, from a poly bar beside the isla
 | fesmixcells.rules | layout rule values in nm, keyed by their SkyWater rule names |
 | fesmixcells.geometry | rectangles on Magic layers on the 5 nm grid, refusing widths under the rule minimum |
 | fesmixcells.magic | the Tcl writer, the batch run of Magic that saves the .mag and writes the GDS, and the extraction of one cell of a GDS in c mode with coupling capacitances |
+| fesmixcells.extraction | the project's merged extraction, in which Magic merges the parallel fingers of each device and every merged device carries its finger count in mult, with the reader of extracted netlists |
 | fesmixcells.netlist | the SPICE subcircuit writer |
-| fesmixcells.primitives | the transistor row, the guard ring, the ULPD cell, the stacked rows with their channels (stack, with islands of one device and islands of two devices on a shared source in ABBA or ABAB order), and the pair, quad and bleed cells |
+| fesmixcells.primitives | the drain and source areas and perimeters of drawn diffusion strips (diffusion), the transistor row, the guard ring, the ULPD cell, the stacked rows with their channels (stack, with islands of one device and islands of two devices on a shared source in ABBA or ABAB order), and the pair, quad and bleed cells |
 | fesmixcells.geometry_check | the check on GDS read back with the klayout module: a ring-only cell's ring, and in a device group the dummy finger at both ends of every island and the closed ring around every gate |
 | fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
 | fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy |
@@ -63,7 +64,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the geometry checks and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `--rows` draws the pair, quad, bleed and ULPD rows at the table's sizes, extracts them merged, and runs the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan. `--jobs N` limits the ngspice runs at a time. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study.
 
 ## Benches
 

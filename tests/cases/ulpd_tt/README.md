@@ -1,6 +1,6 @@
 # ULPD at tt
 
-The case is the library's schematic ULPD at the provisional sizes (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) with five wiring capacitors. The sizes are stated in the generator, so the case does not move when the library's defaults change. The wiring is a stated part of the case. Its values are rounded from Magic's extraction of the drawn cell at these sizes, on the five net pairs where that extraction found wiring.
+The case is the library's schematic ULPD at the provisional sizes (nfet 10 um in 4 fingers, pfet 20 um in 8 fingers, both 0.15 um long) with five wiring capacitors. Its transistors carry the junction areas and perimeters of the drawn rows, as the library writes them. The sizes are stated in the generator, so the case does not move when the library's defaults change. The wiring is a stated part of the case. Its values are rounded from Magic's extraction of the drawn cell at these sizes, on the five net pairs where that extraction found wiring.
 
 | Nets | Wiring (fF) |
 |---|---|
