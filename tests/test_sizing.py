@@ -194,3 +194,23 @@ def test_degeneration_share_in_closed_form():
     # 8kT Rs at 27 C is 6.630e-19 V2/Hz for 20 ohm; (24/20)^2 = 1.44; over 0.9^2 and 3 nV squared
     row = {"pair_gm_ms": 20.0, "pair_gmbs_ms": 4.0, "rs_ohm": 20.0, "coupling_factor": 0.9, "noise_vn_nv": 3.0}
     assert sizing.degeneration_share(row, 27) == pytest.approx(6.6304e-19 * 1.44 / 0.81 / 9e-18, rel=1e-4)
+
+
+def test_drawn_rows_replace_their_cells(tmp_path):
+    table = sizes.read()
+    replaced, wiring = sizing.drawn(tmp_path, table)
+    assert set(replaced) == set(mixer.DRAWN)
+    pair = replaced["mixer_pair"]
+    assert pair.startswith(".subckt mixer_pair XP XN GP GN SP SN VSS")
+    assert sum(" M=56 mult=56" in line for line in pair.splitlines()) == 2
+    # the drawing study's chosen rows give 33.66 fF on XP and 33.64 fF on XN
+    assert wiring["XP"] == pytest.approx(33.66e-15, abs=0.05e-15)
+    assert wiring["XN"] == pytest.approx(33.64e-15, abs=0.05e-15)
+    text = mixer.netlist(table, replaced, sizing.allowances())
+    assert "Croute_XP XP VSS 8e-15" in text and text.count(".subckt mixer_pair ") == 1
+
+
+def test_rows_and_crossings_need_predict():
+    assert sizing.main(["--rows"]) == 1
+    assert sizing.main(["--crossings"]) == 1
+    assert sizing.main(["--predict", "x", "--jobs", "0"]) == 1

@@ -293,10 +293,10 @@ def required():
     return names
 
 
-def ngspice(folder, deck_name):
+def ngspice(folder, deck_name, timeout=600):
     try:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                                timeout=600, stdin=subprocess.DEVNULL)
+                                timeout=timeout, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SizingError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -345,7 +345,7 @@ BENCHES = {
 }
 
 
-def run_deck(name, corner, folder, table, deck=None, seed=None, cells=None):
+def run_deck(name, corner, folder, table, deck=None, seed=None, cells=None, timeout=600):
     """A bench's own deck (or a copy given as text) on the schematic, or on the cells given, at one corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -355,7 +355,7 @@ def run_deck(name, corner, folder, table, deck=None, seed=None, cells=None):
     text = (ROOT / "benches" / name / f"{name}.sp").read_text() if deck is None else deck
     title, body = text.split("\n", 1)
     (folder / f"{name}.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
-    ngspice(folder, f"{name}.sp")
+    ngspice(folder, f"{name}.sp", timeout)
     return folder
 
 
