@@ -203,24 +203,7 @@ def extract(gds, cell, folder, ports):
     outputs = {"none": folder / f"{cell}_fingers.spice", "conservative": folder / f"{cell}_merged.spice"}
     for path in outputs.values():
         path.unlink(missing_ok=True)
-    lines = [
-        "drc off",
-        f"cd {folder.as_posix()}",
-        f"gds read {gds.as_posix()}",
-        f"if {{[cellname list exists {cell}] eq 0}} {{ error {{no cell {cell} in the GDS}} }}",
-        f"load {cell}",
-        "select top cell",
-        "expand",
-        "extract do local",
-        "extract no resistance",
-        "extract do capacitance",
-        "extract do coupling",
-        "extract all",
-        "ext2spice format ngspice",
-        "ext2spice hierarchy off",
-        "ext2spice subcircuit top on",
-        "ext2spice cthresh 0",
-    ]
+    lines = magic.extraction_lines(gds, cell, folder)
     for merge, path in outputs.items():
         lines += [f"ext2spice merge {merge}", f"ext2spice -o {path.as_posix()}"]
     lines.append("quit -noprompt")

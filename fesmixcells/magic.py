@@ -67,11 +67,26 @@ def extract(gds, cell, folder):
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
 
+    lines = extraction_lines(gds, cell, folder) + [
+        "ext2spice merge none",
+        f"ext2spice -o {netlist.as_posix()}",
+        "quit -noprompt",
+    ]
+    script = folder / f"{cell}_extract.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    run_script(script, folder / f"{cell}_extract.log")
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise MagicError(f"Magic wrote no netlist for {cell}; see {folder / f'{cell}_extract.log'}")
+    return netlist
+
+
+def extraction_lines(gds, cell, folder):
+    """Magic Tcl that reads a GDS and extracts one cell in c mode with coupling, up to ext2spice's merge."""
     # Magic writes the .ext file beside the cell, and a cell read from GDS has no folder of its own
-    lines = [
+    return [
         "drc off",
-        f"cd {folder.as_posix()}",
-        f"gds read {gds.as_posix()}",
+        f"cd {Path(folder).as_posix()}",
+        f"gds read {Path(gds).as_posix()}",
         f"if {{[cellname list exists {cell}] eq 0}} {{ error {{no cell {cell} in the GDS}} }}",
         f"load {cell}",
         "select top cell",
@@ -85,16 +100,7 @@ def extract(gds, cell, folder):
         "ext2spice hierarchy off",
         "ext2spice subcircuit top on",
         "ext2spice cthresh 0",
-        "ext2spice merge none",
-        f"ext2spice -o {netlist.as_posix()}",
-        "quit -noprompt",
     ]
-    script = folder / f"{cell}_extract.tcl"
-    script.write_text("\n".join(lines) + "\n")
-    run_script(script, folder / f"{cell}_extract.log")
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise MagicError(f"Magic wrote no netlist for {cell}; see {folder / f'{cell}_extract.log'}")
-    return netlist
 
 
 def run_script(script, log):

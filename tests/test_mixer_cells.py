@@ -87,7 +87,8 @@ def test_route_allowances_on_their_nets():
 
 
 def test_route_allowance_missing_or_negative_refused():
-    for allowances in ({k: v for k, v in ROUTES.items() if k != "IFN"}, {**ROUTES, "XN": -1e-15},
+    assert "Croute_XN XN VSS 0" in mixer.netlist(allowances={**ROUTES, "XN": 0.0})
+    for allowances in ({k: v for k, v in ROUTES.items() if k != "IFN"}, {**ROUTES, "XN": -1e-18},
                        {**ROUTES, "GP": "7f"}, {**ROUTES, "LOP": 1e-15}):
         with pytest.raises(sizes.SizesError):
             mixer.netlist(allowances=allowances)
