@@ -53,10 +53,11 @@ not built yet names its open item in signoff/pending.
        corner, and then the gain row after extraction.
      - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
        the prediction and the conv figure side by side at every corner
-       (Mixer sizing), and the schematic conv bench gives 5.27 to
-       6.74 dB in ``signoff run signoff/mixer.toml`` at commit 3a03dce. C_X is not yet taken
-       from an extraction, and the gain row after extraction waits for the
-       layout (``plan:mixer:sizing``, ``mixer:spec:gain``).
+       (Mixer sizing), and the schematic conv bench gives 5.71 to
+       7.29 dB in ``signoff run signoff/mixer.toml`` at commit eeda939. With
+       ``--rows`` the benches take the drawn rows' merged extractions and
+       give 5.68 to 6.58 dB. The gain row after extraction waits for the
+       layout (``plan:mixer:layout``, ``mixer:spec:gain``).
    * - R3, noise at 125 C
      - The prototype's 4.0 nV/sqrt(Hz) at tt_hot already used the whole
        364 ohm per side. The gate bias resistors, the bleed device and the
@@ -161,12 +162,12 @@ not built yet names its open item in signoff/pending.
        extraction, and the node-X factor includes every conductance at X.
      - The sizing report's quad current against the floor at every corner,
        and the gain row after extraction.
-     - Partly covered. The quad carries 0.73 to 0.78 mA a side against a
-       floor of 0.68 to 0.71 mA at every corner, and the node-X factor takes
-       the pair's, the bleed's and the idle quad device's conductances
-       (Mixer sizing). C_X is counted from the device capacitances and
-       a 15 fF wiring allowance, not yet from an extraction,
-       ``plan:mixer:sizing``.
+     - Covered as R13 changed it. The node-X factor takes the pair's, the
+       bleed's and the idle quad device's conductances, and the floor is
+       printed with C_X from the drawn rows' extraction and the X route
+       (Mixer sizing, Sizing on the drawn rows). The quad carries 0.67 to
+       0.76 of it there, and the gain, noise and IIP3 targets hold with the
+       quad where it is, because R13 made the floor a diagnostic.
    * - R10, schematic noise target
      - Both compared planning points miss the schematic noise target of
        3.5 nV/sqrt(Hz) (3.68 and 3.78 at ff_hot).
@@ -174,13 +175,15 @@ not built yet names its open item in signoff/pending.
      - The third planning point records a second sizing. The schematic
        target stays 3.5 nV/sqrt(Hz).
      - The noise bench at every corner in ``signoff run
-       signoff/mixer.toml``, and the trade table of Mixer sizing
-       (fourteen sizings at commit 3472168, with the noise at ff_hot and the
-       IIP3 at its worst corner).
-     - Covered on the schematic. The chosen sizing (15 ohm of degeneration)
-       gives 2.25 to 3.17 nV/sqrt(Hz) with an IIP3 of at least 1.69 dBm, so
-       the schematic meets the noise target and an IIP3 of -1 dBm together.
-       The row after extraction waits for the layout (``mixer:spec:noise``).
+       signoff/mixer.toml``, and the trade table of Mixer sizing (seven
+       sizings on the drawn rows at commit e2a5826, with the noise and the
+       IIP3 at their worst corner and crossing).
+     - Covered on the schematic and on the drawn rows. The chosen sizing
+       (10 ohm of degeneration) gives 2.15 to 3.03 nV/sqrt(Hz) with an IIP3
+       of at least 0.78 dBm on the schematic, and at most 3.08 nV/sqrt(Hz)
+       with at least 1.13 dBm on the drawn rows, so the noise target and an
+       IIP3 of -1 dBm hold together. The row after extraction waits for the
+       layout (``mixer:spec:noise``).
    * - R11, unit formula
      - The unit formula 278 + 230 l ohm was said to be low for 0.5 um units,
        because the kit's head resistance has a voltage coefficient.
@@ -189,7 +192,7 @@ not built yet names its open item in signoff/pending.
        every corner's degeneration comes from an .op of the drawn bank.
      - R7's test of the drawn degeneration against .op at ss and ff.
      - Covered by the R7 test. The sizing uses the formula only to choose the
-       unit length (0.615 um for 28 units of 15 ohm), and every figure takes
+       unit length (1.225 um for 56 units of 10 ohm), and every figure takes
        the drawn Rs from the .op.
    * - R12, junction areas
      - The schematic's transistors carry no drain and source areas or
@@ -201,8 +204,12 @@ not built yet names its open item in signoff/pending.
        its drawn diffusion.
      - A test of one row's written areas against Magic's extraction of the
        same row, and the sizing report's figures.
-     - Open. The rows are drawn, but the netlist writer does not yet take
-       their areas, ``plan:mixer:sizing``.
+     - Covered. tests/test_junctions.py holds the written areas and
+       perimeters of a plain row of three and of four fingers within 1% of
+       Magic's extraction of the row, and the pair's drain with them. The
+       schematic with the areas reads 6.23 dB at tt and 4.95 dB at ss_cold
+       at the 15 ohm sizing (Mixer sizing, Junction areas, at commit
+       eeda939).
    * - R13, capacitance at X
      - X carried about 51 fF in the library's plain rows against a 15 fF
        allowance, 24.6 fF of it between the pair's drain and source stripes.
@@ -217,13 +224,17 @@ not built yet names its open item in signoff/pending.
        corner.
      - The sizing report on the extracted rows at every corner and at the
        crossings, and then the gain row after extraction.
-     - Open in part. The drawing study extracts six drawings of the pair
-       row and chooses drains on local interconnect only, 93 aF/um from
-       drain to source against 171 aF/um with metal 1 over both terminals.
-       With the quad and the bleed cascodes it puts 33.66 fF of wiring on
-       XP against 47.23 fF for the plain rows (``python -m
-       fesmixcells.sizing.drawing build/drawing`` at commit 7ad5529). The
-       sizing on these rows is open, ``plan:mixer:sizing``.
+     - Covered in part. The drawing study chooses drains on local
+       interconnect only, 93 aF/um from drain to source against 171 aF/um
+       with metal 1 over both terminals, and puts 33.66 fF of wiring on XP
+       (commit 7ad5529). ``python -m fesmixcells.sizing.mixer --predict
+       FOLDER --rows`` runs the benches on the merged extractions of the
+       drawn rows with stated route allowances, and its trade of seven
+       sizings at every corner and crossing chose 10 ohm of degeneration.
+       It gives at least 5.68 dB at the corners and 4.78 dB at the
+       crossings (Mixer sizing, Sizing on the drawn rows, at commit
+       eeda939). The gain row after extraction waits for the layout,
+       ``plan:mixer:layout``.
    * - R14, merged extraction
      - Magic's extraction writes one transistor a finger. A 41 ns two-tone
        run took 69.5 s on such a netlist against 5.1 s on the schematic, so
@@ -234,8 +245,14 @@ not built yet names its open item in signoff/pending.
        extraction.
      - The comparison at tt (gain and IIP3 within 0.1 dB, offset sigma
        within its sampling error) and the time of .ci/run on 2 cores.
-     - Open. The drawing study's own extraction writes one device a finger
-       and does not merge, ``plan:mixer:sizing``.
+     - Covered at tt. fesmixcells.extraction merges the fingers and
+       writes mult on every merged device. The extraction study at commit
+       e48697b gives the mixer's conversion gain within 0.002 dB, its IIP3
+       within 0.005 dB and its offset sigma over 40 samples at 0.982 of
+       signoff's extraction's, within the 95% bound of 0.731 to 1.369. The
+       whole two-tone deck took 85.9 s against 732.0 s (Mixer sizing,
+       Merged extraction). The benches of .ci/run
+       simulate the schematic only until the mixer's layout exists.
    * - R15, mirror of a one-row pair
      - A pair drawn in one row in ABBA order is its own mirror image, so XP
        joins the outer islands and XN the inner ones. With 14-finger islands

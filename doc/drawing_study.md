@@ -104,10 +104,10 @@ The areas are signoff's figures from `signoff run signoff/primitives.toml` at co
 
 ## Limits of the study
 
-- The capacitances are c-mode extractions without wire resistance. The junction capacitance of the X diffusion is not in them, and the schematic netlist does not carry the drawn areas yet (design review R12, open under `plan:mixer:sizing`).
+- The capacitances are c-mode extractions without wire resistance. The junction capacitance of the X diffusion is not in them. The schematic netlist carries the drawn areas, and the document Mixer sizing gives their effect.
 - The resistances are hand formulas over the drawn geometry with the extraction style's values. Magic's resistance extraction was not run.
 - Only the chosen drawings are built as cells and signed off in DRC and LVS. The other drawings were drawn and extracted for this study only, and no DRC was run on them.
-- The sizing has not been closed on these rows, so the mixer's gain with them is not known from this study (`plan:mixer:sizing`).
+- The mixer's figures on these rows are not part of this study. The document Mixer sizing gives them, in the section Sizing on the drawn rows.
 
 ## Tests
 

@@ -19,9 +19,11 @@ The schematic mixer is built from twelve cells, in thirteen instances, that the 
 | mixer_trim | the ITRIM diode and the mirror that returns its current to the bleed reference | VDD VSS ITRIM VBB |
 | mixer_decoupling | cap_mim_m3_2 on VB, VBB, VBC and LOCM | VDD VSS VB VBB VBC LOCM |
 
-All bias comes from IREF. The IREF diode is eight fingers, so each nfet mirror finger carries 12.5 uA. Two fingers feed a four-finger pfet diode, whose outputs give 6.25 uA a finger to the RF replica (10 fingers) and the LO replica (4 fingers). The RF replica is two of the pair's 2.5 um fingers over one of its 28 degeneration units, so the pair carries 28 times the replica current. The replica's drain is held near X by a cascode whose gate is LOCM, because the pair's short channel makes its current depend on the drain voltage. Its gate voltage VB reaches the pair gates through the 80 kohm resistors.
+All bias comes from IREF. The IREF diode is eight fingers, so each nfet mirror finger carries 12.5 uA. Two fingers feed a four-finger pfet diode, whose outputs give 6.25 uA a finger to the RF replica (10 fingers) and the LO replica (4 fingers). The RF replica is two of the pair's 2.5 um fingers over two of its 56 degeneration units, so the pair carries 28 times the replica current. The replica's drain is held near X by a cascode whose gate is LOCM, because the pair's short channel makes its current depend on the drain voltage. Its gate voltage VB reaches the pair gates through the 80 kohm resistors.
 
 The LO replica passes 25 uA through a quad replica diode and a res_high_po_1p41 of 0.30 V, so LOCM sits one quad gate-source voltage above that level and X sits near it. The bleed reference takes four nfet fingers (50 uA) into two pfet fingers, cascoded as the bleeds are, and each bleed is 40 such fingers. The cascode gate VBC comes from a narrow pfet diode to VDD, so that VBC follows the pfet threshold and both bleed devices stay saturated. A current into ITRIM is mirrored down by the bleed ratio into the bleed reference, so each bleed drops by about the current into ITRIM. The deck of tests/test_sizing.py gave 49.6 uA of drop for 50 uA at tt, at commit 8a19556.
+
+Every transistor carries the drain and source areas and perimeters (ad, as, pd and ps) of its drawn diffusion, taken from the code that draws it, so that the kit's model simulates its junction capacitance. The pair, the quad and the bleed take them from their stacked rows, where a strip between two fingers is shared equally and the strip beside a dummy belongs to the active finger inside it. The ULPD takes them from its two rows. The cells that are not drawn yet (the replicas, the mirror bank and the trim) take those of the library's plain row of the same fingers. Perimeters include the gate edge, as Magic writes them and as the kit's models (permod 1) read them. tests/test_junctions.py holds the areas and perimeters of a plain row of three and of four fingers, and the pair's drain, within 1% of Magic's extraction.
 
 The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one finger only in ngspice's hsa mode. Every own run therefore writes `set ngbehavior=hsa` into its .spiceinit, as signoff's runs have it. Without it a replica of two fingers and the 56-finger pair fall in different bins, so the replica no longer sets the pair current. tests/test_sizing.py holds the two devices to 1% in current a finger.
 
@@ -32,7 +34,7 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | reference current | 100 uA |
 | pair current | 1.8 mA a side |
 | pair | 140 um in 2.5 um fingers, L = 0.15 um |
-| degeneration | 15 ohm of 28 parallel units |
+| degeneration | 10 ohm of 56 parallel units |
 | replica ratio | 28 |
 | quad current | 0.79 mA a side |
 | quad | 4 fingers of 4 um, L = 0.15 um |
@@ -41,21 +43,22 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | LO replica level | 0.30 V at 25 uA |
 | gate bias resistor | 80 kohm |
 | coupling | 2 pF in 4 units |
-| wiring at X | 15 fF |
+| wiring at X | 15 fF, for the schematic's prediction only |
+| routes on the drawn rows | 8 fF on XP and XN, 13 fF on IFP and IFN, 7 fF on GP and GN |
 
-The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (0.615 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
+The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
 The committed table gives the following devices. Every transistor width is the total of its fingers.
 
 | Part | Devices |
 |---|---|
 | RF pair | two nfet_01v8 of 140 um in 56 fingers of 2.5 um, L = 0.15 um |
-| degeneration | 28 res_high_po_1p41 of 0.615 um on each side |
+| degeneration | 56 res_high_po_1p41 of 1.225 um on each side |
 | quad | four nfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
 | ULPD | nfet_01v8 of 7 um in one finger and pfet_01v8 of 16 um in 4 fingers, L = 0.15 um |
 | bleed | two pfet_01v8 of 200 um in 40 fingers of 5 um, L = 1 um, each under a cascode of 40 um in 40 fingers, L = 0.15 um |
 | bleed reference | pfet_01v8 of 10 um in 2 fingers, L = 1 um, under a cascode of 2 um in 2 fingers, L = 0.15 um |
-| RF replica | nfet_01v8 of 5 um in 2 fingers, L = 0.15 um, over one degeneration unit, under a cascode of 2.5 um in 2 fingers |
+| RF replica | nfet_01v8 of 5 um in 2 fingers, L = 0.15 um, over two degeneration units, under a cascode of 2.5 um in 2 fingers |
 | LO replica | nfet_01v8 diode of 2.5 um in 2 fingers, L = 0.15 um, over a res_high_po_1p41 of 50.965 um |
 | mirror | 4 um fingers of L = 2 um: the IREF diode 8, the pfet bias 2, the bleed bias 4 and the cascode bias 1 nfet fingers, the pfet diode 4, the RF replica output 10 and the LO replica output 4 pfet fingers |
 | cascode gate | pfet_01v8 diode of 1 um, L = 1 um |
@@ -75,55 +78,71 @@ The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 | coupling factor | Cc / (Cc + C_gate), with C_gate the pair's gate capacitance and its gate-drain capacitance times the gain to X |
 | node-X factor | \|g_q / (g_q + g_x + j omega C_X)\| at 2.5 GHz, with g_q the conducting quad device's gm and gmbs and g_x the conductances of the pair, the bleed and the idle quad device, from the mixer's .op with the LO held switched |
 | LO factor | the fundamental of a switch that steers fully only past 2 sqrt(2) I_q / gm_q, over that of a hard switch, for the 0.562 V LO |
-| C_X | drain, overlap and junction capacitances of the pair and the bleed cascode, and source capacitances of both quad devices, from the mixer's .op with the LO balanced, plus the wiring allowance |
+| C_X | drain, overlap and junction capacitances of the pair and the bleed cascode, and source capacitances of both quad devices, from the mixer's .op with the LO balanced, plus the wiring allowance, or with `--rows` the drawn rows' wiring on X and the X route |
 
 ## Results
 
-The tables come from `python -m fesmixcells.sizing.mixer --predict build/sizing` at commit b332047, ngspice 45 with the kit's combined models. The conv, noise and twotone columns are those benches' own decks on the schematic, and `signoff run signoff/mixer.toml` at commit 3a03dce gave the same figures at every corner.
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/schematic` at commit eeda939, ngspice 45 with the kit's combined models. The conv, noise and twotone columns are those benches' own decks on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same figures at every corner.
 
 | Corner | Rs (ohm) | gm (mS) | R_load (ohm) | C_gate (fF) | LO factor | predicted (dB) | conv (dB) | supply (mA) | LO to IF (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 14.98 | 22.10 | 375 | 182 | 0.958 | 7.10 | 6.48 | 3.94 | 93.2 |
-| tt_cold | 14.78 | 24.92 | 334 | 190 | 0.966 | 6.55 | 6.24 | 3.90 | 93.0 |
-| tt_hot | 15.42 | 19.04 | 429 | 176 | 0.946 | 7.44 | 6.59 | 3.98 | 93.9 |
-| ss_cold | 16.60 | 24.32 | 345 | 213 | 0.959 | 5.09 | 5.27 | 3.84 | 95.8 |
-| ss_hot | 17.32 | 18.43 | 442 | 190 | 0.938 | 6.51 | 5.82 | 3.94 | 96.5 |
-| ff_cold | 12.87 | 25.59 | 327 | 173 | 0.970 | 7.63 | 6.74 | 3.98 | 90.2 |
-| ff_hot | 13.42 | 19.45 | 416 | 171 | 0.945 | 7.47 | 6.41 | 4.05 | 91.7 |
+| tt | 10.00 | 22.13 | 375 | 189 | 0.958 | 7.69 | 6.93 | 3.96 | 92.8 |
+| tt_cold | 9.83 | 24.93 | 334 | 198 | 0.966 | 7.20 | 6.75 | 3.92 | 92.6 |
+| tt_hot | 10.37 | 19.06 | 429 | 182 | 0.946 | 7.93 | 6.96 | 4.00 | 93.6 |
+| ss_cold | 11.05 | 24.33 | 345 | 224 | 0.959 | 5.66 | 5.71 | 3.86 | 95.4 |
+| ss_hot | 11.67 | 18.47 | 442 | 198 | 0.938 | 6.89 | 6.09 | 3.96 | 96.3 |
+| ff_cold | 8.53 | 25.60 | 327 | 179 | 0.970 | 8.32 | 7.29 | 4.00 | 89.7 |
+| ff_hot | 9.00 | 19.45 | 416 | 175 | 0.945 | 7.99 | 6.81 | 4.05 | 91.5 |
 
-The schematic meets the gain and supply targets before layout at every corner, at least 4 dB of gain (5.27 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction and the conv figure differ by at most 1.06 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
+The schematic meets the gain and supply targets at every corner, at least 4 dB of gain (5.71 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction and the conv figure differ by at most 1.18 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
 
 | Corner | pair (mA) | bleed (mA) | quad (mA) | C_X (fF) | floor (mA) |
 |---|---|---|---|---|---|
-| tt | 1.730 | 0.979 | 0.751 | 117.0 | 0.698 |
-| tt_cold | 1.703 | 0.969 | 0.734 | 116.9 | 0.697 |
-| tt_hot | 1.761 | 0.990 | 0.772 | 117.5 | 0.700 |
-| ss_cold | 1.725 | 0.967 | 0.757 | 119.1 | 0.710 |
-| ss_hot | 1.771 | 0.988 | 0.782 | 119.0 | 0.709 |
-| ff_cold | 1.704 | 0.972 | 0.733 | 113.5 | 0.676 |
-| ff_hot | 1.768 | 0.992 | 0.777 | 117.9 | 0.703 |
+| tt | 1.733 | 0.979 | 0.754 | 149.3 | 0.890 |
+| tt_cold | 1.705 | 0.969 | 0.736 | 147.9 | 0.882 |
+| tt_hot | 1.763 | 0.990 | 0.774 | 151.0 | 0.900 |
+| ss_cold | 1.730 | 0.967 | 0.763 | 154.5 | 0.921 |
+| ss_hot | 1.775 | 0.988 | 0.787 | 157.2 | 0.937 |
+| ff_cold | 1.704 | 0.972 | 0.733 | 139.6 | 0.832 |
+| ff_hot | 1.768 | 0.992 | 0.776 | 145.8 | 0.869 |
 
-The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. The quad carries it at every corner, with 5.3% to spare at tt_cold and 10.3% at ss_hot. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
+The floor is 1.5 C_X A omega, with A the single-ended LO peak (0.281 V) and omega at 2.25 GHz. It is printed as a diagnostic only (design review R13), and the quad current is set by the gain, noise and IIP3 that are simulated. With the junction areas the devices alone put 125 to 142 fF on X, so the schematic's C_X (the devices and the 15 fF allowance) gives a floor of 0.83 to 0.94 mA, and the quad carries 0.83 to 0.89 of it. The currents are from the mixer's .op with the LO balanced at LOCM, where each quad device carries half of its side.
 
 The headroom stack at ss_cold, from the same .op, adds up to the 1.8 V supply.
 
 | Item at ss_cold | Volts | Saturation voltage |
 |---|---|---|
-| ULPD drop | 1.359 | |
-| quad drain to source | 0.198 | 0.114 |
-| pair drain to source | 0.215 | 0.086 |
-| degeneration | 0.029 | |
+| ULPD drop | 1.360 | |
+| quad drain to source | 0.197 | 0.114 |
+| pair drain to source | 0.223 | 0.085 |
+| degeneration | 0.019 | |
 | LOCM | 1.213 | |
 
 | Corner | ULPD drop (V) | quad VDS (V) | quad Vdsat (V) | pair VDS (V) | pair Vdsat (V) | degeneration (V) | LOCM (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.210 | 0.367 | 0.126 | 0.197 | 0.104 | 0.026 | 1.115 |
-| tt_cold | 1.277 | 0.307 | 0.105 | 0.191 | 0.082 | 0.025 | 1.135 |
-| tt_hot | 1.124 | 0.437 | 0.154 | 0.212 | 0.132 | 0.027 | 1.102 |
-| ss_cold | 1.359 | 0.198 | 0.114 | 0.215 | 0.086 | 0.029 | 1.213 |
-| ss_hot | 1.194 | 0.339 | 0.167 | 0.236 | 0.136 | 0.031 | 1.176 |
-| ff_cold | 1.193 | 0.412 | 0.088 | 0.174 | 0.080 | 0.022 | 1.053 |
-| ff_hot | 1.077 | 0.513 | 0.142 | 0.185 | 0.130 | 0.024 | 1.025 |
+| tt | 1.211 | 0.366 | 0.126 | 0.205 | 0.103 | 0.017 | 1.115 |
+| tt_cold | 1.278 | 0.307 | 0.105 | 0.199 | 0.082 | 0.017 | 1.135 |
+| tt_hot | 1.125 | 0.436 | 0.154 | 0.221 | 0.132 | 0.018 | 1.102 |
+| ss_cold | 1.360 | 0.197 | 0.114 | 0.223 | 0.085 | 0.019 | 1.213 |
+| ss_hot | 1.196 | 0.338 | 0.168 | 0.245 | 0.135 | 0.021 | 1.176 |
+| ff_cold | 1.193 | 0.412 | 0.088 | 0.181 | 0.079 | 0.015 | 1.053 |
+| ff_hot | 1.077 | 0.514 | 0.142 | 0.193 | 0.130 | 0.016 | 1.025 |
+
+### Junction areas
+
+Until commit e2a5826 the netlist writer gave no drain and source areas, so the kit's models took no junction capacitance. The table compares the sizing of that time (15 ohm of degeneration in 28 units) without the areas, from the run at commit b332047, with the same sizing and the drawn areas, from `python -m fesmixcells.sizing.mixer --predict build/final/deg15_schematic --set degeneration=15 --set degeneration_units=28` at commit eeda939.
+
+| Corner | conv before (dB) | conv with areas (dB) | IIP3 before (dBm) | IIP3 with areas (dBm) | noise before (nV/sqrt(Hz)) | noise with areas (nV/sqrt(Hz)) |
+|---|---|---|---|---|---|---|
+| tt | 6.48 | 6.23 | 3.76 | 3.40 | 2.59 | 2.59 |
+| tt_cold | 6.24 | 6.02 | 3.78 | 3.31 | 2.25 | 2.25 |
+| tt_hot | 6.59 | 6.30 | 3.40 | 3.21 | 3.09 | 3.09 |
+| ss_cold | 5.27 | 4.95 | 1.69 | 1.66 | 2.27 | 2.27 |
+| ss_hot | 5.82 | 5.42 | 2.58 | 2.56 | 3.17 | 3.17 |
+| ff_cold | 6.74 | 6.59 | 4.78 | 4.24 | 2.26 | 2.26 |
+| ff_hot | 6.41 | 6.20 | 3.54 | 3.39 | 3.06 | 3.06 |
+
+The areas cost 0.15 to 0.40 dB of gain (0.32 dB at ss_cold) and up to 0.54 dB of IIP3 (ff_cold). The noise at 250 MHz and the supply (3.84 to 4.05 mA) do not move. The design review's estimate with the areas of the kit's own symbols was 6.20 dB at tt and 4.91 dB at ss_cold.
 
 ## Noise, IIP3 and offset
 
@@ -137,17 +156,17 @@ The two-tone window is the 100 ns period of the three tones, so every product fa
 
 | Corner | noise (nV/sqrt(Hz)) | static gain (dB) | static less conv and pi/2 (dB) | IIP3 (dBm) | IM3 slope | IM3 over floor (dB) |
 |---|---|---|---|---|---|---|
-| tt | 2.59 | 11.30 | 0.90 | 3.76 | 2.99 | 51.8 |
-| tt_cold | 2.25 | 10.75 | 0.58 | 3.78 | 2.99 | 54.9 |
-| tt_hot | 3.09 | 11.82 | 1.31 | 3.40 | 2.98 | 53.2 |
-| ss_cold | 2.27 | 10.38 | 1.18 | 1.69 | 2.99 | 59.5 |
-| ss_hot | 3.17 | 11.23 | 1.49 | 2.58 | 2.98 | 56.1 |
-| ff_cold | 2.26 | 11.44 | 0.78 | 4.78 | 2.99 | 53.5 |
-| ff_hot | 3.06 | 11.85 | 1.52 | 3.54 | 2.99 | 56.0 |
+| tt | 2.48 | 11.92 | 1.07 | 2.68 | 2.99 | 56.1 |
+| tt_cold | 2.15 | 11.40 | 0.72 | 2.55 | 2.99 | 56.3 |
+| tt_hot | 2.97 | 12.41 | 1.54 | 2.56 | 2.98 | 51.9 |
+| ss_cold | 2.16 | 11.07 | 1.44 | 0.78 | 2.99 | 61.8 |
+| ss_hot | 3.03 | 11.83 | 1.82 | 1.81 | 2.98 | 57.3 |
+| ff_cold | 2.16 | 12.09 | 0.88 | 3.56 | 2.99 | 54.3 |
+| ff_hot | 2.95 | 12.41 | 1.68 | 2.91 | 2.99 | 55.3 |
 
-The schematic meets the noise and IIP3 targets before layout at every corner, at most 3.5 nV/sqrt(Hz) (3.17 at ss_hot) and at least -1 dBm (1.69 dBm at ss_cold). The static gain exceeds the conversion gain by pi/2 (3.92 dB) and 0.58 to 1.52 dB more, because the locked LO drive switches the quad softly (the LO factor above). tests/test_noise.py holds the excess at tt within 2 dB, which a quad held balanced or nearly so would miss (design review R1).
+The schematic meets the noise and IIP3 targets at every corner, at most 3.5 nV/sqrt(Hz) (3.03 at ss_hot) and at least -1 dBm (0.78 dBm at ss_cold). The static gain exceeds the conversion gain by pi/2 (3.92 dB) and 0.72 to 1.82 dB more, because the locked LO drive switches the quad softly (the LO factor above). tests/test_noise.py holds the excess at tt within 2 dB, which a quad held balanced or nearly so would miss (design review R1).
 
-The offset's sigma over the 40 samples is 4.27 mV at tt (`signoff run signoff/mixer.toml` at commit 3a03dce), against the 8 mV target. tests/test_offset.py runs one sample 100 ns longer and finds the mean over its last 4 ns within 0.05 mV of the bench's window.
+The offset's sigma over the 40 samples is 4.30 mV at tt (`signoff run signoff/mixer.toml` at commit eeda939), against the 8 mV target. tests/test_offset.py runs one sample 100 ns longer and finds the mean over its last 4 ns within 0.05 mV of the bench's window.
 
 ## Noise budget
 
@@ -155,58 +174,131 @@ The budget comes from the noise bench's own generators at ss_hot and ff_hot, in 
 
 | Group | ss_hot (%) | ff_hot (%) |
 |---|---|---|
-| RF pair | 61.2 | 60.7 |
-| degeneration | 13.3 | 10.8 |
-| gate bias resistors | 0.4 | 0.8 |
-| bleed sources | 14.6 | 13.3 |
-| quad | 1.5 | 2.6 |
-| ULPD nfet | 1.0 | 6.6 |
-| ULPD pfet | 8.0 | 5.2 |
+| RF pair | 66.9 | 65.4 |
+| degeneration | 9.8 | 7.8 |
+| gate bias resistors | 0.4 | 0.9 |
+| bleed sources | 13.1 | 12.1 |
+| quad | 1.5 | 2.7 |
+| ULPD nfet | 1.0 | 6.2 |
+| ULPD pfet | 7.4 | 4.9 |
 | mirror bank | 0.0 | 0.0 |
 | replicas and trim | 0.0 | 0.0 |
-| flicker, all devices | 14.1 | 18.8 |
-| degeneration, closed form | 12.9 | 9.7 |
+| flicker, all devices | 15.4 | 19.9 |
+| degeneration, closed form | 9.6 | 7.0 |
 
-The mirror bank, the replicas and the trim reach the IF pins in common mode only, so they give nothing to the differential output. The last row is the degeneration's share in closed form, 4kT Rs a side at the source, where the device answers with gm + gmbs, referred through the coupling divider to the RF input. It agrees with the simulated share within 11%, so the body effect ((gm + gmbs)^2 / gm^2, 1.31 to 1.41 at these corners in the sizing deck's .op) and the divider (1.18 to 1.20 in power) account for nearly all of the difference from 8kT Rs.
+The mirror bank, the replicas and the trim reach the IF pins in common mode only, so they give nothing to the differential output. The last row is the degeneration's share in closed form, 4kT Rs a side at the source, where the device answers with gm + gmbs, referred through the coupling divider to the RF input. It agrees with the simulated share within 11%, so the body effect ((gm + gmbs)^2 / gm^2, 1.31 to 1.42 at these corners in the sizing deck's .op) and the divider (1.18 to 1.21 in power) account for nearly all of the difference from 8kT Rs.
 
-In the architecture's third planning point the pair gave 43 to 49% of the noise power at ff_hot, the ULPD loads 19 to 29% and flicker noise of all devices 22 to 26%. In this sizing the pair's share is larger (61%) and the loads' smaller (12% at ff_hot), because the smaller degeneration raises gm_eff and with it the gain that divides the load's noise. Flicker noise is 19% at ff_hot and 14% at ss_hot. The bleed sources give 13 to 15%.
+In the architecture's third planning point the pair gave 43 to 49% of the noise power at ff_hot, the ULPD loads 19 to 29% and flicker noise of all devices 22 to 26%. In this sizing the pair's share is larger (65 to 67%) and the loads' smaller (11% at ff_hot), because the smaller degeneration raises gm_eff and with it the gain that divides the load's noise. Flicker noise is 20% at ff_hot and 15% at ss_hot. The bleed sources give 12 to 13%.
 
-## Trade
+## Sizing on the drawn rows
 
-Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME` with the settings given, run at commit 3472168. The settings change only the design targets named, around the committed sizing (base), and the table of each run goes into its own folder. Each figure is the worst over the seven corners, with the corner where it falls, and the noise at ff_hot is given as well.
+`python -m fesmixcells.sizing.mixer --predict FOLDER --rows` draws the pair, the quad, the bleed and the ULPD at the table's sizes, extracts each with the project's merged extraction, and runs the conv, noise and twotone benches on the mixer with these four extractions in place of their schematic cells. The other cells stay schematic. Each route of the floorplan outside the drawn cells is a capacitor from its net to VSS in the mixer's top. These capacitors exist only in this mode and never in a netlist that signoff judges.
 
-| Name | Settings | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | noise at ff_hot | IIP3 (dBm) | quad over floor |
-|---|---|---|---|---|---|---|---|
-| base | quad_current=0.79e-3 | 5.27 at ss_cold | 4.05 at ff_hot | 3.17 at ss_hot | 3.06 | 1.69 at ss_cold | 1.053 at tt_cold |
-| deg10 | degeneration=10, degeneration_units=56 | 6.02 at ss_cold | 4.05 at ff_hot | 3.03 at ss_hot | 2.95 | 0.80 at ss_cold | 1.062 at tt_cold |
-| deg20 | degeneration=20 | 4.59 at ss_cold | 4.04 at ff_hot | 3.32 at ss_hot | 3.18 | 2.46 at ss_cold | 1.044 at tt_cold |
-| deg25 | degeneration=25 | 3.95 at ss_cold | 4.04 at ff_hot | 3.47 at ss_hot | 3.31 | 3.13 at ss_cold | 1.033 at tt_cold |
-| deg30 | degeneration=30 | 3.34 at ss_cold | 4.05 at ff_hot | 3.62 at ss_hot | 3.43 | 3.70 at ss_cold | 1.021 at tt_cold |
-| quad72 | quad_current=0.72e-3 | 5.77 at ss_cold | 4.08 at ff_hot | 3.16 at ss_hot | 3.06 | 1.94 at ss_cold | 0.971 at tt_cold |
-| quad86 | quad_current=0.86e-3 | 4.93 at ss_cold | 4.02 at ff_hot | 3.17 at ss_hot | 3.07 | 1.49 at ss_cold | 1.107 at tt_cold |
-| pair120 | pair_width_um=120, replica_ratio=24, degeneration_units=48 | 4.71 at ss_cold | 4.25 at ff_hot | 3.25 at ss_hot | 3.11 | 1.57 at ss_cold | 1.224 at tt_cold |
-| pair160 | pair_width_um=160, replica_ratio=32, degeneration_units=32 | 5.08 at ss_cold | 4.08 at ff_hot | 3.11 at ss_hot | 3.02 | 1.39 at ss_cold | 1.010 at tt_cold |
-| pair_l018 | pair_length_um=0.18 | 4.98 at ff_hot | 4.10 at ff_hot | 3.40 at ff_hot | 3.40 | 1.43 at ss_cold | 1.030 at tt_cold |
-| bleed_l2 | bleed_length_um=2, bleed_finger_width_um=10 | 5.00 at ss_cold | 4.04 at ff_hot | 3.12 at ss_hot | 3.02 | 1.81 at ss_cold | 1.058 at tt_cold |
-| cascode05 | bleed_cascode_length_um=0.5, bleed_cascode_finger_um=2.0 | 4.94 at ss_cold | 4.03 at ff_hot | 3.06 at ss_hot | 2.96 | 1.43 at ss_cold | 1.021 at tt_cold |
-| ulpd_small | ulpd_nfet_um=6, ulpd_pfet_um=12 | 5.04 at ss_cold | 4.01 at ff_hot | 3.21 at ss_hot | 3.20 | -0.50 at ss_cold | 1.036 at tt_cold |
-| ulpd_large | ulpd_nfet_um=10, ulpd_pfet_um=20 | 4.77 at ss_cold | 4.07 at ff_hot | 3.19 at ss_hot | 3.06 | 3.40 at ss_cold | 1.064 at tt_cold |
+| Nets | Route allowance (fF) | Basis |
+|---|---|---|
+| XP, XN | 8 | two routes of about 47 um, quad to pair and quad to bleed, at the 4 fF that the architecture (Layout) gives one such route |
+| IFP, IFN | 13 | the floorplan's 30 fF budget less the 17 fF that lies inside the cells |
+| GP, GN | 7 | the floorplan's 20 fF budget less the 13 fF that lies inside the pair row |
 
-The point chosen is base, with 15 ohm of degeneration. It meets every target, with 1.27 dB of gain over 4 dB, 0.33 nV/sqrt(Hz) under 3.5, 2.69 dB of IIP3 over -1 dBm, 0.15 mA under 4.2 mA and 5.3% over the quad's floor. The sizing at commit 2adc239 had 20 ohm (deg20), which kept only 0.59 dB over the gain target. Each step of 5 ohm trades about 0.7 dB of gain against 0.8 dB of IIP3, so 10 ohm keeps only 1.80 dB of IIP3 margin, and 25 and 30 ohm miss the gain target. The gain is the figure that extraction is expected to lower most, because C_X and the gate's load grow with the wiring.
+The allowances are design targets (route_x, route_if and route_gate) and can be changed with `--set`. A route that is missing or negative is refused. The noise budget is not given in this mode, because the extractions number their devices afresh and the budget groups the schematic's devices by name. C_X for the floor takes the devices' capacitances from the schematic's .op, the drawn rows' wiring on X (33.66 fF on XP) and the X route, in place of the 15 fF allowance.
 
-- Bleed current. More bleed (quad72) adds 0.5 dB but leaves the quad 2.9% under its floor at tt_cold. Less bleed (quad86) costs 0.34 dB.
-- Pair width and length. The 160 um pair adds C_X and loses gain and IIP3 for 0.06 nV/sqrt(Hz) less noise. The 120 um pair loses 0.56 dB of gain, and its replica of 12 fingers plans 1.8 mA instead of 1.75 mA, so its supply is 4.25 mA. A 0.18 um pair moves the worst gain and noise to ff_hot (3.40 nV/sqrt(Hz)) and loses 0.26 dB of IIP3.
-- Bleed kind. A bleed of L = 2 um at twice the width (bleed_l2) lowers the noise by 0.05 nV/sqrt(Hz) and loses 0.27 dB of gain. A 0.5 um cascode (cascode05) gives the least noise of the bleed rows, loses 0.33 dB of gain, and its prediction misses conv by 1.71 dB at ff_hot. The resistor bleed was rejected in the architecture's third planning point, because its current does not track the pair's, and it is not run here.
-- ULPD size. The smaller load (6 and 12 um) misses the IIP3 target (-0.50 dBm at ss_cold), and its static gain exceeds conv and pi/2 by 2.20 dB at ss_cold, past the switching check's tolerance. The larger load (10 and 20 um) adds 1.7 dB of IIP3 and loses 0.5 dB of gain.
+### Merged extraction
+
+fesmixcells.extraction runs Magic once for a cell, in c mode with coupling capacitances and no resistance, and writes it twice, with `ext2spice merge none` and with `ext2spice merge conservative`. Each merged device gets mult equal to its finger count (M), because the kit's transistor scales its mismatch by mult and not by an instance multiplier. Without mult a merged device draws the mismatch of one finger. A merged device without mult, or with another mult, is refused. Magic's merge keeps the first finger's areas and multiplies them by M, so the wider strips at a row's ends are lost and a dummy that carries its whole net's area is counted M times. Each merged device therefore takes the sum of its own fingers' areas and perimeters from the unmerged netlist, and a merged device whose count differs from its fingers is refused. A substrate that no port ties (Magic's VSUBS, under the bleed) is the benches' ground.
+
+Note that Magic's unmerged netlist, and signoff's extraction with it, put the whole diffusion area of a net that touches a dummy on the first such dummy, on top of the shares of the active fingers. SP, SN, IFP, IFN and the bleed's inner nets therefore carry up to about twice their drawn junction area in an extraction (45.6 um2 on SP against 23.85 um2 drawn), while XP and XN, which no dummy touches, carry exactly their drawn area. The netlist writer gives each net its drawn area once.
+
+`python -m fesmixcells.sizing.extraction_study build/extraction_study` compares the merged extraction once at tt with `signoff extract`'s netlist of the same GDS, one transistor a finger, at commit e48697b. The pair row is biased at 0.836 V on both gates with 15 ohm from each source to ground and 200 ohm from each drain to 0.8 V. The ULPD has A at 1.8 V and K at 0.59 V. The mixer runs the benches' own decks at tt with the four drawn cells from each extraction and no route allowances. Mismatch samples take seeds 1 to 40, and two sigmas agree where their ratio lies within the 95% bound of two samples of 40, exp(1.96 sqrt(1/78 + 1/78)), that is 0.731 to 1.369.
+
+| Figure at tt | signoff's extraction | merged extraction | Difference | Bound |
+|---|---|---|---|---|
+| pair row, DC current a side (mA) | 1.7493 | 1.7493 | 0.0000% | 0.1% |
+| pair row, differential gain at 2.5 GHz (V/V) | 2.49874 | 2.49858 | -0.0064% | 0.1% |
+| ULPD, DC current (mA) | 0.7513 | 0.7513 | 0.0000% | 0.1% |
+| ULPD, admittance at 250 MHz (mS) | 2.6724 | 2.6724 | 0.0000% | 0.1% |
+| ULPD, admittance at 2.5 GHz (mS) | 2.7208 | 2.7208 | 0.0000% | 0.1% |
+| capacitance of every net of the four cells | 26 nets | 26 nets | 0 | 1e-6 relative |
+| junction area and perimeter on every net | 16 nets | 16 nets | 8.8e-7 relative at most | 1e-5 relative |
+| pair's drain current, sigma over 40 samples (uA) | 20.238 | 18.818 | ratio 0.930 | 0.731 to 1.369 |
+| mixer, conversion gain (dB) | 6.503 | 6.502 | -0.002 dB | 0.1 dB |
+| mixer, IIP3 (dBm) | 2.596 | 2.591 | -0.005 dB | 0.1 dB |
+| mixer, IF offset, sigma over 40 samples (mV) | 4.850 | 4.762 | ratio 0.982 | 0.731 to 1.369 |
+
+Every comparison holds. The internal nets that signoff names after the schematic (m in the ULPD, CP and CN in the bleed) are paired with Magic's names by the devices that they join. The junction totals differ only by the six digits to which each finger's share is written. With mult taken off the merged pair, the sigma of its drain current is 140.3 uA, 6.93 times signoff's, against the square root of 56 (7.48) for a device that draws the mismatch of one finger.
+
+| Run at tt | signoff's extraction (s) | merged extraction (s) | Ratio |
+|---|---|---|---|
+| two-tone deck cut to one run of 41 ns | 43.5 | 4.2 | 10.4 |
+| two-tone deck, both runs of 400 ns | 732.0 | 85.9 | 8.5 |
+| conv deck | 15.1 | 1.7 | 9.0 |
+| offset deck, 40 samples | 393.1 | 47.6 | 8.3 |
+
+The times are wall times of single-threaded ngspice runs, four at a time on a shared machine of 8 processors, so the ratios are the firmer figures. The study took 13 min 31 s. The merged extraction is the netlist that signoff/mixer.toml will take as `extracted` once the mixer's layout exists, where signoff requires that it match the schematic and hold at least half of Magic's capacitance.
+
+### Figures on the drawn rows
+
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/rows --rows` and the same with `--crossings`, at commit eeda939.
+
+| Corner | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.42 | 3.96 | 2.51 | 2.58 | 1.38 | 60.7 | 0.754 | 175.9 | 1.049 |
+| tt_cold | 6.28 | 3.92 | 2.18 | 2.37 | 1.00 | 61.4 | 0.736 | 174.6 | 1.041 |
+| tt_hot | 6.41 | 4.00 | 3.01 | 2.64 | 1.88 | 60.0 | 0.774 | 177.7 | 1.059 |
+| ss_cold | 5.68 | 3.71 | 2.20 | 1.13 | 1.48 | 62.3 | 0.763 | 181.2 | 1.080 |
+| ss_hot | 5.99 | 3.83 | 3.08 | 2.16 | 2.05 | 60.3 | 0.787 | 183.9 | 1.096 |
+| ff_cold | 6.58 | 4.18 | 2.18 | 3.34 | 1.18 | 61.3 | 0.733 | 166.3 | 0.991 |
+| ff_hot | 6.00 | 4.19 | 2.98 | 2.72 | 2.12 | 60.3 | 0.776 | 172.4 | 1.028 |
+
+| Crossing | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, low passives | 6.14 | 3.81 | 2.20 | 1.33 | 1.09 | 61.4 | 0.769 | 191.5 | 1.142 |
+| ff, 125 C, high passives | 6.07 | 4.09 | 2.97 | 3.11 | 2.00 | 60.4 | 0.755 | 162.2 | 0.967 |
+| ff, 125 C, 1.62 V | 4.78 | 4.05 | 3.01 | 1.36 | 1.92 | 60.9 | 0.742 | 176.9 | 1.055 |
+
+The chosen sizing meets every target on the drawn rows at every corner and at every crossing.
+
+| Target | Worst at the corners | Worst at the crossings | Margin |
+|---|---|---|---|
+| gain at least 4 dB | 5.68 dB at ss_cold | 4.78 dB at ff, 125 C, 1.62 V | 0.78 dB |
+| noise at most 3.5 nV/sqrt(Hz) | 3.08 at ss_hot | 3.01 at ff, 125 C, 1.62 V | 0.42 nV/sqrt(Hz) |
+| IIP3 at least -1 dBm | 1.13 dBm at ss_cold | 1.33 dBm at ss, -40 C, low passives | 2.13 dB |
+| supply at most 4.2 mA | 4.19 mA at ff_hot | 4.09 mA at ff, 125 C, high passives | 0.01 mA |
+
+The drawn rows cost 0.03 to 0.81 dB of gain against the schematic (0.81 dB at ff_hot and 0.03 dB at ss_cold), and at the ff, 125 C, 1.62 V crossing 1.05 dB. Their IIP3 is 0.35 dB higher at ss_cold. The LO to IF isolation falls from about 90 dB to about 60 dB and stays far over the 40 dB of its stretch row. The quad's extraction couples LOP to IFP by 1.07 fF and to IFN by 1.53 fF, while LON couples 1.07 fF to IFP and 1.00 fF to IFN, so the two LO phases leave about 0.5 fF of net coupling on IFN. This is the likely cause, and it was not traced further. The static gain exceeds the conversion gain by pi/2 and up to 2.12 dB more (ff_hot), past the 2 dB that tests/test_noise.py holds at tt on the schematic, because C_X takes more from the switching conversion than from the static gain. The noise row is referred by the static gain, as the specification defines it.
+
+The supply margin is small because the drawn pair and its schematic replica take different corner shifts. The kit's transistor shifts its threshold at the ss and ff corners by an amount that it scales by 0.035 x 7/w + 0.965 and 0.001 x 56/(w l) + 0.999, with w the instance's width in um. In the schematic w is a device's total width, 140 um for the pair and 5 um for its replica, and in an extraction it is the width of one finger, 2.5 um. The two width factors together are therefore 0.97 for the schematic pair, 1.09 for its schematic replica and 1.22 for the extracted pair. The drawn pair takes more current than its schematic replica sets at the ff corners and less at the ss corners, so the supply on the drawn rows is 4.18 and 4.19 mA at ff_cold and ff_hot against 4.00 and 4.05 mA on the schematic, and 3.71 mA at ss_cold against 3.86 mA. A replica drawn in the pair's fingers takes the same shift as the pair, and the replica is drawn with the mirror bank. The quad's current is that of the schematic's .op, because the sizing deck runs on the schematic.
+
+The quad carries 0.67 to 0.76 of the R9 floor on the drawn rows (C_X of 166 to 184 fF at the corners and up to 192 fF at the crossings). The floor is a diagnostic, and the gain, noise and IIP3 above hold with the quad where it is.
+
+### Trade with parasitics
+
+Each row is `python -m fesmixcells.sizing.mixer --predict build/trade/NAME --rows` with `--set` for the settings given, and the same with `--crossings`, run at commit e2a5826. At that commit the design targets gave 15 ohm of degeneration in 28 units (base), and every other row changes only the targets named. Each figure is the worst over the seven corners or over the three crossings, with the place where it falls.
+
+| Name | Settings | gain (dB) | gain at the crossings | supply (mA) | supply at the crossings | noise (nV/sqrt(Hz)) | noise at the crossings | IIP3 (dBm) | IIP3 at the crossings | least quad over floor |
+|---|---|---|---|---|---|---|---|---|---|---|
+| base | none | 4.88 at ss_cold | 4.16 at ff, 125 C, 1.62 V | 4.18 at ff_hot | 4.07 at ff, 125 C, high passives | 3.22 at ss_hot | 3.14 at ff, 125 C, 1.62 V | 1.96 at ss_cold | 1.82 at ff, 125 C, 1.62 V | 0.664 |
+| deg10 | degeneration=10, degeneration_units=56 | 5.68 at ss_cold | 4.78 at ff, 125 C, 1.62 V | 4.19 at ff_hot | 4.09 at ff, 125 C, high passives | 3.08 at ss_hot | 3.01 at ff, 125 C, 1.62 V | 1.13 at ss_cold | 1.33 at ss, -40 C, low passives | 0.673 |
+| deg5 | degeneration=5, degeneration_units=84 | 6.56 at ss_cold | 5.42 at ff, 125 C, 1.62 V | 4.22 at ff_cold | 4.12 at ff, 125 C, high passives | 2.93 at ss_hot | 2.89 at ff, 125 C, 1.62 V | 0.19 at ss_cold | 0.66 at ss, -40 C, low passives | 0.683 |
+| bleed_more | bleed_bias_fingers=9, bleed_reference_fingers=4, quad_current=0.675e-3 | 5.57 at ss_cold | 4.95 at ff, 125 C, 1.62 V | 4.30 at ff_hot | 4.18 at ff, 125 C, high passives | 3.19 at ss_hot | 3.11 at ff, 125 C, high passives | 1.81 at ss_cold | 1.78 at ss, -40 C, low passives | 0.592 |
+| bleed_less | bleed_bias_fingers=7, bleed_reference_fingers=4, quad_current=0.925e-3 | 4.09 at ss_cold | 3.23 at ff, 125 C, 1.62 V | 4.15 at ff_hot | 4.05 at ff, 125 C, high passives | 3.24 at ss_hot | 3.18 at ff, 125 C, 1.62 V | 1.81 at ss_cold | 1.51 at ff, 125 C, 1.62 V | 0.731 |
+| cascode_small | bleed_cascode_finger_um=0.5 | 4.84 at ss_cold | 4.29 at ff, 125 C, 1.62 V | 4.18 at ff_hot | 4.07 at ff, 125 C, high passives | 3.11 at ss_hot | 3.09 at ff, 125 C, 1.62 V | 2.00 at ss_cold | 1.82 at ff, 125 C, 1.62 V | 0.678 |
+| pair_narrow | pair_width_um=120, replica_ratio=8, degeneration_units=48, pair_current=1.75e-3, quad_current=0.75e-3, replica_cascode_finger_um=4.375 | 5.18 at ss_cold | 4.43 at ff, 125 C, 1.62 V | 4.24 at ff_hot | 4.18 at ff, 125 C, high passives | 3.31 at ss_hot | 3.20 at ff, 125 C, 1.62 V | 2.15 at ss_cold | 2.10 at ff, 125 C, 1.62 V | 0.672 |
+
+- Degeneration. Each step of 5 ohm trades 0.8 to 0.9 dB of gain against 0.8 to 0.9 dB of IIP3 and 0.15 nV/sqrt(Hz) of noise. The 15 ohm base keeps only 0.16 dB of gain over the target at the ff, 125 C, 1.62 V crossing, and 5 ohm leaves 1.19 dB of IIP3 over its target and crosses the supply target (4.22 mA at ff_cold). 10 ohm holds every target with at least 0.78 dB of gain and 2.13 dB of IIP3 to spare.
+- Bleed current. A bleed of 1.125 mA (nine bias fingers into four reference fingers) adds 0.69 dB of gain at ss_cold, but its bias takes 62.5 uA more, its supply is 4.30 mA at ff_hot, and the quad carries 0.59 of its floor. A bleed of 0.875 mA loses 0.79 dB and misses the gain target at the ff, 125 C, 1.62 V crossing (3.23 dB).
+- Bleed cascode. Cascode fingers of 0.5 um instead of 1 um lower the noise by 0.11 nV/sqrt(Hz) and move the gain by -0.04 dB at ss_cold and +0.13 dB at the crossing.
+- Pair width. A 120 um pair at the same 1.75 mA (a replica of six fingers at a ratio of 8, over six of 48 degeneration units, with a cascode of 2 x 4.375 um to keep its current density) gains 0.30 dB over the 140 um base at ss_cold and 0.27 dB at the crossing, with 16 fF less on X at tt, and its noise is 0.09 nV/sqrt(Hz) higher. Its replica takes 219 uA from the mirror instead of 62.5 uA, so its supply is 4.24 mA at ff_hot, over the target.
+
+The point chosen is deg10, 10 ohm of degeneration in 56 units with the pair, quad, bleed and ULPD unchanged, so the drawn rows keep their drawings and only the degeneration bank and the RF replica's resistor (two units) change. The sizing at commit e2a5826 had 15 ohm (base), which meets every target on the drawn rows but keeps 0.16 dB of gain at the ff, 125 C, 1.62 V crossing.
 
 ## Degeneration sweep
 
-The degeneration rows of the trade (10 to 30 ohm, every other target unchanged) are compared at tt with the reference paper's Table I (Implementation of Ultra Low Power Diode load based Gilbert cell Mixer for Wireless Applications, Section IV), which varies a degeneration inductor from 1 to 20 nH at 2.5 GHz. OIP3 is IIP3 plus the conversion gain.
+The degeneration runs of an earlier trade on the schematic, without junction areas and around the 15 ohm sizing of that time (`--predict build/trade/NAME --set degeneration=R` at commit 3472168, with 56 units at 10 ohm), are compared at tt with the reference paper's Table I (Implementation of Ultra Low Power Diode load based Gilbert cell Mixer for Wireless Applications, Section IV), which varies a degeneration inductor from 1 to 20 nH at 2.5 GHz. OIP3 is IIP3 plus the conversion gain.
 
 | Degeneration | gain at tt (dB) | IIP3 at tt (dBm) | OIP3 at tt (dBm) | noise at tt (nV/sqrt(Hz)) |
 |---|---|---|---|---|
 | 10 ohm | 7.17 | 3.00 | 10.17 | 2.48 |
-| 15 ohm (base) | 6.48 | 3.76 | 10.24 | 2.59 |
+| 15 ohm | 6.48 | 3.76 | 10.24 | 2.59 |
 | 20 ohm | 5.83 | 4.41 | 10.24 | 2.71 |
 | 25 ohm | 5.22 | 4.97 | 10.19 | 2.82 |
 | 30 ohm | 4.64 | 5.43 | 10.07 | 2.94 |
@@ -221,30 +313,34 @@ The trend is the paper's. More degeneration lowers the gain and raises the IIP3 
 
 ## Crossings
 
-`python -m fesmixcells.sizing.mixer --predict build/crossings --crossings` runs the same decks once at the crossings of the passives and of the supply, with the typical corner's parameters, at commit 3472168. These corners are not locked and are not run in CI.
+`python -m fesmixcells.sizing.mixer --predict FOLDER --crossings` runs the same decks once at the crossings of the passives and of the supply, with the typical corner's parameters. These corners are not locked and are not run in CI. The figures on the drawn rows are in the section Sizing on the drawn rows. On the schematic, `--predict build/final/schematic_crossings --crossings` at commit eeda939 gives the following.
 
 | Crossing | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | quad (mA) | floor (mA) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, low passives | 5.75 | 3.95 | 2.23 | 1.70 | 0.764 | 0.773 |
-| ff, 125 C, high passives | 6.40 | 3.94 | 3.10 | 4.20 | 0.754 | 0.640 |
-| ff, 125 C, 1.62 V | 5.47 | 3.92 | 3.09 | 1.82 | 0.743 | 0.730 |
+| ss, -40 C, low passives | 6.13 | 3.97 | 2.15 | 0.96 | 0.769 | 0.983 |
+| ff, 125 C, high passives | 6.87 | 3.95 | 2.95 | 3.22 | 0.755 | 0.808 |
+| ff, 125 C, 1.62 V | 5.83 | 3.92 | 2.97 | 1.39 | 0.742 | 0.896 |
 
-Every target holds at the crossings. One miss is listed. At ss, -40 C with low passives the quad carries 0.764 mA against a floor of 0.773 mA (1.2% under). The low LO replica resistor sets LOCM 89 mV lower than at ss_cold, so the pair works at 0.150 V of drain voltage and its drain capacitance raises C_X to 129.7 fF. The gain there is still 5.75 dB, so the miss is not mended before C_X comes from an extraction (`plan:mixer:crossings`).
+Every target holds at the crossings, on the schematic and on the drawn rows. At ss, -40 C with low passives the low LO replica resistor sets LOCM 89 mV lower than at ss_cold, so the pair works at 0.156 V of drain voltage and its drain capacitance raises C_X to 164.9 fF on the schematic and 191.5 fF on the drawn rows. The quad carries 0.78 and 0.67 of its floor there, which is a diagnostic only.
 
 ## Open points
 
-- C_X takes a stated 15 fF of wiring. The rows at X are now drawn, and the drawing study puts 33.66 fF of wiring on XP and 33.64 fF on XN from the chosen pair, quad and bleed rows, before any route. The sizing is not yet closed on these rows, and the floor of design review R9 still takes the stated 15 fF (`plan:mixer:sizing`).
-- The gain margin is 1.27 dB over the 4 dB target at ss_cold, and the quad clears its floor by 5.3% at tt_cold.
-- R_load is taken at the planned quad current (0.75 mA), while the .op gives 0.733 to 0.782 mA.
-- Every figure here is on the schematic. The rows after extraction wait for the layout.
+- The supply keeps 0.01 mA under its 4.2 mA target at ff_hot on the drawn rows, where the drawn pair and its schematic replica take different corner shifts. The replica is drawn with the mirror bank (`plan:primitives:mirror`).
+- The routes are stated allowances. The figures of the extracted mixer wait for its layout (`plan:mixer:layout`).
+- The replicas, the mirror bank and the trim take the junction areas of the library's plain row until they are drawn.
+- R_load in the prediction is taken at the planned quad current (0.75 mA), while the .op gives 0.733 to 0.787 mA.
+- The quad carries 0.67 to 0.76 of the R9 floor on the drawn rows, which is printed as a diagnostic.
+- The quad's row leaves LOP 0.46 fF more coupling to IFN than to IFP, against the architecture's budget of 0.5 fF for the whole mixer (Layout), so the routes of the LO and IF nets have 0.04 fF of that budget left.
 
 ## Tests
 
 | Test | What it holds |
 |---|---|
-| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula, the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file |
+| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula, the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file, the drawn rows' merged extractions in place of their cells with 33.66 fF of wiring on XP, and --rows or --crossings without --predict refused |
 | tests/test_sizes.py | the committed table against the generator, and a missing, garbled, incomplete or off-grid table and a size just under each kit minimum refused |
-| tests/test_mixer_cells.py | only the four kit devices, no multiplier, separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table |
+| tests/test_mixer_cells.py | only the four kit devices, no multiplier, separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table, junction areas on every transistor, the route allowances on their nets with one missing, unknown, negative or not a number refused, and a replaced cell that does not fill its ports refused |
+| tests/test_junctions.py | the written areas and perimeters of a plain row of three and of four fingers against Magic's extraction of the row within 1%, and against hand values, the pair's drain against Magic's extraction, a strip shared between two devices, and a strip with no active finger, a missing device or bad junctions refused |
+| tests/test_extraction.py | the merged pair's mult equal to its count, a merged device without mult or with a wrong one refused, the summed junctions of a hand-written row, a count that disagrees with the fingers refused, garbled netlists and capacitances refused, and every comparison of the extraction study just inside and just outside its bound, in both orders, with missing or garbled figures refused |
 | tests/test_schematic.py | xschem's netlist of xschem/mixer.sch against the library's own mixer netlist, and the committed schematic against its generator |
 | tests/test_conv.py, tests/test_measure.py | the conv post script and the tone measurement on synthetic waveforms, and missing or garbled files |
 | tests/test_noise.py | the noise bench's own deck with a lone 1 kohm resistor in place of the mixer (sqrt(4kTR) within 1%) and with a 1 kohm and 3 kohm divider (referred through its gain of 0.75), the divider's shares against hand values, a missing generator, a garbled raw file and a gain from another drive refused, the static gain against conv and pi/2 at tt within 2 dB, the planted faults tests/faults/noise_lo_balanced.patch and noise_lo_weak.patch, and the switching check just inside and outside its tolerance |
