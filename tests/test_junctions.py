@@ -66,10 +66,21 @@ def test_strip_without_active_finger_refused():
         diffusion.split(("S", "D"), ("G", "G"), 1000, 300, 200)
 
 
-def test_missing_device_refused():
+def test_missing_or_ambiguous_device_refused():
     found = diffusion.split(("S", "D", "S"), ("G", "G"), 1000, 300, 200)
     with pytest.raises(GeometryError):
-        diffusion.terminals(found, "D", "H", "S")
+        diffusion.terminals(found, "D", "G", "X")
+    # two gates between the same nets, and the netlist's gate is neither
+    found = diffusion.split(("S", "D", "S"), ("G", "H"), 1000, 300, 200)
+    assert diffusion.terminals(found, "D", "H", "S")[0] == pytest.approx(0.1)
+    with pytest.raises(GeometryError):
+        diffusion.terminals(found, "D", "K", "S")
+
+
+def test_layout_gate_swap_leaves_the_netlist_to_lvs():
+    # the drawing's gate differs from the netlist's, so the areas come from the fingers between the same nets
+    found = diffusion.split(("S", "D", "S"), ("G", "G"), 1000, 300, 200)
+    assert diffusion.terminals(found, "D", "H", "S") == diffusion.terminals(found, "D", "G", "S")
 
 
 def test_bad_junctions_refused():

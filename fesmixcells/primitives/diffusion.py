@@ -50,10 +50,19 @@ def merge(into, more):
 
 
 def terminals(found, drain, gate, source):
-    """ad, as, pd and ps of the device from drain to source under gate."""
-    nets = found.get((gate, frozenset((drain, source))))
-    if nets is None:
-        raise GeometryError(f"no drawn finger has gate {gate} between {drain} and {source}")
+    """ad, as, pd and ps of the device from drain to source under gate.
+
+    The fingers are found by their drain and source nets, and the gate only tells apart devices on the same
+    two nets. A drawing whose gates differ from the netlist's still gives its areas, because that is for
+    LVS to find, and a layout fault must not stop the netlist from being written.
+    """
     if drain == source:
         raise GeometryError(f"the device under {gate} has its drain and source on one net {drain}")
-    return nets[drain][0], nets[source][0], nets[drain][1], nets[source][1]
+    nets = frozenset((drain, source))
+    matches = [key for key in found if key[1] == nets]
+    if len(matches) > 1:
+        matches = [key for key in matches if key[0] == gate]
+    if len(matches) != 1:
+        raise GeometryError(f"no single drawn device lies between {drain} and {source} under {gate}")
+    areas = found[matches[0]]
+    return areas[drain][0], areas[source][0], areas[drain][1], areas[source][1]
