@@ -1,6 +1,5 @@
 """The project's merged extraction: Magic in c mode with coupling, parallel fingers merged, mult on every merge."""
 
-import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
