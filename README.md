@@ -65,7 +65,7 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the geometry checks and prints signoff/pending |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `--rows` draws the pair, quad, bleed and ULPD rows at the table's sizes, extracts them merged, and runs the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan. `--jobs N` limits the ngspice runs at a time. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study. `python -m fesmixcells.sizing.extraction_study FOLDER` runs the comparison of the merged extraction with signoff's (about 12 minutes on 4 processors, most of it one two-tone run on one transistor a finger) and exits 1 if any comparison fails.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `--rows` draws the pair, quad, bleed and ULPD rows at the table's sizes, extracts them merged, and runs the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan. `--jobs N` limits the ngspice runs at a time. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study. `python -m fesmixcells.sizing.extraction_study FOLDER` runs the comparison of the merged extraction with signoff's on the GDS that `make layout` writes into build/gds (about 14 minutes with four runs at a time, most of it one two-tone run on one transistor a finger) and exits 1 if any comparison fails.
 
 ## Benches
 
