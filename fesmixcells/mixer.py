@@ -187,9 +187,10 @@ INSTANCES = (
 )
 
 
-# cells drawn as rows ahead of the top layout, with the nets of the floorplan's routes
-DRAWN = {"mixer_pair": pair_primitive.PORTS, "mixer_quad": quad_primitive.PORTS, "mixer_bleed": bleed_primitive.PORTS,
-         "mixer_ulpd": ulpd.PORTS}
+# cells drawn as rows ahead of the top layout: the library cell, its drawer and its sizes from the table
+DRAWN = {"mixer_pair": ("pair", pair_primitive, pair_sizes), "mixer_quad": ("quad", quad_primitive, quad_sizes),
+         "mixer_bleed": ("bleed", bleed_primitive, bleed_sizes), "mixer_ulpd": ("ulpd", ulpd, load_sizes)}
+# the nets of the floorplan's routes
 ROUTES = ("XP", "XN", "IFP", "IFN", "GP", "GN")
 
 

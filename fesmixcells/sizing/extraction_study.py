@@ -12,14 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import extraction, kit, magic, measure, mixer, sizes
-from ..primitives import bleed, pair, quad, ulpd
 from . import mixer as sizing
 from . import operating_point
 
 ROOT = sizing.ROOT
 CONFIG = "signoff/primitives.toml"
 GDS = ROOT / "build" / "gds"
-CELLS = {"pair": pair.PORTS, "ulpd": ulpd.PORTS, "quad": quad.PORTS, "bleed": bleed.PORTS}
+CELLS = {cell: drawer.PORTS for cell, drawer, _ in mixer.DRAWN.values()}
 WAYS = ("signoff", "merged")
 
 # signoff leaves a substrate that no port ties as untied_substrate, Magic as VSUBS; both are the benches' ground
@@ -375,18 +374,12 @@ def mixer_cells(netlists, way, table):
 def timing_study(netlists, corner, folder):
     table = sizes.read()
     deck = cut_twotone((ROOT / "benches" / "twotone" / "twotone.sp").read_text())
-    title, body = deck.split("\n", 1)
     results = {}
     for way in WAYS:
         run = Path(folder) / "twotone" / way
-        run.mkdir(parents=True, exist_ok=True)
         (run / "twotone.txt").unlink(missing_ok=True)
-        (run / ".spiceinit").write_text(sizing.SPICEINIT)
-        (run / "header.spice").write_text(sizing.header(corner))
-        (run / "cells.spice").write_text(mixer_cells(netlists, way, table))
-        (run / "twotone.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
         start = time.perf_counter()
-        sizing.ngspice(run, "twotone.sp")
+        sizing.run_deck("twotone", corner, run, table, deck=deck, cells=mixer_cells(netlists, way, table))
         seconds = time.perf_counter() - start
         try:
             moments, vectors = measure.read_waveforms(run / "twotone.txt", ["vif", "vrf"])

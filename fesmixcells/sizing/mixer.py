@@ -13,7 +13,6 @@ from pathlib import Path
 
 from .. import extraction, magic, measure, mixer, sizes
 from ..kit import kit_root
-from ..primitives import bleed as bleed_cell, pair as pair_cell, quad as quad_cell, ulpd as ulpd_cell
 from . import operating_point, ulpd
 
 BOLTZMANN = 1.380649e-23
@@ -496,11 +495,6 @@ def figures(corner, values, design=DESIGN, wiring=None):
 
 BUDGET_CORNERS = ("ss_hot", "ff_hot")
 
-# the drawn cells, the library cell that draws each, and its sizes from the table
-ROWS = {"mixer_pair": ("pair", pair_cell, mixer.pair_sizes), "mixer_quad": ("quad", quad_cell, mixer.quad_sizes),
-        "mixer_bleed": ("bleed", bleed_cell, mixer.bleed_sizes), "mixer_ulpd": ("ulpd", ulpd_cell, mixer.load_sizes)}
-
-
 def allowances(design=DESIGN):
     return {"XP": design.route_x, "XN": design.route_x, "IFP": design.route_if, "IFN": design.route_if,
             "GP": design.route_gate, "GN": design.route_gate}
@@ -511,7 +505,7 @@ def drawn(folder, table):
     wiring capacitance that the rows put on XP and on XN in F."""
     folder = Path(folder).resolve()
     replaced, wiring = {}, {"XP": 0.0, "XN": 0.0}
-    for name, (cell, drawer, sized) in ROWS.items():
+    for name, (cell, drawer, sized) in mixer.DRAWN.items():
         try:
             magic.write(drawer.layout(sized(table), name=cell), folder)
             path = extraction.extract(folder / "gds" / f"{cell}.gds", cell, folder / "extract", drawer.PORTS)
