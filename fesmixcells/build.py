@@ -6,6 +6,20 @@ from pathlib import Path
 
 from . import magic, mixer, schematic
 from .cells import CELLS
+from .geometry import GeometryError
+from .kit import KitError
+from .magic import MagicError
+from .netlist import NetlistError
+from .schematic import SchematicError
+from .sizes import SizesError
+
+
+class BuildError(ValueError):
+    pass
+
+
+# what bad input or a missing tool raises; anything else is a fault of the library and keeps its traceback
+REFUSALS = (BuildError, SizesError, KitError, MagicError, SchematicError, GeometryError, NetlistError)
 
 
 def build(names, folder="build", run=True):
@@ -13,7 +27,7 @@ def build(names, folder="build", run=True):
     (folder / "netlist").mkdir(parents=True, exist_ok=True)
     for name in names:
         if name not in CELLS:
-            raise SystemExit(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+            raise BuildError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
         draw, describe = CELLS[name]
         (folder / "netlist" / f"{name}.spice").write_text(describe().spice())
         magic.write(draw(), folder, run=run)
@@ -34,9 +48,13 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--tcl-only", action="store_true", help="write the Tcl and netlists without running Magic")
     args = parser.parse_args(argv)
-    build(args.cells, args.build, run=not args.tcl_only)
-    if args.cells == list(CELLS):
-        build_schematic(args.build)
+    try:
+        build(args.cells, args.build, run=not args.tcl_only)
+        if args.cells == list(CELLS):
+            build_schematic(args.build)
+    except REFUSALS as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

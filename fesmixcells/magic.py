@@ -109,6 +109,8 @@ def run_script(script, log):
         result = subprocess.run(command, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise MagicError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic took more than 300 s on {script}") from None
     Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MagicError(f"magic exited {result.returncode} on {script}; see {log}")

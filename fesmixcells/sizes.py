@@ -82,7 +82,10 @@ def check(table):
             if high is not None and value > high:
                 raise SizesError(f"[{section}] {key} = {value} is over the largest {high} that the kit draws")
             if kind != "count":
-                nm(value)
+                try:
+                    nm(value)
+                except SizesError as error:
+                    raise SizesError(f"[{section}] {key}: {error}") from None
         unknown = set(table[section]) - set(keys)
         if unknown:
             raise SizesError(f"[{section}] has unknown keys: {', '.join(sorted(unknown))}")
