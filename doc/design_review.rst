@@ -188,10 +188,15 @@ not built yet names its open item in signoff/pending.
      - The unit formula 278 + 230 l ohm was said to be low for 0.5 um units,
        because the kit's head resistance has a voltage coefficient.
      - low
-     - Not confirmed by the review. The formula is stated for tt only, and
-       every corner's degeneration comes from an .op of the drawn bank.
-     - R7's test of the drawn degeneration against .op at ss and ff.
-     - Covered by the R7 test. The sizing uses the formula only to choose the
+     - Not confirmed. ngspice gives 393.0 ohm for a 0.5 um unit at tt with
+       10, 40, 100 and 400 mV across it, which is the formula's value. The
+       formula is stated for tt only, and every corner's degeneration comes
+       from an .op of the drawn bank.
+     - tests/test_unit_resistor.py, which runs that unit at the four voltages
+       and holds each within 0.5% of the formula and all four within 0.1% of
+       each other, and R7's test of the drawn degeneration against .op at ss
+       and ff.
+     - Covered by both tests. The sizing uses the formula only to choose the
        unit length (1.225 um for 56 units of 10 ohm), and every figure takes
        the drawn Rs from the .op.
    * - R12, junction areas
