@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -20,13 +21,26 @@ test: $(VENV)/installed
 	$(PY) -m pytest -q
 
 # the ring-only cell has no device for netgen, so the ring check stands in for its lvs
+# signoff is silent while a step's benches run, so a count of measured runs is printed every 30 s
 signoff: $(VENV)/installed layout
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS || status=1; \
-	for cell in pair quad; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --net VSS --devices || status=1; done; \
-	$(PY) -m fesmixcells.geometry_check build/gds/bleed.gds --net VDD --devices || status=1; \
-	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	@status=0; rm -rf build/verdicts; mkdir -p build/verdicts; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > >(tee build/verdicts/$$name.out) 2>&1 & run=$$!; \
+	  while kill -0 $$run 2>/dev/null; do \
+	    for second in $$(seq 30); do kill -0 $$run 2>/dev/null && sleep 1; done; \
+	    kill -0 $$run 2>/dev/null && echo "  ... $$name: $$(find build/signoff/$$name -name post.log 2>/dev/null | wc -l) bench runs measured"; \
+	  done; \
+	  wait $$run || status=1; \
+	done; \
+	checks=""; \
+	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS || checks="$$checks ring_ptap"; \
+	for cell in pair quad; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --net VSS --devices || checks="$$checks $$cell"; done; \
+	$(PY) -m fesmixcells.geometry_check build/gds/bleed.gds --net VDD --devices || checks="$$checks bleed"; \
+	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	echo; echo "verdicts:"; \
+	if [ -n "$$checks" ]; then echo "geometry check FAIL:$$checks"; status=1; else echo "geometry check PASS: ring_ptap pair quad bleed"; fi; \
+	for config in $(CONFIGS); do tail -n 1 build/verdicts/$$(basename $$config .toml).out; done; \
 	exit $$status
 
 clean:

@@ -56,7 +56,19 @@ Generated layouts, GDS, netlists and sign-off output stay in build/, which is no
 
 ## Tools
 
-The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_ROOT, ngspice 45, Python 3.11, make and patch. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item of signoff/pending, and the list is printed at the end of every sign-off run.
+The project installs its Python packages itself, into .venv. The tools below are not installed by it. The tests need Magic, xschem, ngspice and the kit, and the sign-off needs all of them, on PATH or under $PDK_ROOT. .ci/run stops with one line naming a tool that is missing.
+
+| Tool | Used for | On the team's chip machine | Upstream |
+|---|---|---|---|
+| Magic 8.3 | drawing every cell from its Tcl, the GDS, and extraction | 8.3.629 in /usr/local/bin | opencircuitdesign.com |
+| netgen | lvs, run by signoff | 1.5.321 in /usr/local/bin | opencircuitdesign.com |
+| xschem 3.4 | the mixer's schematic and its netlist | 3.4.7 in /usr/local/bin | xschem.sourceforge.io |
+| ngspice 45 | every bench and the sizing deck | ngspice-45 in /usr/local/bin | ngspice.sourceforge.io |
+| the sky130A kit | models, and the set-up of Magic and xschem | an open_pdks install under $PDK_ROOT (/opt/pdk) | open_pdks |
+| signoff | the project's sign-off | /opt/signoff/bin | none, the machine's own command; the project neither contains nor edits it |
+| make, patch | the commands below and the planted faults | Debian's packages | .ci/run installs them when missing |
+
+The Python packages are numpy, sympy, klayout (the GDS reader of the geometry check), lcapy (the second derivation of the ULPD impedance, by netlist analysis) and pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item of signoff/pending, and the list is printed at the end of every sign-off run.
 
 ## Commands
 
@@ -72,7 +84,6 @@ The flow needs Magic 8.3, netgen and xschem 3.4 with the sky130A kit under PDK_R
 | Bench | Cell | What it prints |
 |---|---|---|
 | ulpd (benches/ulpd.py) | ulpd | z_err_pct, the largest error of the symbolic \|Z\| against ngspice .ac from 10 MHz to 10 GHz, z_err_matrix_pct, the same for a nodal model with the devices' full capacitance matrices, and dc_err_pct, the symbolic DC value against the slope of a DC sweep, all at the planned quad current of the mixer sizing (0.75 mA) |
-
 | conv (benches/conv) | mixer | gain_db, the differential IF peak at 250 MHz over the differential RF peak at 2.5 GHz, idd_ma, the mean supply current with IREF, and lo_if_db, the LO at the LO pins over the LO at the IF pins, from a coherent window of two 4 ns periods after 4 ns of start-up |
 | noise (benches/noise) | mixer | vn_nv, the output noise density at 250 MHz over the gain of an .ac run from the differential RF input, with LOP and LON held at LOCM plus and minus half the LO peak, and static_gain_db, that gain |
 | twotone (benches/twotone) | mixer | iip3_dbm, from the worse IM3 product at 230 or 290 MHz for two tones of p_tone_dbm, im3_slope, its growth in dB per dB against a second run 5 dB lower, and floor_margin_db, the least height of an IM3 product over the floor, from a Hann-weighted 100 ns window after 300 ns of start-up |
