@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import traceback
 from pathlib import Path
 
 # sky130 GDS layer and datatype
@@ -21,6 +20,9 @@ GDS = {
     "m3": (70, 20),
 }
 
+# the HEADER record that opens every GDS stream: length 6, record type 0, two-byte integer
+GDS_HEADER = b"\x00\x06\x00\x02"
+
 # each cut joins the conductors below it to those above it; "sd" is diffusion outside the gates
 CUTS = {
     "licon": (("sd", "tap", "poly"), ("li",)),
@@ -34,21 +36,41 @@ class CheckError(RuntimeError):
     pass
 
 
+def one_line(text):
+    return " ".join(str(text).split())
+
+
 def load(path, cell=None):
-    import klayout.db as db
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise CheckError(f"the klayout module is missing, so no GDS can be read ({one_line(error)})") from None
 
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no GDS at {path}")
+
+    # klayout reads OASIS, CIF and DXF as readily as GDS, so the stream's first record is checked first
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise CheckError(f"{path} cannot be read: {one_line(error)}") from None
+    if head != GDS_HEADER:
+        raise CheckError(f"{path} is not a readable GDS: it does not open with a GDS header record")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable GDS: {error}") from None
+        raise CheckError(f"{path} is not a readable GDS: {one_line(error)}") from None
+
     if cell is None:
         tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{path} has {len(tops)} top cells; name one")
+        if not tops:
+            raise CheckError(f"{path} holds no cell")
+        if len(tops) > 1:
+            names = ", ".join(sorted(top.name for top in tops))
+            raise CheckError(f"{path} has {len(tops)} top cells ({names}); name one with --cell")
         top = tops[0]
     else:
         top = layout.cell(cell)
@@ -71,6 +93,10 @@ def loops(layout, top, name):
     return [(polygon.holes() == 1, polygon) for polygon in region(layout, top, name).each()]
 
 
+def rectangular(loop):
+    return loop.num_points_hull() == 4 and loop.num_points_hole(0) == 4
+
+
 def hole(loop):
     """The region inside a closed loop."""
     import klayout.db as db
@@ -88,8 +114,13 @@ def ring_problems(layout, top, loop):
         over = [p.holes() == 1 for p in (region(layout, top, name) & ring).each()]
         if over != [True]:
             problems.append(f"{name} over the tap is not one closed loop")
+    if not rectangular(loop):
+        box = loop.bbox()
+        return problems + [f"tap loop at ({um(layout, box.left)}, {um(layout, box.bottom)}) um is not a rectangle "
+                           "with a rectangular hole, so its sides and their cuts cannot be checked"]
+
     outer = ring.bbox()
-    inner = (db.Region(outer) - ring).bbox()
+    inner = hole(loop).bbox()
     sides = {
         "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         "top": db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -105,14 +136,22 @@ def ring_problems(layout, top, loop):
 
 
 def label_problems(layout, top, net):
-    if net is None:
-        return []
+    """The net's label on the metal 1 over the tap; only labels of the cell itself count, as Magic writes them."""
+    import klayout.db as db
+
+    if not net:
+        return ["no net is named, so the ring's label cannot be checked"]
     index = layout.find_layer(*GDS["m1_label"])
-    texts = []
+    points = []
     if index is not None:
-        texts = [s.text.string for s in top.shapes(index).each() if s.is_text()]
-    if net not in texts:
+        points = [db.Point(s.text.x, s.text.y) for s in top.shapes(index).each()
+                  if s.is_text() and s.text.string == net]
+    if not points:
         return [f"no {net} label on metal 1"]
+
+    metal = region(layout, top, "m1").interacting(region(layout, top, "tap"))
+    if not any(polygon.inside(point) for polygon in metal.each() for point in points):
+        return [f"the {net} label is not on the metal 1 over the tap"]
     return []
 
 
@@ -123,8 +162,10 @@ def ring_report(path, cell=None, net=None):
     tap = loops(layout, top, "tap")
     if len(tap) != 1:
         problems.append(f"tap diffusion is {len(tap)} pieces, not one loop")
-    elif not tap[0][0]:
+    elif tap[0][1].holes() == 0:
         problems.append("tap diffusion is open")
+    elif not tap[0][0]:
+        problems.append(f"tap diffusion is one piece with {tap[0][1].holes()} holes, not one loop")
     else:
         problems += ring_problems(layout, top, tap[0][1])
     return problems + label_problems(layout, top, net)
@@ -237,27 +278,43 @@ def device_report(path, cell=None, net=None):
     return problems + label_problems(layout, top, net)
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line, like every other refusal of the check, in place of argparse's usage text
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def net_name(text):
+    if not text or any(c.isspace() for c in text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a net name")
+    return text
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fesmixcells.geometry_check")
+    parser = Parser(prog="python -m fesmixcells.geometry_check")
     parser.add_argument("gds")
-    parser.add_argument("--cell")
-    parser.add_argument("--net")
+    parser.add_argument("--cell", help="the cell to check, needed when the GDS has more than one top cell")
+    parser.add_argument("--net", required=True, type=net_name,
+                        help="the net whose label must sit on the metal 1 over the tap")
     parser.add_argument("--devices", action="store_true",
                         help="the cell is a device group: require transistors, dummy ends and a ring around them")
     args = parser.parse_args(argv)
     kind, report = ("device check", device_report) if args.devices else ("ring check", ring_report)
+
     try:
         problems = report(args.gds, args.cell, args.net)
     except CheckError as error:
         problems = [str(error)]
-    except Exception:
+    except Exception as error:
         # a crash is a failure, never a pass
-        traceback.print_exc()
-        problems = ["the check crashed"]
+        problems = [f"the check crashed: {type(error).__name__}: {one_line(error)}"]
+
+    if not problems:
+        print(f"{kind} PASS: {args.gds}")
+        return 0
     for problem in problems:
-        print(f"  {problem}")
-    print(f"{kind} {'FAIL' if problems else 'PASS'}: {args.gds}")
-    return 1 if problems else 0
+        print(f"{kind} FAIL: {args.gds}: {problem}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":
