@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import subprocess
 
@@ -49,10 +50,11 @@ def test_gain_formula_against_a_hand_calculation():
     hand = 2.3052
     assert sizing.predicted_gain(**arguments) == pytest.approx(hand, rel=2e-4)
 
-    # a swapped divider, a missing 2/pi or a node-X factor on the wrong conductance lies far outside
-    mistaken = (hand / (2 / 2.2) * (0.2 / 2.2), hand * math.pi / 2, hand / 0.78616 * 2e-3 / abs(10e-3 + 1.885e-3j))
-    for value in mistaken:
-        assert abs(value / hand - 1) > 0.1
+    # a swapped divider or a node-X factor on the wrong conductance lies far outside
+    swapped = dict(arguments, coupling=200e-15, c_gate=2e-12)
+    wrong = dict(arguments, g_quad=2e-3, g_x=8e-3)
+    for mistaken in (swapped, wrong):
+        assert abs(sizing.predicted_gain(**mistaken) / hand - 1) > 0.1
 
 
 def test_floor_against_a_hand_calculation():
@@ -81,10 +83,81 @@ def test_derive_refuses_a_replica_ratio_that_does_not_divide():
 
 def test_overrides_refuse_unknown_names_and_words():
     assert sizing.overrides(["quad_current=0.7e-3"]).quad_current == 0.7e-3
-    with pytest.raises(sizing.SizingError):
+    with pytest.raises(sizing.SizingError, match="does not set a field"):
         sizing.overrides(["quad=1"])
-    with pytest.raises(sizing.SizingError):
+    with pytest.raises(sizing.SizingError, match="is not a number"):
         sizing.overrides(["quad_current=small"])
+
+
+WHOLE = [field.name for field in dataclasses.fields(sizing.Design) if field.type is int]
+REAL = [field.name for field in dataclasses.fields(sizing.Design) if field.type is float]
+
+
+@pytest.mark.parametrize("name", WHOLE)
+def test_every_count_needs_a_whole_number(name):
+    assert getattr(sizing.overrides([f"{name}=2"]), name) == 2
+    with pytest.raises(sizing.SizingError, match=f"is not a whole number, which {name} takes"):
+        sizing.overrides([f"{name}=2.5"])
+
+
+@pytest.mark.parametrize("name", WHOLE)
+def test_count_just_under_one_is_refused(name):
+    assert getattr(sizing.Design(**{name: 1}), name) == 1
+    for value in (0, -1, 1.0, True):
+        with pytest.raises(sizing.SizingError, match=f"{name} must be a whole number of 1 or more"):
+            sizing.Design(**{name: value})
+
+
+@pytest.mark.parametrize("name", REAL)
+def test_every_real_value_must_be_finite(name):
+    for value in (math.nan, math.inf, -math.inf, "1", True):
+        with pytest.raises(sizing.SizingError, match=f"{name} must be a finite number"):
+            sizing.Design(**{name: value})
+
+
+@pytest.mark.parametrize("name", [name for name in REAL if name not in sizing.ALLOWANCES])
+def test_zero_is_refused_where_a_value_must_be_over_it(name):
+    assert getattr(sizing.Design(**{name: 1e-300}), name) == 1e-300
+    with pytest.raises(sizing.SizingError, match=f"{name} must be a finite number over zero, not 0.0"):
+        sizing.Design(**{name: 0.0})
+
+
+@pytest.mark.parametrize("name", sizing.ALLOWANCES)
+def test_an_allowance_may_be_zero_but_not_negative(name):
+    assert getattr(sizing.Design(**{name: 0.0}), name) == 0.0
+    with pytest.raises(sizing.SizingError, match=f"{name} must be a finite number of zero or more"):
+        sizing.Design(**{name: -1e-18})
+
+
+def test_every_field_is_a_count_a_value_or_an_allowance():
+    assert set(WHOLE) | set(REAL) == set(sizing.Design.__dataclass_fields__)
+    assert set(sizing.ALLOWANCES) <= set(REAL)
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("quad_fingers=2.5", "is not a whole number, which quad_fingers takes"),
+    ("quad_fingers=0", "quad_fingers must be a whole number of 1 or more"),
+    ("degeneration=0", "degeneration must be a finite number over zero"),
+    ("degeneration=nan", "degeneration must be a finite number over zero"),
+    ("pair_width_um=inf", "pair_width_um must be a finite number over zero"),
+    ("route_x=-1e-15", "route_x must be a finite number of zero or more"),
+    ("wiring_at_x=-1e-15", "wiring_at_x must be a finite number of zero or more"),
+    ("lo_replica_current=3.1e-6", "lo_replica_current = 3.1e-06 A rounds to no mirror finger"),
+    ("pair_finger_width_um=1e-310", "the design targets give no sizes table"),
+])
+def test_bad_setting_ends_in_one_line(tmp_path, capsys, setting, message):
+    assert sizing.main(["--predict", str(tmp_path / "run"), "--set", setting]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.splitlines() == [captured.err.strip()]
+    assert captured.err.startswith("sizing: ") and message in captured.err
+    assert not (tmp_path / "run" / "sizes.toml").exists()
+
+
+def test_lo_replica_just_over_half_a_finger_is_sized():
+    table = sizing.derive(sizing.Design(lo_replica_current=3.2e-6))
+    assert table["mirror"]["lo_replica_fingers"] == 1
+    with pytest.raises(sizes.SizesError, match="lo_replica_current"):
+        sizing.derive(sizing.Design(lo_replica_current=3.1e-6))
 
 
 def test_corners_are_the_locked_seven():

@@ -2,11 +2,13 @@
 
 import argparse
 import dataclasses
+import itertools
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,6 +24,13 @@ UNIT_OHM_PER_UM = 230.0
 # cap_mim_m3_2: capacitance per um2 and the growth of each side in the model
 MIM_F_PER_UM2 = 2e-15
 MIM_SIDE_GROWTH_UM = 0.15
+
+# wiring capacitances, which may be zero
+ALLOWANCES = ("wiring_at_x", "route_x", "route_if", "route_gate")
+
+
+class SizingError(RuntimeError):
+    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -67,6 +76,19 @@ class Design:
     route_if: float = 13e-15
     route_gate: float = 7e-15
 
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.type in (int, "int"):
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise SizingError(f"{field.name} must be a whole number of 1 or more, not {value!r}")
+                continue
+            allowance = field.name in ALLOWANCES
+            if (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
+                    or value < 0 or (value == 0 and not allowance)):
+                least = "of zero or more" if allowance else "over zero"
+                raise SizingError(f"{field.name} must be a finite number {least}, not {value!r}")
+
 
 DESIGN = Design()
 
@@ -87,6 +109,13 @@ def mim_side(capacitance):
 
 def derive(design=DESIGN):
     """The sizes table, with every count and length worked from the design targets."""
+    try:
+        return sizes.check(worked(design))
+    except ArithmeticError as error:
+        raise sizes.SizesError(f"the design targets give no sizes table ({error})") from None
+
+
+def worked(design):
     pair_fingers = round(design.pair_width_um / design.pair_finger_width_um)
     if pair_fingers % design.replica_ratio:
         raise sizes.SizesError(f"{pair_fingers} pair fingers do not divide by the replica ratio {design.replica_ratio}")
@@ -99,6 +128,9 @@ def derive(design=DESIGN):
     pfet_finger = pfet_bias / design.pfet_reference_fingers
     rf_replica_fingers = round(design.pair_current / design.replica_ratio / pfet_finger)
     lo_replica_fingers = round(design.lo_replica_current / pfet_finger)
+    if lo_replica_fingers < 1:
+        raise sizes.SizesError(f"lo_replica_current = {design.lo_replica_current:g} A rounds to no mirror finger "
+                               f"of {pfet_finger:g} A, so the LO replica carries nothing")
 
     # each bleed is the pair current less the quad current, counted in reference fingers
     bleed_bias = design.reference_current * design.bleed_bias_fingers / design.mirror_reference_fingers
@@ -153,7 +185,7 @@ def derive(design=DESIGN):
                      "side_um": grid(mim_side(design.coupling / design.coupling_units), up=True)},
         "decoupling": {"rf_bias_um": 20.0, "bleed_bias_um": 20.0, "cascode_bias_um": 10.0, "lo_um": 20.0},
     }
-    return sizes.check(table)
+    return table
 
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -172,10 +204,6 @@ MIXER = {
 }
 QUANTITIES = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cdd", "cgdo", "capbd", "css", "cgso", "capbs", "vdsat", "vds")
 NODES = ("xdut.xp", "xdut.sp", "ifp", "locm", "vdd", "sense_source")
-
-
-class SizingError(RuntimeError):
-    pass
 
 
 def corners(path=LIMITS):
@@ -520,6 +548,24 @@ def drawn(folder, table):
     return replaced, wiring
 
 
+def workers(jobs=None):
+    """Runs at a time: the count asked for, else one for each processor that this process may use."""
+    return jobs or len(os.sched_getaffinity(0))
+
+
+def progress(total):
+    """A callback maker for finished runs, each of which prints its corner, its run and the count so far."""
+    lock, count = threading.Lock(), itertools.count(1)
+
+    def ended(corner, name):
+        def report(future):
+            state = "failed" if future.cancelled() or future.exception() else "done"
+            with lock:
+                print(f"{corner} {name} {state}, {next(count)} of {total}", file=sys.stderr, flush=True)
+        return report
+    return ended
+
+
 def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "noise", "twotone"), found=None,
             rows=False):
     """Figures at every locked corner (or those found), one ngspice run of one thread per corner and bench at a time.
@@ -529,7 +575,6 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
     """
     table = sizes.read() if table is None else table
     found = corners() if found is None else found
-    jobs = jobs or os.cpu_count() or 1
     folder = Path(folder)
     cells, wiring = None, None
     if rows:
@@ -537,13 +582,18 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
         cells = mixer.netlist(table, replaced, allowances(design))
         (folder / "rows" / "cells.spice").write_text(cells)
         wiring = max(on_x.values()) + design.route_x
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    ended = progress(len(found) * (len(benches) + 1))
+    with ThreadPoolExecutor(max_workers=workers(jobs)) as pool:
         # longest runs first
         runs = {(corner["name"], name): pool.submit(bench, name, corner, folder / corner["name"] / name, table,
                                                     cells=cells)
                 for name in sorted(benches, key=lambda name: name != "twotone") for corner in found}
         sizing_runs = {corner["name"]: pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design)
                        for corner in found}
+        for (corner, name), future in runs.items():
+            future.add_done_callback(ended(corner, name))
+        for corner, future in sizing_runs.items():
+            future.add_done_callback(ended(corner, "sizing"))
         results = {}
         for corner in found:
             row = figures(corner, sizing_runs[corner["name"]].result(), design, wiring)
@@ -590,6 +640,31 @@ TRADE = (("conv_gain_db", "gain (dB)", 2), ("conv_idd_ma", "supply (mA)", 2), ("
          ("noise_ff_hot", "noise at ff_hot (nV/sqrt(Hz))", 2),
          ("twotone_iip3_dbm", "IIP3 (dBm)", 2), ("quad_margin", "quad over floor", 3))
 WORSE = {"conv_gain_db": min, "conv_idd_ma": max, "noise_vn_nv": max, "twotone_iip3_dbm": min, "quad_margin": min}
+
+
+PREDICTION_TOLERANCE_DB = 1.5
+CHECKED = ("gain_db", "conv_gain_db", "noise_static_gain_db")
+
+
+def refusals(results):
+    """One line for each corner whose static or predicted gain lies past its tolerance against the conv figure."""
+    lines = []
+    for corner, row in results.items():
+        garbled = [key for key in CHECKED
+                   if not isinstance(row.get(key), (int, float)) or isinstance(row.get(key), bool)]
+        if garbled:
+            lines.append(f"{corner}: {', '.join(garbled)} missing or not a number, so its gain is not checked")
+            continue
+        reasons = []
+        excess = switching_excess(row["noise_static_gain_db"], row["conv_gain_db"])
+        if not abs(excess) <= SWITCHING_TOLERANCE_DB:
+            reasons.append(f"static gain {excess:+.2f} dB off conv and pi/2 (tolerance {SWITCHING_TOLERANCE_DB:g} dB)")
+        difference = row["gain_db"] - row["conv_gain_db"]
+        if not abs(difference) <= PREDICTION_TOLERANCE_DB:
+            reasons.append(f"prediction {difference:+.2f} dB off conv (bound {PREDICTION_TOLERANCE_DB:g} dB)")
+        if reasons:
+            lines.append(f"{corner}: " + ", ".join(reasons))
+    return lines
 
 
 def worst(results):
@@ -639,11 +714,12 @@ def overrides(settings):
         name, _, value = setting.partition("=")
         if name not in Design.__dataclass_fields__ or not value:
             raise SizingError(f"{setting!r} does not set a field of the design")
-        kind = Design.__dataclass_fields__[name].type
+        whole = Design.__dataclass_fields__[name].type in (int, "int")
         try:
-            changes[name] = int(value) if kind in (int, "int") else float(value)
+            changes[name] = int(value) if whole else float(value)
         except ValueError:
-            raise SizingError(f"{setting!r} is not a number") from None
+            raise SizingError(f"{setting!r} is not {'a whole number' if whole else 'a number'}, "
+                              f"which {name} takes") from None
     return dataclasses.replace(DESIGN, **changes)
 
 
@@ -654,7 +730,8 @@ def write(path=sizes.TABLE, design=DESIGN):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=sizes.GENERATOR)
+    parser = argparse.ArgumentParser(prog=sizes.GENERATOR,
+                                     epilog="--set takes these names: " + ", ".join(Design.__dataclass_fields__))
     parser.add_argument("--predict", metavar="FOLDER", help="simulate every corner in FOLDER and print the report's tables")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="change a design target; the table then goes to FOLDER, not into the library")
@@ -662,7 +739,8 @@ def main(argv=None):
                         help="with --predict, simulate the crossings of the passives and the supply instead")
     parser.add_argument("--rows", action="store_true",
                         help="with --predict, run the benches on the drawn rows' merged extractions and the routes")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: one a processor)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="ngspice runs at a time (default: one for each processor that the process may use)")
     args = parser.parse_args(argv)
     try:
         design = overrides(args.set)
@@ -675,7 +753,7 @@ def main(argv=None):
         path = Path(args.predict) / "sizes.toml" if args.set else sizes.TABLE
         path.parent.mkdir(parents=True, exist_ok=True)
         write(path, design)
-        print(f"wrote {path}")
+        print(f"wrote {path}", flush=True)
         if args.predict:
             results, budgets = predict(args.predict, sizes.read(path), design, jobs=args.jobs,
                                        found=crossings() if args.crossings else None, rows=args.rows)
@@ -683,7 +761,12 @@ def main(argv=None):
                 print(f"\n{name}\n{markdown(results, columns)}")
             if budgets:
                 print(f"\nnoise budget, share of the output noise power (%)\n{budget_table(budgets)}")
-            print(f"\ntrade\n{trade_line(Path(args.predict).name, worst(results))}")
+            print(f"\ntrade\n{trade_line(Path(args.predict).name, worst(results))}", flush=True)
+            refused = refusals(results)
+            for line in refused:
+                print(f"sizing: {line}", file=sys.stderr)
+            if refused:
+                return 1
     except (SizingError, sizes.SizesError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
