@@ -70,6 +70,8 @@ def window(time, values, start, stop):
 
 
 def whole(span, period, what):
+    if not 0 < period < math.inf:
+        raise MeasureError(f"period of {what} must be positive and finite, got {period!r} s")
     count = span / period
     if round(count) < 1 or abs(count - round(count)) > 1e-6:
         raise MeasureError(f"window of {span:g} s is {count:.6f} periods of {what}, not a whole number")
@@ -81,8 +83,8 @@ def tone(time, values, frequency, start, stop, period=None, hann=False):
     With `hann` the window is Hann weighted, which keeps a slow drift of the bias inside the window
     from spreading a skirt around the tones. A tone on a bin then leaks only into the two bins beside it.
     """
-    if not frequency > 0:
-        raise MeasureError(f"tone frequency must be positive, got {frequency!r}")
+    if not 0 < frequency < math.inf:
+        raise MeasureError(f"tone frequency must be positive and finite, got {frequency!r}")
     whole(stop - start, 1 / frequency, f"the {frequency:g} Hz tone")
     if period is not None:
         whole(stop - start, period, f"{period:g} s")
@@ -197,7 +199,7 @@ def noise(path):
     if not (output > 0 and referred > 0 and gain > 0):
         raise MeasureError(f"{path}: noise and gain must be positive, got {output!r}, {referred!r} and {gain!r}")
     density = output / gain
-    if abs(density / referred - 1) > 0.01:
+    if not abs(density / referred - 1) <= 0.01:
         raise MeasureError(f"{path}: output noise over the .ac gain is {density:.4g} V/sqrt(Hz), "
                            f"ngspice refers {referred:.4g} to its input")
     return {"vn_nv": density * 1e9, "static_gain_db": 20 * math.log10(gain)}
@@ -209,18 +211,26 @@ def contributions(vectors):
     ngspice writes a device's total and its parts (`onoise.m.X` and `onoise.m.X.id`, or `onoise_r.X`
     and `onoise_r.X_thermal`); only totals are kept, and they must add up to the output noise.
     """
-    try:
-        total = float(vectors["onoise_spectrum"][0]) ** 2
-    except (KeyError, IndexError):
-        raise MeasureError("no output noise in the noise vectors") from None
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("no output noise in the noise vectors")
+    powers = {}
+    for name, vector in vectors.items():
+        if name.startswith("onoise"):
+            try:
+                powers[name] = float(vector[0]) ** 2
+            except (IndexError, TypeError, ValueError):
+                raise MeasureError(f"noise vector {name} holds no number") from None
+            if not math.isfinite(powers[name]):
+                raise MeasureError(f"noise vector {name} is not finite")
+    total = powers.pop("onoise_spectrum")
     if not total > 0:
         raise MeasureError(f"output noise of {total!r} V2/Hz, not positive")
-    names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
-    part = lambda name: any(name[:cut] in names for cut in range(len(name)) if name[cut] in "._")
-    shares = {name: float(vectors[name][0]) ** 2 / total for name in sorted(names) if not part(name)}
-    if abs(sum(shares.values()) - 1) > 1e-3:
+
+    part = lambda name: any(name[:cut] in powers for cut in range(len(name)) if name[cut] in "._")
+    shares = {name: powers[name] / total for name in sorted(powers) if not part(name)}
+    if not abs(sum(shares.values()) - 1) <= 1e-3:
         raise MeasureError(f"the generators add up to {sum(shares.values()):.4f} of the output noise power")
-    flicker = sum(float(vectors[name][0]) ** 2 for name in names if name.endswith("1overf")) / total
+    flicker = sum(power for name, power in powers.items() if name.endswith("1overf")) / total
     return shares, flicker
 
 
@@ -229,6 +239,7 @@ TWOTONE_START = 300e-9
 TWOTONE_STOP = 400e-9
 FLOOR_MARGIN_DB = 20.0
 SLOPE_TOLERANCE = 0.3
+SIDES = ("lower", "upper")
 
 
 def products(tones, lo, order):
@@ -251,7 +262,7 @@ def third_order(time, vif, vrf, f_rf, f_rf2, f_lo, r_ref):
     step = 1 / (stop - start)
     level = lambda values, frequency: tone(time, values, frequency, start, stop, hann=True)
     inputs = [dbm(level(vrf, frequency), r_ref) for frequency in (f_rf, f_rf2)]
-    if abs(inputs[0] - inputs[1]) > 0.1:
+    if not abs(inputs[0] - inputs[1]) <= 0.1:
         raise MeasureError(f"the tones differ: {inputs[0]:.2f} and {inputs[1]:.2f} dBm")
     lower, upper = abs(f_rf - f_lo), abs(f_rf2 - f_lo)
     sides = {
@@ -277,8 +288,19 @@ def intercept(high, low):
     `high` and `low` are third_order()'s results of two runs at different input powers.
     """
     for run in (high, low):
-        for side, (fundamental, product) in run["sides"].items():
-            above = margin(product, run["floor"])
+        try:
+            levels = [run["input_dbm"], run["floor"]] + [level for side in SIDES for level in run["sides"][side]]
+            good = len(levels) == 6 and all(map(math.isfinite, levels))
+            good = good and min(levels[1:]) >= 0 and min(levels[2::2]) > 0
+        except (KeyError, TypeError):
+            good = False
+        if not good:
+            raise MeasureError("a two-tone run needs a finite input, floor, fundamental and IM3 product on each side, "
+                               "with no level negative and both fundamentals positive")
+
+    for run in (high, low):
+        for side in SIDES:
+            above = margin(run["sides"][side][1], run["floor"])
             if not above >= FLOOR_MARGIN_DB:
                 raise MeasureError(f"the {side} IM3 product at {run['input_dbm']:.1f} dBm is {above:.1f} dB above "
                                    f"the floor, {FLOOR_MARGIN_DB:g} dB needed")
@@ -287,7 +309,7 @@ def intercept(high, low):
         raise MeasureError(f"the runs are {drop:.2f} dB apart in input, at least 1 dB needed for the slope")
 
     figures = {}
-    for side in ("lower", "upper"):
+    for side in SIDES:
         slope = 20 * math.log10(high["sides"][side][1] / low["sides"][side][1]) / drop
         if abs(slope - 3) > SLOPE_TOLERANCE:
             raise MeasureError(f"the {side} IM3 product grows {slope:.2f} dB per dB of input, not 3 within "
@@ -297,7 +319,7 @@ def intercept(high, low):
     worse = min(figures, key=lambda side: figures[side][0])
     return {"iip3_dbm": figures[worse][0], "im3_slope": figures[worse][1], "worse": worse,
             "floor_margin_db": min(margin(run["sides"][side][1], run["floor"])
-                                   for run in (high, low) for side in ("lower", "upper"))}
+                                   for run in (high, low) for side in SIDES)}
 
 
 def twotone(high_path, low_path, f_rf, f_rf2, f_lo, r_ref):
@@ -315,6 +337,8 @@ OFFSET_STOP = 8e-9
 
 def offset(path, f_lo):
     """Mean differential IF voltage in mV over whole LO periods of the offset bench's window."""
+    if not 0 < f_lo < math.inf:
+        raise MeasureError(f"LO frequency must be positive and finite, got {f_lo!r}")
     time, waves = read_waveforms(path, ["vif"])
     whole(OFFSET_STOP - OFFSET_START, 1 / f_lo, "the LO")
     return {"vos_mv": mean(time, waves["vif"], OFFSET_START, OFFSET_STOP) * 1e3}

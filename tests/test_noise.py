@@ -152,3 +152,80 @@ def test_switching_check_near_its_tolerance(excess, refused):
             sizing.switched(static, 5.0)
     else:
         assert sizing.switched(static, 5.0) == pytest.approx(excess)
+
+
+def raw(folder, vectors):
+    """A noise bench raw file of the given vectors at each of their points, as ngspice writes it."""
+    points = len(next(iter(vectors.values())))
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", f"No. Points: {points}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors, 1)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{2.5e8 + point * 1e6:.15e}")
+        lines += [f"\t{values[point]:.15e}" for values in vectors.values()]
+    (folder / "noise.raw").write_text("\n".join(lines) + "\n")
+    return folder / "noise.raw"
+
+
+@pytest.mark.parametrize("ratio, refused", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
+def test_referral_near_its_tolerance(tmp_path, ratio, refused):
+    path = raw(tmp_path, {"gain": [0.75], "inoise_spectrum": [4e-9], "onoise_spectrum": [0.75 * 4e-9 * ratio]})
+    if refused:
+        with pytest.raises(MeasureError, match="ngspice refers"):
+            noise(path)
+    else:
+        assert noise(path)["vn_nv"] == pytest.approx(4 * ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [0, 2])
+def test_other_than_one_point_fails(tmp_path, points):
+    vectors = {"gain": [0.75] * points, "inoise_spectrum": [4e-9] * points, "onoise_spectrum": [3e-9] * points}
+    with pytest.raises(MeasureError, match=f"{points} frequency points, one expected"):
+        noise(raw(tmp_path, vectors))
+
+
+@pytest.mark.parametrize("name", ["gain", "inoise_spectrum", "onoise_spectrum"])
+@pytest.mark.parametrize("value", [0.0, -3e-9])
+def test_noise_or_gain_not_positive_fails(tmp_path, name, value):
+    vectors = {"gain": [0.75], "inoise_spectrum": [4e-9], "onoise_spectrum": [3e-9], name: [value]}
+    with pytest.raises(MeasureError, match="must be positive"):
+        noise(raw(tmp_path, vectors))
+
+
+def test_missing_gain_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no vector 'gain'"):
+        noise(raw(tmp_path, {"inoise_spectrum": [4e-9], "onoise_spectrum": [3e-9]}))
+
+
+def generators(excess):
+    """Two generators whose totals add up to 1 + excess of the output noise power, with the first's parts."""
+    first = math.sqrt(0.6)
+    return {"onoise_spectrum": [1.0], "onoise_r.xdut.r1": [first], "onoise_r.xdut.r1_thermal": [first],
+            "onoise_r.xdut.r1_1overf": [0.0], "onoise_r.xdut.r2": [math.sqrt(0.4 + excess)]}
+
+
+@pytest.mark.parametrize("excess, refused", [(0.9e-3, False), (1.1e-3, True), (-0.9e-3, False), (-1.1e-3, True)])
+def test_shares_near_their_tolerance(excess, refused):
+    if refused:
+        with pytest.raises(MeasureError, match="add up to"):
+            contributions(generators(excess))
+    else:
+        shares, flicker = contributions(generators(excess))
+        assert shares == pytest.approx({"onoise_r.xdut.r1": 0.6, "onoise_r.xdut.r2": 0.4 + excess}, rel=1e-12)
+        assert flicker == 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda vectors: vectors.pop("onoise_spectrum"), "no output noise"),
+    (lambda vectors: vectors.update({"onoise_r.xdut.r2": []}), "onoise_r.xdut.r2 holds no number"),
+    (lambda vectors: vectors.update({"onoise_r.xdut.r2": ["loud"]}), "onoise_r.xdut.r2 holds no number"),
+    (lambda vectors: vectors.update({"onoise_r.xdut.r2": [math.nan]}), "onoise_r.xdut.r2 is not finite"),
+    (lambda vectors: vectors.update({"onoise_r.xdut.r1_1overf": [math.inf]}), "r1_1overf is not finite"),
+])
+def test_missing_or_garbled_generator_fails(change, message):
+    vectors = generators(0.0)
+    change(vectors)
+    with pytest.raises(MeasureError, match=message):
+        contributions(vectors)

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -78,3 +79,9 @@ def test_post_with_a_garbled_lo_frequency_fails(tmp_path):
     waveform(tmp_path, 1e-3)
     result = post(tmp_path, SIGNOFF_F_LO="fast")
     assert result.returncode == 2 and "fast" in result.stderr and not result.stdout
+
+
+@pytest.mark.parametrize("f_lo", [0.0, -2.25e9, math.inf, math.nan])
+def test_lo_frequency_of_no_finite_positive_value_is_refused(tmp_path, f_lo):
+    with pytest.raises(MeasureError, match="LO frequency must be positive and finite"):
+        offset(waveform(tmp_path, 1e-3), f_lo)

@@ -33,11 +33,11 @@ def cubic(p_dbm, gain, iip3_dbm, noise=0.0):
     return third_order(TIME, vif, vrf, F_RF, F_RF2, F_LO, 50)
 
 
-def tones(p_dbm, lower, upper, floor=0.0, gain=2.0):
-    """An IF of two fundamentals, IM3 products of the given amplitudes and one tone on a floor bin."""
+def tones(p_dbm, lower, upper, floor=0.0, gain=2.0, second_floor=0.0):
+    """An IF of two fundamentals, IM3 products of the given amplitudes and tones on two floor bins."""
     peak, vrf = drive(p_dbm)
     vif = wave((gain * peak, 250e6, 0.2), (gain * peak, 270e6, 0.9), (lower, 230e6, 0.4), (upper, 290e6, 2.0),
-               (floor, 100e6, 0.0))
+               (floor, 100e6, 0.0), (second_floor, 330e6, 0.5))
     return third_order(TIME, vif, vrf, F_RF, F_RF2, F_LO, 50)
 
 
@@ -164,3 +164,82 @@ def test_one_tone_leaves_the_im3_bins_clear(tmp_path):
     level = lambda frequency: tone(time, waves["vif"], frequency, TWOTONE_START, TWOTONE_STOP, hann=True)
     for frequency in (230e6, 270e6):
         assert 20 * math.log10(level(frequency) / level(250e6)) < -90
+
+
+@pytest.mark.parametrize("first_db, second_db, refused", [
+    (0.0, 0.09, False), (0.09, 0.0, False), (0.0, 0.11, True), (0.11, 0.0, True)])
+def test_tones_near_their_match(first_db, second_db, refused):
+    peak = peak_of_dbm(-25, 50)
+    vrf = wave((peak * 10 ** (first_db / 20), F_RF, 0.3), (peak * 10 ** (second_db / 20), F_RF2, 1.1))
+    vif = wave((2 * peak, 250e6, 0.2), (2 * peak, 270e6, 0.9))
+    if refused:
+        with pytest.raises(MeasureError, match="tones differ"):
+            third_order(TIME, vif, vrf, F_RF, F_RF2, F_LO, 50)
+    else:
+        found = third_order(TIME, vif, vrf, F_RF, F_RF2, F_LO, 50)
+        assert found["input_dbm"] == pytest.approx(-25 + (first_db + second_db) / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("vrf, message", [(drive(-25)[1][:-1], "of one length"),
+                                          (np.where(TIME < 350e-9, drive(-25)[1], np.nan), "positive peak")])
+def test_missing_or_garbled_input_wave_fails(vrf, message):
+    with pytest.raises(MeasureError, match=message):
+        third_order(TIME, wave((1e-2, 250e6, 0)), vrf, F_RF, F_RF2, F_LO, 50)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_floor_is_the_greatest_free_bin(first, second):
+    assert tones(-25, 4e-5, 4e-5, floor=first, second_floor=second)["floor"] == pytest.approx(3e-6, rel=1e-6)
+
+
+DROP = 10 ** (-15 / 20)
+
+
+@pytest.mark.parametrize("lower, upper, high_floor, low_floor, least", [
+    (4e-4, 6e-4, 1e-6, 1e-6, 20 * math.log10(4e-4 * DROP / 1e-6)),
+    (6e-4, 4e-4, 1e-6, 1e-6, 20 * math.log10(4e-4 * DROP / 1e-6)),
+    (4e-4, 6e-4, 1e-5, 1e-7, 20 * math.log10(4e-4 / 1e-5)),
+    (6e-4, 4e-4, 1e-5, 1e-7, 20 * math.log10(4e-4 / 1e-5)),
+])
+def test_floor_margin_is_the_least_of_the_four(lower, upper, high_floor, low_floor, least):
+    # the least sits in the lower run with equal floors, and in the higher run under its higher floor
+    high = tones(-25, lower, upper, floor=high_floor)
+    low = tones(-30, lower * DROP, upper * DROP, floor=low_floor)
+    assert intercept(high, low)["floor_margin_db"] == pytest.approx(least, abs=1e-3)
+
+
+@pytest.mark.parametrize("drop, refused", [(0.99, True), (1.01, False)])
+def test_runs_near_their_least_separation(drop, refused):
+    high = tones(-25, 4e-5, 4e-5)
+    low = tones(-25 - drop, 4e-5 * 10 ** (-3 * drop / 20), 4e-5 * 10 ** (-3 * drop / 20))
+    if refused:
+        with pytest.raises(MeasureError, match="at least 1 dB needed"):
+            intercept(high, low)
+    else:
+        assert intercept(high, low)["im3_slope"] == pytest.approx(3, abs=1e-3)
+
+
+def test_runs_given_in_the_wrong_order_are_refused():
+    high = tones(-25, 4e-5, 4e-5)
+    low = tones(-30, 4e-5 * DROP, 4e-5 * DROP)
+    with pytest.raises(MeasureError, match="-5.00 dB apart"):
+        intercept(low, high)
+
+
+@pytest.mark.parametrize("change", [
+    lambda run: run["sides"].pop("upper"),
+    lambda run: run.pop("floor"),
+    lambda run: run.update(floor=math.nan),
+    lambda run: run.update(floor=-1e-6),
+    lambda run: run.update(input_dbm=math.inf),
+    lambda run: run["sides"].update(lower=(0.0, run["sides"]["lower"][1])),
+    lambda run: run["sides"].update(lower=(run["sides"]["lower"][0], -run["sides"]["lower"][1])),
+    lambda run: run["sides"].update(lower=run["sides"]["lower"][:1]),
+    lambda run: run["sides"].update(lower=(str(run["sides"]["lower"][0]), run["sides"]["lower"][1])),
+])
+def test_missing_or_garbled_run_fails(change):
+    high = tones(-25, 4e-5, 4e-5)
+    low = tones(-30, 4e-5 * DROP, 4e-5 * DROP)
+    change(low)
+    with pytest.raises(MeasureError, match="a two-tone run needs"):
+        intercept(high, low)
