@@ -1,5 +1,11 @@
-from fesmixcells.netlist import Subcircuit, mosfet
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 from fesmixcells.primitives import ulpd
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # drain, gate, source, body of each device, with the nfet's drain meeting the pfet's
 EXPECTED = {
@@ -25,12 +31,22 @@ def test_ulpd_has_the_four_connections():
     assert parse(circuit.spice()) == EXPECTED
 
 
-def test_gate_and_source_swapped_fails_the_comparison():
-    sizes = ulpd.Sizes()
-    swapped = Subcircuit("ulpd", ulpd.PORTS)
-    swapped.devices.append(mosfet("MP", "pfet", "M", "K", "A", "A", sizes.pfet_width, sizes.length, sizes.pfet_fingers))
-    swapped.devices.append(mosfet("MN", "nfet", "M", "K", "A", "K", sizes.nfet_width, sizes.length, sizes.nfet_fingers))
-    assert parse(swapped.spice()) != EXPECTED
+def test_gate_and_source_swapped_fails_the_comparison(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "fesmixcells", copy / "fesmixcells", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "cases" / "ulpd_gate_source_swap.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+
+    # the copy's package comes first on the path of a script run in the copy
+    script = "from fesmixcells.primitives import ulpd; print(ulpd.__file__); print(ulpd.netlist().spice())"
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    where, text = result.stdout.split("\n", 1)
+    assert Path(where) == copy / "fesmixcells" / "primitives" / "ulpd.py"
+    found = parse(text)
+    assert found != EXPECTED
+    assert found["sky130_fd_pr__nfet_01v8"] == {"d": "M", "g": "K", "s": "A", "b": "K"}
 
 
 def test_sizes_are_written_in_microns():
