@@ -21,6 +21,11 @@ def test_every_instance_fills_its_cell_ports():
     assert mixer.netlist().splitlines()[-len(mixer.INSTANCES) - 2] == f".subckt mixer {' '.join(mixer.PORTS)}"
 
 
+def multipliers(text):
+    # ngspice reads parameter names in any case and allows spaces around the equals sign
+    return re.findall(r"\b(?:m|mult)\s*=\s*\S+", text, flags=re.IGNORECASE)
+
+
 def test_only_kit_devices_and_no_multiplier():
     text = mixer.netlist()
     for cell in mixer.cells().values():
@@ -28,7 +33,19 @@ def test_only_kit_devices_and_no_multiplier():
             assert words[0].startswith("X"), words
             model = next(word for word in words if word.startswith("sky130_"))
             assert model in KIT, words
-    assert not re.search(r"\b(m|mult)=", text)
+    assert multipliers(text) == []
+
+
+UNIT = "XM1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1"
+
+
+@pytest.mark.parametrize("line, found", [
+    (UNIT, []), (f"{UNIT} ad=0.58 as=0.58 pd=8.58 ps=8.58", []), ("XMULT1 A B sky130_fd_pr__res_high_po_1p41 l=3", []),
+    (f"{UNIT} M=2", ["M=2"]), (f"{UNIT} MULT=2", ["MULT=2"]), (f"{UNIT} m=2", ["m=2"]), (f"{UNIT} mult=2", ["mult=2"]),
+    (f"{UNIT} Mult = 2", ["Mult = 2"]),
+])
+def test_multiplier_is_caught_in_any_case(line, found):
+    assert multipliers(line) == found
 
 
 def test_degeneration_and_replica_are_separate_units():
