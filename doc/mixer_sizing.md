@@ -48,6 +48,8 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 
 The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration, 346.62 um for 80 kohm). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
+Every design target must be a finite number, and `--help` lists the names that `--set` takes. A count must be a whole number of at least 1, a wiring allowance (wiring_at_x, route_x, route_if and route_gate) may be zero but not negative, and every other target must be over zero. An LO replica current that rounds to no mirror finger is refused. A refused target ends the run with one line that names it and exit status 1.
+
 The committed table gives the following devices. Every transistor width is the total of its fingers.
 
 | Part | Devices |
@@ -82,7 +84,16 @@ The predicted conversion gain is (2/pi) gm_eff R_load times three factors.
 
 ## Results
 
-The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/schematic` at commit eeda939, ngspice 45 with the kit's combined models. The conv, noise and twotone columns are those benches' own decks on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same figures at every corner.
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/schematic` at commit eeda939, ngspice 45 with the kit's combined models. The conv, noise and twotone columns are those benches' own decks on the schematic, and `signoff run signoff/mixer.toml` at the same commit gave the same figures at every corner. `python -m fesmixcells.sizing.mixer --predict FOLDER --jobs 3` at commit 6f8d6c6 printed the same tables and took 3 min 36 s.
+
+Every `--predict` run checks two figures at each corner that it covers, on the schematic or on the drawn rows, at the locked corners or at the crossings. After its tables it prints one line on stderr for each corner that fails either check, and it then exits with status 1. A corner whose conv, static or predicted gain is missing or not a number fails too.
+
+| Check | Figure | Bound |
+|---|---|---|
+| switching (design review R1) | the noise bench's static gain less the conv gain and pi/2 (3.92 dB) | 2 dB either way |
+| prediction (design review R2) | the predicted gain less the conv gain | 1.5 dB either way |
+
+While the benches run, a line on stderr names each run as it ends, with its corner and the count of runs done. `--jobs` sets the runs at a time, and without it the run takes one for each processor that the process may use.
 
 | Corner | Rs (ohm) | gm (mS) | R_load (ohm) | C_gate (fF) | LO factor | predicted (dB) | conv (dB) | supply (mA) | LO to IF (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +105,7 @@ The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/s
 | ff_cold | 8.53 | 25.60 | 327 | 179 | 0.970 | 8.32 | 7.29 | 4.00 | 89.7 |
 | ff_hot | 9.00 | 19.45 | 416 | 175 | 0.945 | 7.99 | 6.81 | 4.05 | 91.5 |
 
-The schematic meets the gain and supply targets at every corner, at least 4 dB of gain (5.71 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction and the conv figure differ by at most 1.18 dB (ff_hot), so no corner is a miss against the 1.5 dB bound. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
+The schematic meets the gain and supply targets at every corner, at least 4 dB of gain (5.71 dB at ss_cold) and at most 4.2 mA of supply (4.05 mA at ff_hot). The prediction lies at most 1.18 dB from the conv figure (at ff_hot), inside the 1.5 dB bound, and the run at commit 6f8d6c6 passed both checks at every corner with exit status 0. The prediction is high at six corners and low at ss_cold, where the quad is closest to its triode edge, which the factors leave out.
 
 | Corner | pair (mA) | bleed (mA) | quad (mA) | C_X (fF) | floor (mA) |
 |---|---|---|---|---|---|
@@ -152,7 +163,7 @@ The areas cost 0.15 to 0.40 dB of gain (0.32 dB at ss_cold) and up to 0.54 dB of
 | twotone | two transients of 400 ns, tones of p_tone_dbm each (-25 dBm) and then 5 dB lower, a Hann-weighted window from 300 to 400 ns | iip3_dbm from the worse IM3 product of the first run, im3_slope and floor_margin_db |
 | offset | a transient of 8 ns with the LO running and the RF inputs grounded, 40 mismatch samples at tt | vos_mv, the mean differential IF over 9 LO periods from 4 ns |
 
-The two-tone window is the 100 ns period of the three tones, so every product falls on a 10 MHz bin. The gate bias network (80 kohm behind 2 pF) settles with a time constant near 180 ns, and its drift modulates the IF tones. In exploratory runs with 4 ns of start-up, which are not committed, that drift spread a skirt from each tone into the IM3 bins, and the two IM3 products then grew by unequal slopes on either side of 3 (2.67 for the upper product at ff_cold). The bench therefore starts its window at 300 ns and weights it with a Hann window, under which a steady tone on a bin leaks only into the two bins beside it. tests/test_twotone.py runs the bench at tt with one tone and holds the bins two away from it (where the IM3 products fall) 90 dB under it. The IM3 product at 230 MHz is taken against the fundamental at 250 MHz, and that at 290 MHz against 270 MHz. The floor is the largest bin up to 1.08 GHz that lies neither on nor beside a product n1 f_rf + n2 f_rf2 + m f_lo with |n1| + |n2| and |m| each at most 5. Each product must stand 20 dB above it in both runs, and each must grow 3 dB per dB of input within 0.3.
+The two-tone window is the 100 ns period of the three tones, so every product falls on a 10 MHz bin. The gate bias network (80 kohm behind 2 pF) settles with a time constant near 180 ns, and its drift modulates the IF tones while it settles. The bench therefore starts its window at 300 ns and weights it with a Hann window, under which a steady tone on a bin leaks only into the two bins beside it. tests/test_twotone.py runs the bench at tt with one tone and holds the bins two away from it (where the IM3 products fall) 90 dB under it. The IM3 product at 230 MHz is taken against the fundamental at 250 MHz, and that at 290 MHz against 270 MHz. The floor is the largest bin up to 1.08 GHz that lies neither on nor beside a product n1 f_rf + n2 f_rf2 + m f_lo with |n1| + |n2| and |m| each at most 5. Each product must stand 20 dB above it in both runs, and each must grow 3 dB per dB of input within 0.3.
 
 | Corner | noise (nV/sqrt(Hz)) | static gain (dB) | static less conv and pi/2 (dB) | IIP3 (dBm) | IM3 slope | IM3 over floor (dB) |
 |---|---|---|---|---|---|---|
@@ -164,7 +175,7 @@ The two-tone window is the 100 ns period of the three tones, so every product fa
 | ff_cold | 2.16 | 12.09 | 0.88 | 3.56 | 2.99 | 54.3 |
 | ff_hot | 2.95 | 12.41 | 1.68 | 2.91 | 2.99 | 55.3 |
 
-The schematic meets the noise and IIP3 targets at every corner, at most 3.5 nV/sqrt(Hz) (3.03 at ss_hot) and at least -1 dBm (0.78 dBm at ss_cold). The static gain exceeds the conversion gain by pi/2 (3.92 dB) and 0.72 to 1.82 dB more, because the locked LO drive switches the quad softly (the LO factor above). tests/test_noise.py holds the excess at tt within 2 dB, which a quad held balanced or nearly so would miss (design review R1).
+The schematic meets the noise and IIP3 targets at every corner, at most 3.5 nV/sqrt(Hz) (3.03 at ss_hot) and at least -1 dBm (0.78 dBm at ss_cold). The static gain exceeds the conversion gain by pi/2 (3.92 dB) and 0.72 to 1.82 dB more, because the locked LO drive switches the quad softly (the LO factor above). tests/test_noise.py holds the excess at tt within 2 dB, which a quad held balanced or nearly so would miss (design review R1), and the switching check of every sizing run holds it at each of its corners.
 
 The offset's sigma over the 40 samples is 4.30 mV at tt (`signoff run signoff/mixer.toml` at commit eeda939), against the 8 mV target. tests/test_offset.py runs one sample 100 ns longer and finds the mean over its last 4 ns within 0.05 mV of the bench's window.
 
@@ -237,25 +248,34 @@ The times are wall times of single-threaded ngspice runs, four at a time on a sh
 
 ### Figures on the drawn rows
 
-The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/rows --rows` and the same with `--crossings`, at commit eeda939.
+The tables come from `python -m fesmixcells.sizing.mixer --predict build/final/rows --rows` and the same with `--crossings`, at commit eeda939. The same two commands with `--jobs 3` at commit 6f8d6c6 printed the same tables.
 
-| Corner | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.42 | 3.96 | 2.51 | 2.58 | 1.38 | 60.7 | 0.754 | 175.9 | 1.049 |
-| tt_cold | 6.28 | 3.92 | 2.18 | 2.37 | 1.00 | 61.4 | 0.736 | 174.6 | 1.041 |
-| tt_hot | 6.41 | 4.00 | 3.01 | 2.64 | 1.88 | 60.0 | 0.774 | 177.7 | 1.059 |
-| ss_cold | 5.68 | 3.71 | 2.20 | 1.13 | 1.48 | 62.3 | 0.763 | 181.2 | 1.080 |
-| ss_hot | 5.99 | 3.83 | 3.08 | 2.16 | 2.05 | 60.3 | 0.787 | 183.9 | 1.096 |
-| ff_cold | 6.58 | 4.18 | 2.18 | 3.34 | 1.18 | 61.3 | 0.733 | 166.3 | 0.991 |
-| ff_hot | 6.00 | 4.19 | 2.98 | 2.72 | 2.12 | 60.3 | 0.776 | 172.4 | 1.028 |
+| Corner | gain (dB) | predicted (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.42 | 7.54 | 3.96 | 2.51 | 2.58 | 1.38 | 60.7 | 0.754 | 175.9 | 1.049 |
+| tt_cold | 6.28 | 7.07 | 3.92 | 2.18 | 2.37 | 1.00 | 61.4 | 0.736 | 174.6 | 1.041 |
+| tt_hot | 6.41 | 7.77 | 4.00 | 3.01 | 2.64 | 1.88 | 60.0 | 0.774 | 177.7 | 1.059 |
+| ss_cold | 5.68 | 5.41 | 3.71 | 2.20 | 1.13 | 1.48 | 62.3 | 0.763 | 181.2 | 1.080 |
+| ss_hot | 5.99 | 6.63 | 3.83 | 3.08 | 2.16 | 2.05 | 60.3 | 0.787 | 183.9 | 1.096 |
+| ff_cold | 6.58 | 8.24 | 4.18 | 2.18 | 3.34 | 1.18 | 61.3 | 0.733 | 166.3 | 0.991 |
+| ff_hot | 6.00 | 7.86 | 4.19 | 2.98 | 2.72 | 2.12 | 60.3 | 0.776 | 172.4 | 1.028 |
 
-| Crossing | gain (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, low passives | 6.14 | 3.81 | 2.20 | 1.33 | 1.09 | 61.4 | 0.769 | 191.5 | 1.142 |
-| ff, 125 C, high passives | 6.07 | 4.09 | 2.97 | 3.11 | 2.00 | 60.4 | 0.755 | 162.2 | 0.967 |
-| ff, 125 C, 1.62 V | 4.78 | 4.05 | 3.01 | 1.36 | 1.92 | 60.9 | 0.742 | 176.9 | 1.055 |
+| Crossing | gain (dB) | predicted (dB) | supply (mA) | noise (nV/sqrt(Hz)) | IIP3 (dBm) | static less conv and pi/2 (dB) | LO to IF (dB) | quad (mA) | C_X (fF) | floor (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, low passives | 6.14 | 6.67 | 3.81 | 2.20 | 1.33 | 1.09 | 61.4 | 0.769 | 191.5 | 1.142 |
+| ff, 125 C, high passives | 6.07 | 7.46 | 4.09 | 2.97 | 3.11 | 2.00 | 60.4 | 0.755 | 162.2 | 0.967 |
+| ff, 125 C, 1.62 V | 4.78 | 6.77 | 4.05 | 3.01 | 1.36 | 1.92 | 60.9 | 0.742 | 176.9 | 1.055 |
 
-The chosen sizing meets every target on the drawn rows at every corner and at every crossing.
+At commit 6f8d6c6 both runs fail the checks of the report and exit with status 1. Their last lines are the following.
+
+| Run | Refused |
+|---|---|
+| `--rows` | ss_hot: static gain +2.05 dB off conv and pi/2 (tolerance 2 dB) |
+| `--rows` | ff_cold: prediction +1.66 dB off conv (bound 1.5 dB) |
+| `--rows` | ff_hot: static gain +2.12 dB off conv and pi/2 (tolerance 2 dB), prediction +1.87 dB off conv (bound 1.5 dB) |
+| `--rows --crossings` | ff_hot_1v62: prediction +1.99 dB off conv (bound 1.5 dB) |
+
+The static gain at the ff, 125 C, high passives crossing lies 2.00 dB over conv and pi/2, just inside the tolerance. These misses stay open, and neither bound is eased for them. The chosen sizing meets every target of the specification on the drawn rows at every corner and at every crossing.
 
 | Target | Worst at the corners | Worst at the crossings | Margin |
 |---|---|---|---|
@@ -264,7 +284,7 @@ The chosen sizing meets every target on the drawn rows at every corner and at ev
 | IIP3 at least -1 dBm | 1.13 dBm at ss_cold | 1.33 dBm at ss, -40 C, low passives | 2.13 dB |
 | supply at most 4.2 mA | 4.19 mA at ff_hot | 4.09 mA at ff, 125 C, high passives | 0.01 mA |
 
-The drawn rows cost 0.03 to 0.81 dB of gain against the schematic (0.81 dB at ff_hot and 0.03 dB at ss_cold), and at the ff, 125 C, 1.62 V crossing 1.05 dB. Their IIP3 is 0.35 dB higher at ss_cold. The LO to IF isolation falls from about 90 dB to about 60 dB and stays far over the 40 dB of its stretch row. The quad's extraction couples LOP to IFP by 1.07 fF and to IFN by 1.53 fF, while LON couples 1.07 fF to IFP and 1.00 fF to IFN, so the two LO phases leave about 0.5 fF of net coupling on IFN. This is the likely cause, and it was not traced further. The static gain exceeds the conversion gain by pi/2 and up to 2.12 dB more (ff_hot), past the 2 dB that tests/test_noise.py holds at tt on the schematic, because C_X takes more from the switching conversion than from the static gain. The noise row is referred by the static gain, as the specification defines it.
+The drawn rows cost 0.03 to 0.81 dB of gain against the schematic (0.81 dB at ff_hot and 0.03 dB at ss_cold), and at the ff, 125 C, 1.62 V crossing 1.05 dB. Their IIP3 is 0.35 dB higher at ss_cold. The LO to IF isolation falls from about 90 dB to about 60 dB and stays far over the 40 dB of its stretch row. The quad's extraction couples LOP to IFP by 1.07 fF and to IFN by 1.53 fF, while LON couples 1.07 fF to IFP and 1.00 fF to IFN, so the two LO phases leave about 0.5 fF of net coupling on IFN. This is the likely cause, and it was not traced further. The static gain exceeds the conversion gain by pi/2 and up to 2.12 dB more (ff_hot), past the 2 dB tolerance of the switching check, because C_X takes more from the switching conversion than from the static gain. The noise row is referred by the static gain, as the specification defines it. The prediction lies 1.66 to 1.99 dB over conv at ff_cold, ff_hot and the ff, 125 C, 1.62 V crossing. It comes from the sizing deck's .op of the schematic cells, with only C_X taken from the drawn rows, so it leaves out the drawn pair's own corner shift that the next paragraph describes. This is the likely cause, and it was not traced further.
 
 The supply margin is small because the drawn pair and its schematic replica take different corner shifts. The kit's transistor shifts its threshold at the ss and ff corners by an amount that it scales by 0.035 x 7/w + 0.965 and 0.001 x 56/(w l) + 0.999, with w the instance's width in um. In the schematic w is a device's total width, 140 um for the pair and 5 um for its replica, and in an extraction it is the width of one finger, 2.5 um. The two width factors together are therefore 0.97 for the schematic pair, 1.09 for its schematic replica and 1.22 for the extracted pair. The drawn pair takes more current than its schematic replica sets at the ff corners and less at the ss corners, so the supply on the drawn rows is 4.18 and 4.19 mA at ff_cold and ff_hot against 4.00 and 4.05 mA on the schematic, and 3.71 mA at ss_cold against 3.86 mA. A replica drawn in the pair's fingers takes the same shift as the pair, and the replica is drawn with the mirror bank. The quad's current is that of the schematic's .op, because the sizing deck runs on the schematic.
 
@@ -321,10 +341,13 @@ The trend is the paper's. More degeneration lowers the gain and raises the IIP3 
 | ff, 125 C, high passives | 6.87 | 3.95 | 2.95 | 3.22 | 0.755 | 0.808 |
 | ff, 125 C, 1.62 V | 5.83 | 3.92 | 2.97 | 1.39 | 0.742 | 0.896 |
 
+The same command with `--jobs 3` at commit 6f8d6c6 printed the same figures and passed both checks of the report at every crossing, with exit status 0. The prediction lies 0.73 to 1.11 dB over conv there, and the static gain 1.00 to 1.56 dB over conv and pi/2.
+
 Every target holds at the crossings, on the schematic and on the drawn rows. At ss, -40 C with low passives the low LO replica resistor sets LOCM 89 mV lower than at ss_cold, so the pair works at 0.156 V of drain voltage and its drain capacitance raises C_X to 164.9 fF on the schematic and 191.5 fF on the drawn rows. The quad carries 0.78 and 0.67 of its floor there, which is a diagnostic only.
 
 ## Open points
 
+- On the drawn rows the sizing run fails its checks at ss_hot, ff_cold and ff_hot and at the ff, 125 C, 1.62 V crossing (section Figures on the drawn rows).
 - The supply keeps 0.01 mA under its 4.2 mA target at ff_hot on the drawn rows, where the drawn pair and its schematic replica take different corner shifts. The replica is drawn with the mirror bank (`plan:primitives:mirror`).
 - The routes are stated allowances. The figures of the extracted mixer wait for its layout (`plan:mixer:layout`).
 - The replicas, the mirror bank and the trim take the junction areas of the library's plain row until they are drawn.
@@ -336,7 +359,8 @@ Every target holds at the crossings, on the schematic and on the drawn rows. At 
 
 | Test | What it holds |
 |---|---|
-| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula, the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file, the drawn rows' merged extractions in place of their cells with 33.66 fF of wiring on XP, and --rows or --crossings without --predict refused |
+| tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula (with a swapped divider and a node-X factor on the wrong conductance far from it), the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file, the drawn rows' merged extractions in place of their cells with 33.66 fF of wiring on XP, --rows or --crossings without --predict refused, every design value just inside and just past its bound and a value that is not finite, a count that is not whole and an LO replica current under half a mirror finger refused, on the command line in one line |
+| tests/test_predict.py | the switching excess and the prediction against conv just inside and just outside their bounds of either sign, two corners in both orders with only the one past its bound refused, one line for each refused corner at the end of the report with exit status 1, a missing or garbled figure refused, the progress line of every run and of a failed one, the workers taken from the processors that the process may use, and the names of --set in --help |
 | tests/test_sizes.py | the committed table against the generator, and a missing, garbled, incomplete or off-grid table and a size just under each kit minimum refused |
 | tests/test_mixer_cells.py | only the four kit devices, no multiplier, separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table, junction areas on every transistor, the route allowances on their nets with one missing, unknown, negative or not a number refused, and a replaced cell that does not fill its ports refused |
 | tests/test_junctions.py | the written areas and perimeters of a plain row of three and of four fingers against Magic's extraction of the row within 1%, and against hand values, the pair's drain against Magic's extraction, a strip shared between two devices, and a strip with no active finger, a missing device or bad junctions refused |
