@@ -362,11 +362,12 @@ Every target holds at the crossings, on the schematic and on the drawn rows. At 
 | tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula (with a swapped divider and a node-X factor on the wrong conductance far from it), the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file, the drawn rows' merged extractions in place of their cells with 33.66 fF of wiring on XP, --rows or --crossings without --predict refused, every design value just inside and just past its bound and a value that is not finite, a count that is not whole and an LO replica current under half a mirror finger refused, on the command line in one line |
 | tests/test_predict.py | the switching excess and the prediction against conv just inside and just outside their bounds of either sign, two corners in both orders with only the one past its bound refused, one line for each refused corner at the end of the report with exit status 1, a missing or garbled figure refused, the progress line of every run and of a failed one, the workers taken from the processors that the process may use, and the names of --set in --help |
 | tests/test_sizes.py | the committed table against the generator, and a missing, garbled, incomplete or off-grid table and a size just under each kit minimum refused |
-| tests/test_mixer_cells.py | only the four kit devices, no multiplier, separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table, junction areas on every transistor, the route allowances on their nets with one missing, unknown, negative or not a number refused, and a replaced cell that does not fill its ports refused |
+| tests/test_mixer_cells.py | only the four kit devices, no multiplier in any case of its name (M=2, MULT=2 and mult = 2 refused), separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table, junction areas on every transistor, the route allowances on their nets with one missing, unknown, negative or not a number refused, and a replaced cell that does not fill its ports refused |
 | tests/test_junctions.py | the written areas and perimeters of a plain row of three and of four fingers against Magic's extraction of the row within 1%, and against hand values, the pair's drain against Magic's extraction, a strip shared between two devices, and a strip with no active finger, a missing device or bad junctions refused |
 | tests/test_extraction.py | the merged pair's mult equal to its count, a merged device without mult or with a wrong one refused, the summed junctions of a hand-written row, a count that disagrees with the fingers refused, garbled netlists and capacitances refused, and every comparison of the extraction study just inside and just outside its bound, in both orders, with missing or garbled figures refused |
 | tests/test_schematic.py | xschem's netlist of xschem/mixer.sch against the library's own mixer netlist, and the committed schematic against its generator |
-| tests/test_conv.py, tests/test_measure.py | the conv post script and the tone measurement on synthetic waveforms, and missing or garbled files |
-| tests/test_noise.py | the noise bench's own deck with a lone 1 kohm resistor in place of the mixer (sqrt(4kTR) within 1%) and with a 1 kohm and 3 kohm divider (referred through its gain of 0.75), the divider's shares against hand values, a missing generator, a garbled raw file and a gain from another drive refused, the static gain against conv and pi/2 at tt within 2 dB, the planted faults tests/faults/noise_lo_balanced.patch and noise_lo_weak.patch, and the switching check just inside and outside its tolerance |
-| tests/test_twotone.py | a cubic of known coefficients gives its IIP3 within 0.2 dB, IM3 products of unequal size in both orders give the worse, products 19.9 and 20.1 dB over the floor, slopes just inside and outside 3 plus or minus 0.3, a spur that does not scale, unequal tones and a product under the floor refused, the floor bins, the post script with missing or garbled runs, and one tone at tt that leaves the IM3 bins 90 dB under it |
-| tests/test_offset.py | the mean over whole LO periods of either sign, a window of part periods and a short run refused, the post script with missing or garbled runs, and one mismatch sample whose mean 100 ns later is within 0.05 mV |
+| tests/test_conv.py, tests/test_measure.py | the conv post script and the tone measurement on synthetic waveforms, missing or garbled files, a vector's time that differs or does not increase, a time step 0.9 and 1.1 millionths of itself off uniform and an unlinearized run, 8.008 and 7.992 samples a period, and a frequency or period that is zero, negative or not finite refused |
+| tests/test_noise.py | the noise bench's own deck with a lone 1 kohm resistor in place of the mixer (sqrt(4kTR) within 1%) and with a 1 kohm and 3 kohm divider (referred through its gain of 0.75), the divider's shares against hand values, a missing generator, a garbled raw file and a gain from another drive refused, the referral 0.99% and 1.01% off either way, other than one point, a noise or gain that is zero or negative, the shares 0.09% and 0.11% off their sum either way, a generator missing or not a number, the static gain against conv and pi/2 at tt within 2 dB, the planted faults tests/faults/noise_lo_balanced.patch and noise_lo_weak.patch, and the switching check just inside and outside its tolerance |
+| tests/test_twotone.py | a cubic of known coefficients gives its IIP3 within 0.2 dB, IM3 products of unequal size in both orders give the worse, products 19.9 and 20.1 dB over the floor, slopes just inside and outside 3 plus or minus 0.3, a spur that does not scale, unequal tones and a product under the floor refused, tones 0.09 and 0.11 dB apart with either the larger, the floor as the greater of two free bins in both orders, floor_margin_db as the least of four unequal products in each place, runs 0.99 and 1.01 dB apart and runs in the wrong order, the floor bins, the post script with missing or garbled runs, and one tone at tt that leaves the IM3 bins 90 dB under it |
+| tests/test_offset.py | the mean over whole LO periods of either sign, a window of part periods and a short run refused, the post script with missing or garbled runs, an LO frequency that is zero or not finite refused, and one mismatch sample whose mean 100 ns later is within 0.05 mV |
+| tests/test_post.py | the post command with good settings down to 1e-300 and up to 1e300, a setting that is zero, negative, infinite, not a number, garbled, empty or unset refused by name with exit status 2 before any measurement, a run that cannot be measured with exit status 1, and each bench's post script refusing each of its settings at 0, inf and nan |
