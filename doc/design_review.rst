@@ -32,12 +32,17 @@ not built yet names its open item in signoff/pending.
      - The noise bench's static_gain_db, compared at tt with conv.gain_db
        plus 3.92 dB within 2 dB by tests/test_noise.py, which also plants a
        balanced LO (tests/faults/noise_lo_balanced.patch) and one held 50 mV
-       either side of LOCM (noise_lo_weak.patch).
-     - Covered on the schematic. The static gain exceeds conv and pi/2 by
-       0.58 to 1.52 dB at every corner (Mixer sizing, from the sizing
-       run at commit b332047). The balanced LO leaves no gain, which the
-       noise measurement refuses, and the weak LO falls about 10 dB short,
-       which the switching check refuses.
+       either side of LOCM (noise_lo_weak.patch). Every sizing run
+       (``--predict``) makes the same check at each of its corners and exits
+       with status 1 past it, which tests/test_predict.py holds.
+     - Covered on the schematic, and open on the drawn rows. The static gain
+       exceeds conv and pi/2 by 0.72 to 1.82 dB at every corner on the
+       schematic (Mixer sizing, the sizing run at commit 6f8d6c6). With
+       ``--rows`` it exceeds them by 2.05 dB at ss_hot and 2.12 dB at ff_hot,
+       and that run is refused (Mixer sizing, Figures on the drawn rows). The
+       balanced LO leaves no gain, which the noise measurement refuses, and
+       the weak LO falls about 10 dB short, which the switching check
+       refuses.
    * - R2, conversion gain
      - The prototype's 3.0 dB had a 0.8 V LO, no coupling network, ideal bleed
        sources and no parasitics. The locked 0.56 V LO, the coupling divider,
@@ -53,11 +58,15 @@ not built yet names its open item in signoff/pending.
        corner, and then the gain row after extraction.
      - Partly covered. ``python -m fesmixcells.sizing.mixer --predict`` gives
        the prediction and the conv figure side by side at every corner
-       (Mixer sizing), and the schematic conv bench gives 5.71 to
-       7.29 dB in ``signoff run signoff/mixer.toml`` at commit eeda939. With
-       ``--rows`` the benches take the drawn rows' merged extractions and
-       give 5.68 to 6.58 dB. The gain row after extraction waits for the
-       layout (``plan:mixer:layout``, ``mixer:spec:gain``).
+       (Mixer sizing), and exits with status 1 where they lie more than
+       1.5 dB apart. The schematic conv bench gives 5.71 to 7.29 dB in
+       ``signoff run signoff/mixer.toml`` at commit eeda939, at most 1.18 dB
+       from the prediction. With ``--rows`` the benches take the drawn rows'
+       merged extractions and give 5.68 to 6.58 dB, and the prediction lies
+       1.66 to 1.99 dB over conv at ff_cold, ff_hot and the ff, 125 C,
+       1.62 V crossing, so that run is refused. The gain row after
+       extraction waits for the layout (``plan:mixer:layout``,
+       ``mixer:spec:gain``).
    * - R3, noise at 125 C
      - The prototype's 4.0 nV/sqrt(Hz) at tt_hot already used the whole
        364 ohm per side. The gate bias resistors, the bleed device and the
