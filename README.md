@@ -74,10 +74,10 @@ The Python packages are numpy, sympy, klayout (the GDS reader of the geometry ch
 
 | Command | What it does |
 |---|---|
-| `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/, runs the geometry checks and prints signoff/pending |
+| `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/ (printing every 30 s how many bench runs signoff has measured, because it is silent while they run), runs the geometry checks, prints signoff/pending, and ends with the geometry checks' result and the verdict line of each configuration |
 | `make test` | sets up the Python environment and runs the tests |
 
-`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `--rows` draws the pair, quad, bleed and ULPD rows at the table's sizes, extracts them merged, and runs the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan. `--jobs N` limits the ngspice runs at a time. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study. `python -m fesmixcells.sizing.extraction_study FOLDER` runs the comparison of the merged extraction with signoff's on the GDS that `make layout` writes into build/gds (about 14 minutes with four runs at a time, most of it one two-tone run on one transistor a finger) and exits 1 if any comparison fails.
+`make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library. `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing. `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners. `--rows` draws the pair, quad, bleed and ULPD rows at the table's sizes, extracts them merged, and runs the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan. `--jobs N` limits the ngspice runs at a time, and without it the run takes one for each processor that the process may use. `--help` lists the names that `--set` takes. While the benches run, a line on stderr names each run as it ends. After its tables every `--predict` run checks two figures at each of its corners, the noise bench's static gain against conv and pi/2 within 2 dB (design review R1) and the predicted gain against conv within 1.5 dB (design review R2). It prints one line on stderr for each corner past either bound and then exits with status 1. A design target or size that is zero, not finite, negative or not whole where it must be is refused by name in one line. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study. `python -m fesmixcells.sizing.extraction_study FOLDER` runs the comparison of the merged extraction with signoff's on the GDS that `make layout` writes into build/gds (about 14 minutes with four runs at a time, most of it one two-tone run on one transistor a finger) and exits 1 if any comparison fails.
 
 ## Benches
 
@@ -101,6 +101,6 @@ signoff/primitives.toml includes the locked primitives limits and lists the ULPD
 | lo_gate_swap | gives the quad's lower row the gates of its upper row, in the layout only | lvs of the quad |
 | pair_ring_removed | draws the pair's ring into a layout that is thrown away | the geometry check of the pair |
 
-The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the VSS label on metal 1. `make signoff` also runs the check with `--devices` on the pair, the quad and the bleed. It requires that the first and last gate over every diffusion island have one net on both sides, and that a closed tap loop with the same metal and cuts holds every gate.
+The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS` stands in for it. That check requires one closed, rectangular loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the label of the net given with --net on the metal 1 over the tap. --net is required. A pass prints one line on stdout, and every problem prints one line on stderr and gives exit status 1. `make signoff` also runs the check with `--devices` on the pair, the quad and the bleed. It requires that the first and last gate over every diffusion island have one net on both sides, and that a closed tap loop with the same metal and cuts holds every gate.
 
 signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv, noise and twotone benches at every corner and the offset bench on 40 mismatch samples at tt. Until the layout exists the gain, supply, noise, IIP3 and offset rows are met on the schematic only, and they stay in signoff/pending with the rows that wait for the layout and the Verilog-A model.
