@@ -112,18 +112,18 @@ def test_gate_drain_capacitances_exchanged_fail_the_comparison(case):
     assert error_of(case, wrong) > LIMIT
 
 
-@pytest.mark.parametrize("error", [4.99, 5.01])
+@pytest.mark.parametrize("low, high", [(1, 3), (3, 1)])
+@pytest.mark.parametrize("first, second", [(3.0, 7.0), (7.0, 3.0), (-7.0, 3.0), (3.0, -7.0)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_z_err_pct_around_a_threshold_in_both_orders(error, order):
-    frequencies = np.logspace(7, 10, 5)[::order]
-    simulated = np.full(5, 400.0 + 100j)
+def test_z_err_pct_is_the_largest_error_in_either_order(low, high, first, second, order):
+    # |Z| falls tenfold over the sweep, so the larger relative error is not always the larger error in ohms
+    frequencies = np.logspace(7, 10, 5)
+    simulated = 1000 / (1 + 1j * frequencies / 1e8)
     modelled = simulated.copy()
-    worst = 3 if order == 1 else 1
-    modelled[worst] *= 1 + error / 100
-    modelled[4 - worst] *= 1 + (error - 1) / 100
-    result = ulpd.z_err_pct(frequencies, simulated, modelled)
-    assert result == pytest.approx(error, rel=1e-9)
-    assert (result > 5) == (error > 5)
+    modelled[low] *= 1 + first / 100
+    modelled[high] *= 1 + second / 100
+    result = ulpd.z_err_pct(frequencies[::order], simulated[::order], modelled[::order])
+    assert result == pytest.approx(7.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("simulated, modelled", [
@@ -279,8 +279,16 @@ def test_small_signal_netlist_cannot_tell_every_role_swapped(case):
 
 @pytest.mark.parametrize("elements, message", [
     ([("g", "K", "A", 1e-3), ("r", "K", "M", 1e3)], "unknown small-signal element"),
+    ([("g", "K", "A", 1e-3), ("c", "K", "A")], "unknown small-signal element"),
+    ([("g", "K", "A", 1e-3), ("gm", "M", "K", "A", 1e-3)], "unknown small-signal element"),
     ([("g", "M", "A", 1e-3)], "not a node"),
     ([("g", "K", "A", 1e-3), ("c", "K", "A", 1e-15)], "two poles and one zero"),
+    ([("g", "K", "A", 1e-3), ("c", "K", "A", np.nan)], "not a finite number"),
+    ([("g", "K", "A", "1e-3"), ("c", "K", "A", 1e-15)], "not a finite number"),
+    ([("g", "K", "A", sp.oo), ("c", "K", "A", 1e-15)], "not a finite number"),
+    ([("g", "K", "A", 1e-3), ("c", "K", "A", 1e-15), ("gm", "M", "A", "K", "A", 1e-3)], "cannot solve"),
+    ([("c", "K", "A", 1e-15), ("c", "K", "M", 2e-15), ("c", "M", "A", 3e-15), ("g", "K", "M", 1e-3)],
+     "no path to ground at DC"),
 ])
 def test_nodal_refuses_a_garbled_netlist(elements, message):
     with pytest.raises(ulpd.ModelError, match=message):

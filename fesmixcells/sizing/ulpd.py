@@ -1,31 +1,9 @@
-"""Small-signal impedance of the ULPD load, Z(s) = (R + sX) / (As^2 + Bs + C).
-
-Device 1 is the nfet (drain M, gate A, source and body K) and device 2 the pfet
-(drain M, gate K, source and body A). Z is the impedance between K and A, found
-by nodal analysis of the two devices' gm, ro = 1/gds, Cgs and Cgd with sympy.
-
-The result has the reference paper's form (Section II.A) and agrees with its
-R = ro1 + ro2, X = (Cgd1 + Cgd2) ro1 ro2, C = 1 + gm1 ro1 + gm2 ro2 and with
-B = (Cgs1 + Cgs2)(ro1 + ro2) + Cgd1 ro2 (1 + gm1 ro1) + Cgd2 ro1 (1 + gm2 ro2),
-as far as the broken equations of the copy can be read. For A the nodal
-solution gives ((Cgd1 + Cgd2)(Cgs1 + Cgs2) + Cgd1 Cgd2) ro1 ro2, which is
-symmetric in the two devices. The copy reads (Cgd1 + Cgd2)(Cgs1 + Cgs2 + Cgd2)
-ro1 ro2, which has an extra Cgd2^2 ro1 ro2 that the circuit does not produce.
-
-Because each body sits on its own source, every other capacitance of the cell
-lies across one of the model's node pairs. The caller folds them in (see
-operating_point.model_parameters): gate-to-body into Cgs, each drain junction
-into the other device's Cgd slot (pfet drain junction M-A with Cgd1, nfet drain
-junction M-K with Cgd2), and extracted wiring by the nodes it joins.
-
-Exchanging the two devices' parameters leaves Z unchanged, because the cell is
-the same circuit with A and K exchanged, and Z between A and K does not depend
-on which terminal is driven.
-"""
-
+import math
+import numbers
 from dataclasses import dataclass, fields
 from functools import lru_cache
 
+import lcapy
 import numpy as np
 import sympy as sp
 
@@ -36,6 +14,9 @@ SYMBOLS = (gm1, gm2, ro1, ro2, cgs1, cgs2, cgd1, cgd2)
 
 # provisional ULPD current in the mixer, from the architecture's operating point
 MIXER_CURRENT = 375e-6
+
+# lcapy's netlist letter and the tuple length of each small-signal element
+ELEMENTS = {"g": ("Y", 4), "c": ("C", 4), "gm": ("G", 6)}
 
 
 class ModelError(ValueError):
@@ -75,6 +56,8 @@ class Parameters:
 def coefficients():
     """R, X, A, B and C as sympy expressions, normalised so that the numerator is R + sX."""
     vk, vm, current = sp.symbols("v_K v_M I")
+
+    # nfet: gate A, drain M, source K; pfet: gate K, drain M, source A; A at AC ground
     drain1 = gm1 * (0 - vk) + (vm - vk) / ro1
     drain2 = gm2 * (vk - 0) + (vm - 0) / ro2
     node_m = sp.Eq(drain1 + drain2 + s * cgd2 * (vm - vk) + s * cgd1 * vm, 0)
@@ -93,48 +76,69 @@ def coefficients():
 
 
 def nodal(elements, port="K", grounds=("A", "VSS")):
-    """R, X, A, B and C of the impedance at `port`, solved from a small-signal netlist and scaled so that C is 1.
+    """R, X, A, B and C of the impedance at `port`, solved by lcapy from a small-signal netlist and scaled so that C is 1.
 
     Elements are ("g", a, b, value) conductances, ("c", a, b, value) capacitors and
     ("gm", drain, source, gate, control, value) transconductances, with sympy or
-    float values. Each element is stamped where the netlist puts it, so this second
-    derivation does not rely on the roles that coefficients() gives the devices.
+    float values. Each element goes into lcapy's netlist where it is connected, so this
+    second derivation does not rely on the roles that coefficients() gives the devices.
     """
-    nodes = sorted({node for element in elements for node in element[1:-1]} - set(grounds))
-    if port not in nodes:
-        raise ModelError(f"{port} is not a node of the small-signal netlist")
-    index = {node: i for i, node in enumerate(nodes)}
-    matrix = sp.zeros(len(nodes))
+    names = {}
 
-    def stamp(row, column, value):
-        if row in index and column in index:
-            matrix[index[row], index[column]] += value
+    def node(net):
+        return "0" if net in grounds else names.setdefault(net, f"n{len(names) + 1}")
 
-    for element in elements:
-        kind, value = element[0], element[-1]
-        if kind in ("g", "c") and len(element) == 4:
-            a, b = element[1:3]
-            admittance = value if kind == "g" else s * value
-            stamp(a, a, admittance)
-            stamp(b, b, admittance)
-            stamp(a, b, -admittance)
-            stamp(b, a, -admittance)
-        elif kind == "gm" and len(element) == 6:
-            drain, source, gate, control = element[1:5]
-            for row, row_sign in ((drain, 1), (source, -1)):
-                for column, column_sign in ((gate, 1), (control, -1)):
-                    stamp(row, column, row_sign * column_sign * value)
-        else:
+    # Numbers are written into lcapy's netlist. A symbolic value is left to the element's name and put in
+    # after the analysis, because with a symbol for every value lcapy sometimes takes minutes on the case.
+    circuit = lcapy.Circuit()
+    later = {}
+    for number, element in enumerate(elements, 1):
+        kind = ELEMENTS.get(element[0]) if isinstance(element, (tuple, list)) else None
+        if kind is None or len(element) != kind[1]:
             raise ModelError(f"unknown small-signal element {element!r}")
+        name = f"{kind[0]}{number}"
+        value = element_value(element)
+        nets = element[1:-1]
+        if kind[0] == "G":
+            # lcapy's G drives its current into its first node, the opposite of SPICE, so the source goes first
+            nets = (nets[1], nets[0], *nets[2:])
+        words = [name, *map(node, nets)]
+        if value.is_Rational:
+            words.append(str(value))
+        else:
+            later[name] = value
+        circuit.add(" ".join(words))
+    if port not in names:
+        raise ModelError(f"{port} is not a node of the small-signal netlist")
 
-    k = index[port]
-    numerator = sp.Poly(sp.expand(matrix.adjugate()[k, k]), s)
-    denominator = sp.Poly(sp.expand(matrix.det()), s)
+    try:
+        impedance = circuit.impedance(names[port], 0).sympy
+    except ValueError as error:
+        raise ModelError(f"lcapy cannot solve the small-signal netlist: {str(error).splitlines()[0]}") from None
+    symbols = {symbol.name: symbol for symbol in impedance.free_symbols}
+
+    laplace = symbols.get("s", s)
+    numerator, denominator = sp.fraction(sp.cancel(impedance))
+    substitution = {symbols[name]: later[name] for name in symbols if name in later}
+    numerator = sp.Poly(sp.expand(numerator.subs(substitution)), laplace)
+    denominator = sp.Poly(sp.expand(denominator.subs(substitution)), laplace)
     if numerator.degree() != 1 or denominator.degree() != 2:
-        raise ModelError(f"impedance is not two poles and one zero: {numerator} / {denominator}")
+        raise ModelError(f"impedance is not two poles and one zero: {numerator.as_expr()} / {denominator.as_expr()}")
     x, r = numerator.all_coeffs()
     a, b, c = denominator.all_coeffs()
+    if c == 0:
+        raise ModelError(f"{port} has no path to ground at DC")
     return {"R": r / c, "X": x / c, "A": a / c, "B": b / c, "C": c / c}
+
+
+def element_value(element):
+    """The value of an element in sympy, a float as the exact decimal that lcapy reads from its repr."""
+    value = element[-1]
+    if isinstance(value, numbers.Real) and not isinstance(value, (bool, sp.Basic)):
+        value = sp.Rational(repr(float(value))) if math.isfinite(value) else None
+    if not isinstance(value, sp.Expr) or value.has(sp.nan, sp.zoo, sp.oo, -sp.oo):
+        raise ModelError(f"the value of {element!r} is not a finite number or expression")
+    return value
 
 
 def scaled(terms):
