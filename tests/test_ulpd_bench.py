@@ -111,8 +111,10 @@ def test_garbled_supply_is_refused(tmp_path, supply):
     assert not (tmp_path / "run").exists()
 
 
-def test_missing_supply_is_refused(tmp_path):
-    refused(invoke(tmp_path, SIGNOFF_VDD=None), 2, "'SIGNOFF_VDD' is not set")
+@pytest.mark.parametrize("setting", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_unset_setting_is_refused(tmp_path, setting):
+    refused(invoke(tmp_path, **{setting: None}), 2, f"'{setting}' is not set")
+    assert not (tmp_path / "run").exists()
 
 
 def test_missing_netlist_is_refused(tmp_path):

@@ -116,7 +116,7 @@ def test_gate_drain_capacitances_exchanged_fail_the_comparison(case):
 @pytest.mark.parametrize("first, second", [(3.0, 7.0), (7.0, 3.0), (-7.0, 3.0), (3.0, -7.0)])
 @pytest.mark.parametrize("order", [1, -1])
 def test_z_err_pct_is_the_largest_error_in_either_order(low, high, first, second, order):
-    # |Z| falls tenfold over the sweep, so the larger relative error is not always the larger error in ohms
+    # |Z| falls a hundredfold over the sweep, so the larger relative error is not always the larger error in ohms
     frequencies = np.logspace(7, 10, 5)
     simulated = 1000 / (1 + 1j * frequencies / 1e8)
     modelled = simulated.copy()
