@@ -4,7 +4,7 @@ The ULPD load is an nfet (device 1) and a pfet (device 2) in series between A an
 
 ## Derivation
 
-fesmixcells.sizing.ulpd writes Kirchhoff's current law at K and M for the two devices' gm, ro = 1/gds, Cgs and Cgd, with A at AC ground, and solves it with sympy. The impedance has the reference paper's form (Section II.A), two poles and one zero.
+fesmixcells.sizing.ulpd writes Kirchhoff's current law at K and M for the two devices' gm, ro = 1/gds, Cgs and Cgd, with A at AC ground, and solves it with sympy. Z is the impedance between K and A. It has the reference paper's form (Section II.A), two poles and one zero.
 
 Z(s) = (R + sX) / (As^2 + Bs + C)
 
@@ -32,7 +32,16 @@ ngspice gives gm and gds at the internal drain and source, behind the diffusion 
 | Cgd1 (A to M) | the nfet's gate to drain, the pfet's drain junction and wiring from M to A or VSS |
 | Cgd2 (K to M) | the pfet's gate to drain, the nfet's drain junction and wiring from K to M |
 
-The gate-to-drain capacitances are taken from the gate's row of the BSIM4 matrix (cgd with its overlap).
+A drain junction lies from M to its own device's body, which is the other device's gate, so each junction lands in the other device's Cgd slot. Wiring is placed by the two nets it joins, and wiring from A to VSS drops out because both are AC ground. The gate-to-drain capacitances are taken from the gate's row of the BSIM4 matrix (cgd with its overlap).
+
+benches/ulpd.py takes its settings from signoff and refuses a setting that it cannot use before it runs ngspice, with one line on standard error.
+
+| Input | Refusal | Exit status |
+|---|---|---|
+| SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_VDD unset | the setting is not set | 2 |
+| SIGNOFF_VDD not a finite number of volts above zero | SIGNOFF_VDD is not a positive number of volts | 2 |
+| no file at SIGNOFF_NETLIST | no netlist | 1 |
+| a failed ngspice run, an unread or missing value, a netlist without the ulpd cell, or an .ac sweep that does not end at 10 GHz | the reader's or the model's message | 1 |
 
 ## Results
 
@@ -64,6 +73,12 @@ The worst corner is tt at 7.34%, within the 10% stretch limit at every corner. T
 
 tests/test_ulpd_model.py holds the derivation to the hand resistance within 0.1% with every capacitance at zero, the model to a tt run that the tests make with ngspice on the case in tests/cases/ulpd_tt (the schematic cell at the provisional sizes with stated wiring), and the matrix model to the symbolic one when its capacitances are made reciprocal.
 
-A second derivation, `fesmixcells.sizing.ulpd.nodal`, stamps each element of a small-signal netlist where the netlist puts it and solves the nodal matrix with sympy, without the roles that the first derivation gives the two devices. Stamped from the cell's own netlist with the model's symbols, it equals the first derivation coefficient by coefficient. Stamped from each device's operating point in the tt case (`operating_point.small_signal`), it gives the same coefficients within 1e-6 as the model parameters do, so the folding of junctions and wiring into the model's slots is held as well. It uses sympy alone, so lcapy is not needed.
+A second derivation, `fesmixcells.sizing.ulpd.nodal`, writes each element of a small-signal netlist into an lcapy netlist where it is connected and takes the impedance at K from lcapy's analysis, without the roles that the first derivation gives the two devices. Conductances become lcapy admittances (Y), capacitors stay capacitors (C) and each gm becomes a voltage-controlled current source (G). lcapy's G drives its current into its first node, the opposite of SPICE, so the device's source is written first. A number enters the netlist as the exact decimal of its float. A symbolic value is left as the element's name and put in after the analysis, because with a symbol for every value lcapy sometimes takes minutes on the tt case.
+
+Written from the cell's own netlist with the model's symbols, the second derivation equals the first coefficient by coefficient. Written from each device's operating point in the tt case (`operating_point.small_signal`), it gives the same coefficients within 1e-6 as the model parameters do, so the folding of junctions and wiring into the model's slots is held as well. nodal refuses an unknown or short element, a port that is not a node of the netlist, a value that is not a finite number or expression, a netlist that lcapy cannot solve, an impedance that is not two poles and one zero, and one with no path to ground at DC.
+
+The test of z_err_pct puts a 3% and a 7% error on two points of a |Z| that falls a hundredfold over the sweep, in both orders, with the larger error above or below the simulated value, and with the sweep forward and reversed. It must give 7% in every case, which is the largest relative error and not the largest error in ohms.
 
 Three cases of the .ac comparison are listed misses (marked xfail). Exchanging every parameter of the two devices, or only their gm and gds together, leaves Z within the 10% limit, and exchanging the two gate-drain slots moves it by about 2%, so the comparison against .ac does not catch those three mistakes. The coefficient comparison against the second derivation catches the exchange of gm and gds and the exchange of the gate-drain slots (more than 1% apart in a coefficient, which the test requires). It cannot catch the exchange of every parameter, which describes the same circuit with A and K exchanged and gives the same coefficients. Exchanging only gm, or doubling either capacitance group, is caught by both.
+
+The bench computes its figures with `figures` from the result of `operating_point.run`. tests/test_ulpd_bench.py runs the deck on the tt case at the bench's own current and holds the figures to the stretch limit. An error planted at 1 GHz must show in z_err_1g_pct, and one at the next point of the sweep must not. The figures must not change when the sweep is reversed, and a sweep without its 10 GHz point must be refused. The test also runs the script on the case as signoff would and requires it to print the same figures. It runs the script as a subprocess, with a run folder under the test's temporary folder, for each unset setting, a garbled supply, a missing netlist and a netlist without the ulpd cell. Each must give one line on standard error and the exit status of the bench's table (Parameters), and a refused setting must leave no run folder.
