@@ -7,7 +7,7 @@ OUTPUT = Path(__file__).with_name("netlist.spice")
 # the provisional sizes, stated so that the case does not follow the library's defaults
 SIZES = ulpd.Sizes(nfet_width=10000, nfet_fingers=4, pfet_width=20000, pfet_fingers=8, length=150)
 
-# wiring in fF, rounded from Magic's extraction of the drawn cell at these sizes
+# wiring in fF, stated for the case
 WIRING = {("A", "K"): 8.0, ("A", "VSS"): 18.0, ("A", "M"): 4.0, ("K", "M"): 2.6, ("M", "VSS"): 0.1}
 
 
