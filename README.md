@@ -41,7 +41,7 @@ Each finger's gate is contacted at one end only, from a poly bar beside the isla
 | fesmixcells.primitives | the drain and source areas and perimeters of drawn diffusion strips (diffusion), the transistor row, the guard ring, the ULPD cell, the stacked rows with their channels (stack, with islands of one device and islands of two devices on a shared source in ABBA or ABAB order), and the pair, quad and bleed cells |
 | fesmixcells.geometry_check | the check on GDS read back with the klayout module: a ring-only cell's ring, and in a device group the dummy finger at both ends of every island and the closed ring around every gate |
 | fesmixcells.build | builds every cell into build/ (tcl, mag, gds, netlist) |
-| fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy |
+| fesmixcells.sizing.ulpd | the ULPD's small-signal impedance in the reference paper's form, derived with sympy, and derived a second time from a small-signal netlist by lcapy's netlist analysis |
 | fesmixcells.sizing.operating_point | the ULPD bench deck, the reader of its operating point and the model parameters taken from it |
 | fesmixcells.sizing.mixer | the mixer sizing: the sizes table from the design targets, the gain, quad current and headroom predicted at every corner, and the benches on the schematic or on the drawn rows' merged extractions with route allowances |
 | fesmixcells.sizing.extraction_study | the merged extraction against signoff's extraction of the drawn rows at tt: the rows' DC currents and AC figures, every net's capacitance and junction area, the pair current's mismatch, and the mixer's conv, twotone and offset benches with their run times |
@@ -50,7 +50,7 @@ Each finger's gate is contacted at one end only, from a poly bar beside the isla
 | fesmixcells.mixer | the mixer's cell netlists from the sizes table, and how the mixer joins them |
 | fesmixcells.schematic | the xschem symbol of each mixer cell, the generator of xschem/mixer.sch and the batch netlist of it |
 | fesmixcells.measure | the waveform and raw-file readers, the tone measurement, the dBm referral, the input-referred noise and its generators, the IIP3 with its floor and slope checks, and the IF offset of the benches |
-| fesmixcells.post | the post command that the mixer benches share, which measures the run folder that signoff names and prints the figures |
+| fesmixcells.post | the post command that the mixer benches share, which refuses a setting that is unset or not a positive finite number by name, measures the run folder that signoff names and prints the figures |
 
 Generated layouts, GDS, netlists and sign-off output stay in build/, which is not committed.
 

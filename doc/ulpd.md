@@ -45,7 +45,7 @@ benches/ulpd.py takes its settings from signoff and refuses a setting that it ca
 
 ## Results
 
-The figures come from the sign-off run of signoff/primitives.toml at commit 8a19556, on the extracted ULPD cell at the mixer's sizes (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long) and at the planned quad current of 0.75 mA. The coefficients at tt are the following.
+The figures come from the sign-off run of signoff/primitives.toml at commit 8a19556, and the run at commit d32d43f gave the same ulpd_model figure (7.34% at tt, 5.60% at ff_hot). They are taken on the extracted ULPD cell at the mixer's sizes (nfet 7 um in one finger, pfet 16 um in four fingers, both 0.15 um long) and at the planned quad current of 0.75 mA. The coefficients at tt are the following.
 
 | Coefficient | Value at tt |
 |---|---|
@@ -67,7 +67,7 @@ z_err_pct is the largest error of |Z| from 10 MHz to 10 GHz, and the stretch lim
 | ff_cold | 6.78 | 0.12 | 0.70 | 327.0 | 327.0 | 0.004 |
 | ff_hot | 5.60 | 0.12 | 0.83 | 415.6 | 415.6 | 0.001 |
 
-The worst corner is tt at 7.34%, within the 10% stretch limit at every corner. The error grows towards 10 GHz and stays under 0.2% up to 1 GHz, which covers the IF band. The matrix model stays under 0.9% at every corner, so nearly all of the error comes from the reciprocal capacitors of the paper's form. BSIM4's drain row responds to the gate (cdg) differently from the gate row to the drain (cgd), most of all in the pfet, which is saturated. A run of the bench on the schematic netlist at tt (`signoff sim signoff/primitives.toml ulpd --corner tt --schematic`, at the same commit) gave 6.55%, so the extracted wiring adds less than a point. At 27 C and below the nfet is in its linear region (gds1 above gm1), and at 125 C it is near saturation, which is why R moves by a factor of two over the corners (2306 to 4699 ohm) while R/C moves by about a third. R/C is the R_load of the mixer sizing, which takes the same values from the schematic cell (Mixer sizing, Results).
+The worst corner is tt at 7.34%, within the 10% stretch limit at every corner. The error grows towards 10 GHz and stays under 0.2% up to 1 GHz, which covers the IF band. The matrix model stays under 0.9% at every corner, so nearly all of the error comes from the reciprocal capacitors of the paper's form. BSIM4's drain row responds to the gate (cdg) differently from the gate row to the drain (cgd), most of all in the pfet, which is saturated. A run of the bench on the schematic netlist at tt (`signoff sim signoff/primitives.toml ulpd --corner tt --schematic`) gave 6.55% at commit 8a19556, and 6.69% at commit d32d43f, where the schematic's transistors carry the junction areas of the drawn rows. The extracted wiring therefore adds less than a point. At 27 C and below the nfet is in its linear region (gds1 above gm1), and at 125 C it is near saturation, which is why R moves by a factor of two over the corners (2306 to 4699 ohm) while R/C moves by about a third. R/C is the R_load of the mixer sizing, which takes the same values from the schematic cell (Mixer sizing, Results).
 
 ## Tests
 
