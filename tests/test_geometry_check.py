@@ -9,6 +9,7 @@ from fesmixcells import magic
 from fesmixcells.geometry import Layout, Rect
 from fesmixcells.geometry_check import GDS, CheckError, device_report, main, ring_report
 from fesmixcells.primitives import guard_ring, pair, stack
+from tests.planted import package_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -222,10 +223,7 @@ def test_check_without_klayout_fails(clean, monkeypatch, capsys):
 
 
 def test_pair_ring_fault_is_caught_on_the_command_line(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "fesmixcells", copy / "fesmixcells", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "pair_ring_removed.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    copy = package_copy(tmp_path, ROOT / "tests" / "faults" / "pair_ring_removed.patch")
     code = ("from fesmixcells import magic\n"
             "from fesmixcells.primitives import pair, stack\n"
             f"magic.write(stack.draw(pair.cell(pair.{SIZES!r})).layout, 'build')")

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +6,7 @@ from fesmixcells import magic
 from fesmixcells.geometry import Layout
 from fesmixcells.geometry_check import CheckError, ring_report
 from fesmixcells.primitives import guard_ring, mos, ulpd
+from tests.planted import package_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -68,11 +67,7 @@ def test_ulpd_has_deep_nwell_and_both_wells(tmp_path):
 
 
 def test_body_fault_patch_removes_the_deep_nwell(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "fesmixcells", copy / "fesmixcells", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "ulpd_body_substrate.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    copy = package_copy(tmp_path, ROOT / "tests" / "faults" / "ulpd_body_substrate.patch")
     text = (copy / "fesmixcells" / "primitives" / "ulpd.py").read_text()
     assert '"dnwell"' not in text
 

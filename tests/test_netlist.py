@@ -1,9 +1,9 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from fesmixcells.primitives import ulpd
+from tests.planted import package_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,11 +32,7 @@ def test_ulpd_has_the_four_connections():
 
 
 def test_gate_and_source_swapped_fails_the_comparison(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "fesmixcells", copy / "fesmixcells", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "cases" / "ulpd_gate_source_swap.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    copy = package_copy(tmp_path, ROOT / "tests" / "cases" / "ulpd_gate_source_swap.patch")
 
     # the copy's package comes first on the path of a script run in the copy
     script = "from fesmixcells.primitives import ulpd; print(ulpd.__file__); print(ulpd.netlist().spice())"

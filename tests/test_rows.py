@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from fesmixcells.geometry import GeometryError
 from fesmixcells.kit import KitError, magicrc
 from fesmixcells.primitives import bleed, pair, quad, stack
 from fesmixcells.rules import GRID, rule
+from tests.planted import package_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -158,12 +158,7 @@ def test_bleed_sides_share_a_centroid():
 
 
 def patched(tmp_path, name):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "fesmixcells", copy / "fesmixcells", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    return copy
+    return package_copy(tmp_path, ROOT / "tests" / "faults" / f"{name}.patch")
 
 
 def run(copy, code):
