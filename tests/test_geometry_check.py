@@ -171,13 +171,14 @@ def test_absent_cell_fails(clean):
         device_report(clean, cell="absent")
 
 
-def test_missing_or_garbled_gds_fails(tmp_path):
+@pytest.mark.parametrize("report", [ring_report, device_report])
+def test_missing_or_garbled_gds_fails(tmp_path, report):
     with pytest.raises(CheckError, match="no GDS"):
-        device_report(tmp_path / "absent.gds")
+        report(tmp_path / "absent.gds", net="VSS")
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
     with pytest.raises(CheckError, match="not a readable GDS"):
-        device_report(garbled)
+        report(garbled, net="VSS")
 
 
 def test_command_passes_the_clean_pair(clean, capsys):

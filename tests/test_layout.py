@@ -4,7 +4,7 @@ import pytest
 
 from fesmixcells import magic
 from fesmixcells.geometry import Layout
-from fesmixcells.geometry_check import CheckError, ring_report
+from fesmixcells.geometry_check import ring_report
 from fesmixcells.primitives import guard_ring, mos, ulpd
 from tests.planted import package_copy
 
@@ -49,15 +49,6 @@ def test_ring_without_its_label_fails(tmp_path):
     layout.labels = []
     magic.write(layout, tmp_path)
     assert ring_report(tmp_path / "gds" / "ring_ptap.gds", net="VSS") == ["no VSS label on metal 1"]
-
-
-def test_missing_or_garbled_gds_fails(tmp_path):
-    with pytest.raises(CheckError, match="no GDS"):
-        ring_report(tmp_path / "absent.gds")
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("not a layout\n")
-    with pytest.raises(CheckError, match="not a readable GDS"):
-        ring_report(garbled)
 
 
 def test_ulpd_has_deep_nwell_and_both_wells(tmp_path):
