@@ -1,5 +1,6 @@
 """The project's merged extraction: Magic in c mode with coupling, parallel fingers merged, mult on every merge."""
 
+import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -102,17 +103,21 @@ def parse(text):
     return Netlist(name, ports, devices, capacitors, resistors)
 
 
-SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?")
+
+
+def number(value, what):
+    """A number as SPICE writes it, with a scale (13.4f, 2.04822k) or without (1.34e-14)."""
+    found = NUMBER.fullmatch(str(value).lower())
+    if found is None:
+        raise ExtractionError(f"unreadable {what} {value!r}")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
 
 
 def farads(value):
     """A capacitance as Magic (13.4f, 0.169p) or signoff (1.34e-14) writes it."""
-    text = value.lower()
-    scale = SCALES.get(text[-1:], 1.0)
-    try:
-        return float(text[:-1] if text[-1:] in SCALES else text) * scale
-    except ValueError:
-        raise ExtractionError(f"unreadable capacitance {value!r}") from None
+    return number(value, "capacitance")
 
 
 def net_capacitance(netlist):
@@ -130,8 +135,8 @@ def junction_totals(netlist):
     for device in netlist.devices:
         drain, _, source, _ = device.nodes
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            totals[net][0] += float(device.params.get(area, 0)) * device.count
-            totals[net][1] += float(device.params.get(perimeter, 0)) * device.count
+            totals[net][0] += number(device.params.get(area, 0), "junction area") * device.count
+            totals[net][1] += number(device.params.get(perimeter, 0), "junction perimeter") * device.count
     return {net: tuple(values) for net, values in totals.items()}
 
 
@@ -160,7 +165,7 @@ def combine(merged, fingers):
             else:
                 pairs = (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd"))
             for own, into in pairs:
-                sums[into] += float(member.params.get(own, 0))
+                sums[into] += number(member.params.get(own, 0), f"junction {own}")
         if drain == source:
             # a dummy: both terminals on one net, so only the net's total counts
             total_area, total_perimeter = sums["ad"] + sums["as"], sums["pd"] + sums["ps"]

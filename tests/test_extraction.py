@@ -291,3 +291,21 @@ def test_mixer_section_fails_on_a_failed_run(monkeypatch):
     assert "| sigma of vos (mV) | missing | missing | - | NO |" in tables
     assert "| twotone, whole deck | missing | 1.0 | - |" in tables
     assert "| offset, 40 runs | 80.0 | missing | - |" in tables
+
+
+@pytest.mark.parametrize("text, value", [("13.4f", 13.4e-15), ("1.34e-14", 1.34e-14), ("2.04822k", 2048.22),
+                                         ("1.79622K", 1796.22), ("0.5", 0.5)])
+def test_numbers_with_a_spice_scale_are_read(text, value):
+    assert extraction.number(text, "perimeter") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1x", "k", "1.2.3f", "nan", ""])
+def test_unreadable_number_is_refused(text):
+    with pytest.raises(extraction.ExtractionError, match="unreadable perimeter"):
+        extraction.number(text, "perimeter")
+
+
+def test_junction_perimeter_in_kilo_is_summed():
+    netlist = extraction.parse(".subckt c A B\nX0 A G B B sky130_fd_pr__pfet_01v8 ad=0.21 pd=1.78 as=213.2 "
+                               "ps=1.79622k w=1.5 l=0.5\n.ends c\n")
+    assert extraction.junction_totals(netlist)["B"] == pytest.approx((213.2, 1796.22))
