@@ -342,3 +342,28 @@ def offset(path, f_lo):
     time, waves = read_waveforms(path, ["vif"])
     whole(OFFSET_STOP - OFFSET_START, 1 / f_lo, "the LO")
     return {"vos_mv": mean(time, waves["vif"], OFFSET_START, OFFSET_STOP) * 1e3}
+
+
+def mirror(path, banks):
+    """Each mirror output's error against its nominal ratio to its bank's reference, in %, and the largest.
+
+    banks is a list of (reference vector, {output vector: nominal ratio}) in the order of the file's vectors,
+    which an operating point writes as one row.
+    """
+    names = [name for reference, outputs in banks for name in (reference, *outputs)]
+    _, values = read_waveforms(path, names)
+    if any(len(vector) != 1 for vector in values.values()):
+        raise MeasureError(f"{path}: {len(next(iter(values.values())))} rows, one operating point expected")
+    figures = {}
+    for reference, outputs in banks:
+        current = values[reference][0]
+        if not current > 0:
+            raise MeasureError(f"{path}: reference current {reference} is {current!r}, not positive")
+        for name, ratio in outputs.items():
+            if not 0 < ratio < math.inf:
+                raise MeasureError(f"nominal ratio of {name} is {ratio!r}, not a positive finite number")
+            figures[f"{name}_err_pct"] = (values[name][0] / current / ratio - 1) * 100
+    if not figures:
+        raise MeasureError("no mirror output to measure")
+    figures["ratio_err_pct"] = max(abs(value) for value in figures.values())
+    return figures

@@ -2,7 +2,8 @@
 
 from . import sizes
 from .netlist import Subcircuit, capacitor, mosfet, resistor
-from .primitives import bleed as bleed_primitive, mos as row, pair as pair_primitive, quad as quad_primitive, ulpd
+from .primitives import bleed as bleed_primitive, mirror as mirror_primitive, mos as row, pair as pair_primitive
+from .primitives import quad as quad_primitive, ulpd
 from .sizes import nm
 
 PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
@@ -110,25 +111,29 @@ def lo_replica(table):
     return cell
 
 
+def mirror_nfet_sizes(table):
+    """The nfet bank from IREF: the pfet bank's reference, the bleed reference and the cascode gate."""
+    section = table["mirror"]
+    return mirror_primitive.Sizes("n", nm(section["finger_width_um"]), nm(section["length_um"]),
+                                  ("MREF", "IREF", section["reference_fingers"]),
+                                  (("MN1", "VBP", section["pfet_bias_fingers"]),
+                                   ("MN2", "VBB", section["bleed_bias_fingers"]),
+                                   ("MN3", "VBC", section["cascode_bias_fingers"])))
+
+
+def mirror_pfet_sizes(table):
+    """The pfet bank from VBP into the RF and LO replicas."""
+    section = table["mirror"]
+    return mirror_primitive.Sizes("p", nm(section["finger_width_um"]), nm(section["length_um"]),
+                                  ("MPREF", "VBP", section["pfet_reference_fingers"]),
+                                  (("MPRF", "VB", section["rf_replica_fingers"]),
+                                   ("MPLO", "LOCM", section["lo_replica_fingers"])))
+
+
 def mirror(table):
     cell = Subcircuit("mixer_mirror", ("VDD", "VSS", "IREF", "VB", "LOCM", "VBB", "VBC"))
-    section = table["mirror"]
-
-    def unit(name, kind, drain, gate, count):
-        rail = "VSS" if kind == "nfet" else "VDD"
-        width, length = fingers(table, "mirror", count)
-        cell.devices.append(row_device(name, kind, drain, gate, rail, rail, width, length, count))
-
-    # nfet side from IREF
-    unit("MREF", "nfet", "IREF", "IREF", section["reference_fingers"])
-    unit("MN1", "nfet", "VBP", "IREF", section["pfet_bias_fingers"])
-    unit("MN2", "nfet", "VBB", "IREF", section["bleed_bias_fingers"])
-    unit("MN3", "nfet", "VBC", "IREF", section["cascode_bias_fingers"])
-
-    # pfet side, into the replicas
-    unit("MPREF", "pfet", "VBP", "VBP", section["pfet_reference_fingers"])
-    unit("MPRF", "pfet", "VB", "VBP", section["rf_replica_fingers"])
-    unit("MPLO", "pfet", "LOCM", "VBP", section["lo_replica_fingers"])
+    for bank in (mirror_nfet_sizes(table), mirror_pfet_sizes(table)):
+        cell.devices += mirror_primitive.netlist(bank).devices
 
     # cascode gate, low enough for both bleed devices to stay saturated
     bias = table["cascode_bias"]
