@@ -3,7 +3,7 @@
 from . import sizes
 from .mixer import bleed_sizes, load_sizes, mirror_nfet_sizes, mirror_pfet_sizes, pair_sizes, quad_sizes
 from .netlist import Subcircuit
-from .primitives import bleed, guard_ring, mirror, pair, quad, ulpd
+from .primitives import array, bleed, guard_ring, mirror, pair, quad, ulpd
 
 
 def ring_ptap_netlist():
@@ -25,4 +25,5 @@ CELLS = {
     "bleed": from_table(bleed, bleed_sizes),
     "mirror_nfet": from_table(mirror, mirror_nfet_sizes, "mirror_nfet"),
     "mirror_pfet": from_table(mirror, mirror_pfet_sizes, "mirror_pfet"),
+    "unit_array": (array.layout, array.netlist),
 }

@@ -1,4 +1,5 @@
-"""Checks of drawn geometry read back from GDS: guard rings, their port label, and dummy ends of device islands."""
+"""Checks of drawn geometry read back from GDS: guard rings, their port label, dummy ends of device islands, and
+the ring of dummy units around an array."""
 
 import argparse
 import sys
@@ -241,6 +242,47 @@ def island_problems(layout, island, gates, sd, nets):
     return problems
 
 
+def active(gate, sd, poly, nets):
+    """Whether a gate is not a dummy: its poly and the diffusion on both of its sides are not all one net."""
+    import klayout.db as db
+
+    here = db.Region(gate)
+    sides = list(sd.interacting(here).each())
+    if len(sides) < 2:
+        return True
+    found = {nets.net("sd", piece) for piece in sides}
+    found |= {nets.net("poly", piece) for piece in poly.interacting(here).each()}
+    return len(found) != 1
+
+
+def dummy_ring_problems(layout, diff, gates, sd, poly, nets):
+    """Islands of the outermost rows and columns of the island grid with an active gate over them."""
+    import klayout.db as db
+
+    islands = list(diff.each())
+    rows = sorted({island.bbox().bottom for island in islands}, reverse=True)
+    columns = sorted({island.bbox().left for island in islands})
+    if len(rows) < 3 or len(columns) < 3:
+        return [f"the island grid is {len(rows)} by {len(columns)} (rows by columns), under 3 by 3, so it has no "
+                "inner island for a ring of dummy units to surround"]
+
+    problems = []
+    size = f"{len(rows)} by {len(columns)}"
+    for island in sorted(islands, key=lambda p: (-p.bbox().bottom, p.bbox().left)):
+        box = island.bbox()
+        row, column = rows.index(box.bottom), columns.index(box.left)
+        if 0 < row < len(rows) - 1 and 0 < column < len(columns) - 1:
+            continue
+        fingers = list(gates.interacting(db.Region(island)).each())
+        found = sum(active(gate, sd, poly, nets) for gate in fingers)
+        if found:
+            problems.append(f"island at ({um(layout, box.left)}, {um(layout, box.bottom)}) um, row {row + 1} from "
+                            f"the top and column {column + 1} from the left of the {size} island grid, is on its "
+                            f"outer ring but not a dummy unit: {found} of its {len(fingers)} gates have their poly "
+                            "on another net than the diffusion beside them")
+    return problems
+
+
 def device_ring_problems(layout, top, gates):
     """Problems of the ring around a device group: the innermost closed tap loop holding every gate."""
     tap = loops(layout, top, "tap")
@@ -257,8 +299,9 @@ def device_ring_problems(layout, top, gates):
     return problems[0]
 
 
-def device_report(path, cell=None, net=None):
-    """Problems of a device group: island ends that are not dummy fingers, its ring, and its label."""
+def device_report(path, cell=None, net=None, dummy_ring=False):
+    """Problems of a device group: island ends that are not dummy fingers, its ring, and its label; with
+    dummy_ring, also islands of the grid's outer rows and columns that are not dummies throughout."""
     layout, top = load(path, cell)
     diff = region(layout, top, "diff")
     poly = region(layout, top, "poly")
@@ -274,6 +317,8 @@ def device_report(path, cell=None, net=None):
     # islands from the top left, row by row
     for island in sorted(diff.each(), key=lambda p: (-p.bbox().top, p.bbox().left)):
         problems += island_problems(layout, island, gates, sd, nets)
+    if dummy_ring:
+        problems += dummy_ring_problems(layout, diff, gates, sd, conductors["poly"], nets)
     problems += device_ring_problems(layout, top, gates)
     return problems + label_problems(layout, top, net)
 
@@ -298,11 +343,18 @@ def main(argv=None):
                         help="the net whose label must sit on the metal 1 over the tap")
     parser.add_argument("--devices", action="store_true",
                         help="the cell is a device group: require transistors, dummy ends and a ring around them")
+    parser.add_argument("--dummy-ring", action="store_true",
+                        help="with --devices: require the islands of the outermost rows and columns to be dummies")
     args = parser.parse_args(argv)
-    kind, report = ("device check", device_report) if args.devices else ("ring check", ring_report)
+    if args.dummy_ring and not args.devices:
+        parser.error("argument --dummy-ring: only a device check (--devices) has islands to ring")
+    kind = "device check" if args.devices else "ring check"
 
     try:
-        problems = report(args.gds, args.cell, args.net)
+        if args.devices:
+            problems = device_report(args.gds, args.cell, args.net, args.dummy_ring)
+        else:
+            problems = ring_report(args.gds, args.cell, args.net)
     except CheckError as error:
         problems = [str(error)]
     except Exception as error:
