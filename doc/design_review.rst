@@ -266,7 +266,11 @@ not built yet names its open item in signoff/pending.
        signoff's extraction's, within the 95% bound of 0.731 to 1.369. The
        whole two-tone deck took 85.9 s against 732.0 s (Mixer sizing,
        Merged extraction). The benches of .ci/run
-       simulate the schematic only until the mixer's layout exists.
+       simulate the schematic only until the mixer's layout exists. The
+       unit-source array's unit_spread runs on signoff's own extraction,
+       one device a finger, so no device is merged and every finger draws
+       its own mismatch at its own area (Mirror bank and unit-source
+       array, Unit bench).
    * - R15, mirror of a one-row pair
      - A pair drawn in one row in ABBA order is its own mirror image, so XP
        joins the outer islands and XN the inner ones. With 14-finger islands
