@@ -13,7 +13,7 @@ The drains rise to one metal 2 track each in the channel above the row. The gate
 | mirror_nfet | MREF, 8 fingers, IREF | MN1 into VBP (2), MN2 into VBB (4), MN3 into VBC (1) | IREF VBB IREF VBP IREF VBB IREF VBC IREF VBB IREF VBP IREF VBB IREF | 506.0 |
 | mirror_pfet | MPREF, 4 fingers, VBP | MPRF into VB (10), MPLO into LOCM (4) | VB VBP VB LOCM VB VBP VB LOCM VB VB LOCM VB VBP VB LOCM VB VBP VB | 563.6 |
 
-The table's finger is 4 um by 2 um for both banks, drawn as 2 um fingers. The mixer's schematic takes its mirror devices from these two cells, so its netlist carries their drawn junctions and their 2 um fingers. With that change the mixer's schematic figures at commit 62fb1ab are 5.65 to 7.27 dB of gain, 2.15 to 3.03 nV/sqrt(Hz), 0.75 to 3.57 dBm of IIP3, 3.86 to 4.06 mA and an offset sigma of 4.30 mV (`signoff run signoff/mixer.toml` at commit 2445342, whose mixer netlist is the same).
+The table's finger is 4 um by 2 um for both banks, drawn as 2 um fingers. The mixer's schematic takes its mirror devices from these two cells, so its netlist carries their drawn junctions and their 2 um fingers. With that change the mixer's schematic gives 5.65 to 7.27 dB of gain, 2.15 to 3.03 nV/sqrt(Hz), 0.75 to 3.57 dBm of IIP3, 3.86 to 4.06 mA over the seven corners and an offset sigma of 4.30 mV at tt (`signoff run signoff/mixer.toml` in the .ci/run at commit 12a3e6a), which keeps the rounded figures of signoff/pending.
 
 ### Mirror bench
 
@@ -105,4 +105,4 @@ The spread falls as one over the root of the area, and the two calculations agre
 
 A step from code k to k + 1 turns some cells on and others off, and its DNL in LSB is the change of current over the unit current, less one. With units of independent spread sigma/mean, the sigma of that DNL is the spread times the root of the number of units that switch (fesmixcells.sizing.dac.dnl_sigma). The worst steps are the carries from the binary cells into a thermometer cell (codes 7 to 8, 15 to 16 and so on), where 8 units turn on and 7 turn off.
 
-By hand, at the chosen spread of 0.0124, the root of 15 is 3.873 and the worst DNL sigma is 0.0480 LSB, the figure that the function gives in the study's table. The row monotonic (DNL at least -0.9 LSB) then lies 19 sigma away, and the stretch row dnl (at most 0.5 LSB) 10 sigma away. This holds for the unit's own mismatch only. The switches, the decoder and the wiring of the DAC add their own errors, and the DAC's benches will measure them.
+The hand figure is the root of 15 (3.873) times the chosen spread of 0.0124, or 0.0480 LSB, which is the figure that the function gives in the study's table, and tests/test_dac.py holds the function to the same closed form at three steps. The row monotonic (DNL at least -0.9 LSB) then lies 19 sigma away, and the stretch row dnl (at most 0.5 LSB) 10 sigma away. This holds for the unit's own mismatch only. The switches, the decoder and the wiring of the DAC add their own errors, and the DAC's benches will measure them.
