@@ -1,6 +1,6 @@
 # Mirror bank and unit-source array
 
-The mirror bank sets every bias current of the mixer from IREF, and the unit-source array holds the 63 current sources of the IF offset DAC. Both are library primitives, drawn by fesmixcells.primitives.mirror and fesmixcells.primitives.array, and both are signed off on their own in signoff/primitives.toml. Every figure below comes from the runs at commit 62fb1ab named in each section.
+The mirror bank sets every bias current of the mixer from IREF, and the unit-source array holds the 63 current sources of the IF offset DAC. Both are library primitives, drawn by fesmixcells.primitives.mirror and fesmixcells.primitives.array, and both are signed off on their own in signoff/primitives.toml. Unless a section names another run, every figure below comes from the runs at commit 62fb1ab that it names.
 
 ## Mirror bank
 
@@ -22,11 +22,11 @@ The mirror bench (benches/mirror) holds every output at the voltage of its net i
 | Corner | VBP | VBB | VBC | VB | LOCM | mirror_ratio (%) | on the schematic (%) |
 |---|---|---|---|---|---|---|---|
 | tt | -1.73 | -2.51 | -5.27 | -0.37 | -0.83 | 5.27 | 5.27 |
-| tt_cold | | | | | | 6.05 | 6.05 |
-| tt_hot | | | | | | 4.21 | 4.21 |
+| tt_cold | -2.60 | -3.42 | -6.05 | -0.47 | -0.91 | 6.05 | 6.05 |
+| tt_hot | -0.78 | -1.52 | -4.21 | -0.22 | -0.74 | 4.21 | 4.21 |
 | ss_cold | -2.81 | -3.72 | -7.27 | -0.52 | -1.11 | 7.27 | 8.07 |
-| ss_hot | | | | | | 5.46 | 6.04 |
-| ff_cold | | | | | | 5.21 | 4.35 |
+| ss_hot | -0.97 | -1.78 | -5.46 | -0.27 | -0.96 | 5.46 | 6.04 |
+| ff_cold | -2.39 | -3.14 | -5.21 | -0.42 | -0.74 | 5.21 | 4.35 |
 | ff_hot | -0.58 | -1.28 | -3.36 | -0.18 | -0.56 | 3.36 | 2.73 |
 
 The output errors in the table are in percent, after extraction, from `signoff run signoff/primitives.toml` at commit 62fb1ab, and the last column is `signoff sim signoff/primitives.toml mirror --schematic` at the same commit. At tt the two agree, and at the ss and ff corners they differ because the kit shifts the threshold by the width of a finger, which the schematic gives as the device's total width.
