@@ -3,18 +3,21 @@
 import argparse
 import math
 import os
-import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ..kit import KitError
+from ..measure import MeasureError, read_waveforms
 from ..netlist import Subcircuit
 from ..primitives import array
 from ..sizing import dac
 from ..sizing.mixer import SPICEINIT, SizingError, corners, header, ngspice
+from ..sizing.operating_point import OperatingPointError, read_values
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
@@ -104,47 +107,28 @@ def interpolate(xs, ys, target):
     raise StudyError(f"the sweep from {xs[0]:g} to {xs[-1]:g} V never carries {target:g} A")
 
 
+SWEPT = ("current", "main_vds", "main_vdsat", "main_gm", "main_id", "cascode_vds", "cascode_vdsat")
+
+
 def bias(sizes, folder):
     """The main gate's source-to-gate voltage that gives the DAC's unit current at tt, and the unit's margins."""
     folder = prepare(folder)
     (folder / "sweep.sp").write_text(deck(sizes, SWEEP[0], 1, sweep=True))
     ngspice(folder, "sweep.sp")
-    rows = []
-    for number, line in enumerate((folder / "sweep.txt").read_text().splitlines(), 1):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StudyError(f"{folder / 'sweep.txt'}:{number}: not all numbers") from None
-        if len(values) != 14:
-            raise StudyError(f"{folder / 'sweep.txt'}:{number}: {len(values)} columns, 14 expected")
-        rows.append(values[0::2][:1] + values[1::2])
-    vsg = interpolate([row[0] for row in rows], [row[1] for row in rows], dac.unit_current())
-
-    def at(column):
-        return interpolate_value([row[0] for row in rows], [row[column] for row in rows], vsg)
-
-    return Bias(vsg, abs(at(2)), abs(at(3)), abs(at(6)), abs(at(7)), abs(at(4) / at(5)))
-
-
-def interpolate_value(xs, ys, x):
-    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
-        if x0 <= x <= x1:
-            return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
-    raise StudyError(f"{x:g} V lies outside the sweep")
-
-
-CURRENT = re.compile(r"^current(\d+) = (\S+)$", re.M)
+    vsg_swept, found = read_waveforms(folder / "sweep.txt", SWEPT)
+    vsg = interpolate(list(vsg_swept), list(found["current"]), dac.unit_current())
+    at = {name: abs(float(np.interp(vsg, vsg_swept, values))) for name, values in found.items()}
+    return Bias(vsg, at["main_vds"], at["main_vdsat"], at["cascode_vds"], at["cascode_vdsat"],
+                at["main_gm"] / at["main_id"])
 
 
 def spread(sizes, vsg, folder, count=SAMPLES, seed=SEED):
     """Mean and sigma over mean of count units of one deck, each with its own mismatch draw."""
     folder = prepare(folder, seed)
     (folder / "spread.sp").write_text(deck(sizes, vsg, count))
-    found = {int(index): float(value) for index, value in CURRENT.findall(ngspice(folder, "spread.sp"))}
-    if sorted(found) != list(range(count)):
-        raise StudyError(f"{folder}: {len(found)} of {count} unit currents were printed")
-    currents = list(found.values())
+    names = [f"current{index}" for index in range(count)]
+    found = read_values(ngspice(folder, "spread.sp"), names)
+    currents = [found[name] for name in names]
     if not all(math.isfinite(value) and value > 0 for value in currents):
         raise StudyError(f"{folder}: a unit current is not a positive number")
     mean = statistics.fmean(currents)
@@ -237,7 +221,7 @@ def main(argv=None):
     try:
         with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as pool:
             results = list(pool.map(lambda area: run(area, folder), SIZES))
-    except (StudyError, SizingError, KitError, OSError) as error:
+    except (StudyError, SizingError, KitError, MeasureError, OperatingPointError, OSError) as error:
         print(f"unit array: {error}", file=sys.stderr)
         return 1
     print(table(results))
