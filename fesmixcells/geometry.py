@@ -32,16 +32,26 @@ LAYERS = {
     # magic draws via2 with its metal 2 enclosure included
     "via2": ("via2.1a", rule("via2.1a") + 2 * rule("via2.4")),
     "m3": ("m3.1", rule("m3.1")),
+    # magic draws via3 and via4 with their lower metal's enclosure included
+    "via3": ("via3.1", rule("via3.1") + 2 * rule("via3.4")),
+    "m4": ("m4.1", rule("m4.1")),
+    "via4": ("via4.1", rule("via4.1") + 2 * rule("via4.4")),
+    "m5": ("m5.1", rule("m5.1")),
 }
 
 # magic paints later types over earlier ones, so contacts follow their layers
 PAINT_ORDER = [
     "dnwell", "nwell", "ndiff", "pdiff", "ptap", "ntap", "poly", "li",
-    "ndc", "pdc", "psc", "nsc", "pc", "m1", "m2", "m3", "mcon", "via1", "via2",
+    "ndc", "pdc", "psc", "nsc", "pc", "m1", "m2", "m3", "m4", "m5", "mcon", "via1", "via2", "via3", "via4",
 ]
 
 # layers that may carry a port label
-METALS = ("li", "m1", "m2", "m3")
+METALS = ("li", "m1", "m2", "m3", "m4", "m5")
+
+# the kit's Magic device generators that a cell may call, by the device they draw
+GENERATORS = ("sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__cap_mim_m3_2")
+# orientations that Magic's getcell takes
+ORIENTATIONS = (0, 90, 180, 270)
 
 
 def snap(value):
@@ -96,11 +106,41 @@ class Label:
     y1: int
 
 
+@dataclass(frozen=True)
+class Generated:
+    """A device that the kit's Magic generator draws, as a subcell whose lower-left corner lies at x, y."""
+
+    generator: str
+    parameters: tuple
+    x: int
+    y: int
+    orientation: int = 0
+
+    def __post_init__(self):
+        if self.generator not in GENERATORS:
+            raise GeometryError(f"no kit generator {self.generator!r}; generators are {', '.join(GENERATORS)}")
+        for value in (self.x, self.y):
+            if not isinstance(value, int) or isinstance(value, bool) or value % GRID:
+                raise GeometryError(f"{self.generator} placed at {value!r}, not an integer in nm on the grid")
+        if self.orientation not in ORIENTATIONS:
+            raise GeometryError(f"orientation {self.orientation!r} is not one of {ORIENTATIONS}")
+        for key, value in self.parameters:
+            if not isinstance(key, str) or not isinstance(value, (int, float, str)) or isinstance(value, bool):
+                raise GeometryError(f"{self.generator} parameter {key!r} = {value!r} is not a name and a value")
+
+
 @dataclass
 class Layout:
     name: str
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    generated: list = field(default_factory=list)
+
+    def generate(self, generator, parameters, x, y, orientation=0):
+        """Place a kit generator's device; parameters are in the generator's own units (um)."""
+        device = Generated(generator, tuple(parameters.items()), x, y, orientation)
+        self.generated.append(device)
+        return device
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
@@ -110,6 +150,8 @@ class Layout:
     def extend(self, other, dx=0, dy=0):
         for r in other.rects:
             self.add(r.layer, r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy)
+        for g in other.generated:
+            self.generated.append(Generated(g.generator, g.parameters, g.x + dx, g.y + dy, g.orientation))
 
     def label(self, net, rect):
         if rect.layer not in METALS:

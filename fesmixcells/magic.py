@@ -27,6 +27,12 @@ def tcl(layout, build="build"):
         lines.append(box(*rect.box))
         lines.append(f"paint {rect.layer}")
 
+    # each generated device becomes a subcell placed with its lower-left corner at the box's
+    for device in layout.generated:
+        lines.append(box(device.x, device.y, device.x, device.y))
+        values = " ".join(f"{key} {value}" for key, value in device.parameters)
+        lines.append(f"magic::gencell_create {device.generator} sky130 {{{values}}} {device.orientation}")
+
     for index, label in enumerate(layout.labels, start=1):
         lines.append(box(label.x0, label.y0, label.x1, label.y1))
         lines.append(f"label {label.net} c {label.layer}")

@@ -68,3 +68,25 @@ def test_label_off_metal_is_refused():
 def test_wrong_kit_name_is_refused():
     with pytest.raises(KitError, match="nokit"):
         kit_root("nokit")
+
+
+def test_generated_device_is_written_as_a_placed_subcell():
+    from fesmixcells import magic
+    layout = Layout("probe")
+    layout.generate("sky130_fd_pr__res_high_po_1p41", {"w": 1.41, "l": 1.225}, 1000, 2000, 90)
+    script = magic.tcl(layout)
+    assert "box 1.000um 2.000um 1.000um 2.000um" in script
+    assert "magic::gencell_create sky130_fd_pr__res_high_po_1p41 sky130 {w 1.41 l 1.225} 90" in script
+
+
+@pytest.mark.parametrize("generator, x, orientation", [
+    ("nokit_res", 0, 0), ("sky130_fd_pr__cap_mim_m3_2", 3, 0), ("sky130_fd_pr__cap_mim_m3_2", 0, 45),
+    ("sky130_fd_pr__cap_mim_m3_2", 1.5, 0)])
+def test_unknown_generator_or_placement_is_refused(generator, x, orientation):
+    with pytest.raises(GeometryError):
+        Layout("probe").generate(generator, {"w": 2}, x, 0, orientation)
+
+
+def test_garbled_generator_parameter_is_refused():
+    with pytest.raises(GeometryError):
+        Layout("probe").generate("sky130_fd_pr__cap_mim_m3_2", {"w": None}, 0, 0)
