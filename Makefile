@@ -34,10 +34,10 @@ signoff: $(VENV)/installed layout
 	  wait $$run || status=1; \
 	done; \
 	checks=""; \
-	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --net VSS || checks="$$checks ring_ptap"; \
-	for cell in pair quad mirror_nfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --net VSS --devices || checks="$$checks $$cell"; done; \
-	for cell in bleed mirror_pfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --net VDD --devices || checks="$$checks $$cell"; done; \
-	$(PY) -m fesmixcells.geometry_check build/gds/unit_array.gds --net VDD --devices --dummy-ring || checks="$$checks unit_array"; \
+	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --cell ring_ptap --net VSS || checks="$$checks ring_ptap"; \
+	for cell in pair quad mirror_nfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VSS --devices || checks="$$checks $$cell"; done; \
+	for cell in bleed mirror_pfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VDD --devices || checks="$$checks $$cell"; done; \
+	$(PY) -m fesmixcells.geometry_check build/gds/unit_array.gds --cell unit_array --net VDD --devices --dummy-ring || checks="$$checks unit_array"; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	echo; echo "verdicts:"; \
 	if [ -n "$$checks" ]; then echo "geometry check FAIL:$$checks"; status=1; else echo "geometry check PASS: ring_ptap pair quad mirror_nfet bleed mirror_pfet unit_array"; fi; \

@@ -160,6 +160,10 @@ def ring_report(path, cell=None, net=None):
     """Problems of the guard ring in a ring-only cell; an empty list is a closed, contacted ring."""
     layout, top = load(path, cell)
     problems = []
+    # the ring check stands in for the ring cell's lvs, which sees no device, so a device must not hide here
+    gates = (region(layout, top, "diff") & region(layout, top, "poly")).merged()
+    if not gates.is_empty():
+        problems.append(f"{top.name} holds {gates.count()} transistor gate(s), so it is not a ring-only cell")
     tap = loops(layout, top, "tap")
     if len(tap) != 1:
         problems.append(f"tap diffusion is {len(tap)} pieces, not one loop")
@@ -338,7 +342,8 @@ def net_name(text):
 def main(argv=None):
     parser = Parser(prog="python -m fesmixcells.geometry_check")
     parser.add_argument("gds")
-    parser.add_argument("--cell", help="the cell to check, needed when the GDS has more than one top cell")
+    parser.add_argument("--cell", required=True,
+                        help="the cell to check; a GDS that does not hold it fails, whatever else it holds")
     parser.add_argument("--net", required=True, type=net_name,
                         help="the net whose label must sit on the metal 1 over the tap")
     parser.add_argument("--devices", action="store_true",

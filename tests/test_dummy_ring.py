@@ -68,7 +68,7 @@ def write(layout, folder):
 
 
 def check(gds, *extra):
-    return subprocess.run([sys.executable, "-m", "fesmixcells.geometry_check", str(gds), *extra],
+    return subprocess.run([sys.executable, "-m", "fesmixcells.geometry_check", str(gds), "--cell", gds.stem, *extra],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -82,7 +82,7 @@ def outer(row, column, rows, columns, active):
 
 def test_array_as_built_passes_the_dummy_ring(tmp_path, capsys):
     gds = write(array.layout(), tmp_path)
-    assert main([str(gds), "--net", "VDD", "--devices", "--dummy-ring"]) == 0
+    assert main([str(gds), "--cell", gds.stem, "--net", "VDD", "--devices", "--dummy-ring"]) == 0
     assert capsys.readouterr() == (f"device check PASS: {gds}\n", "")
 
 
@@ -108,8 +108,8 @@ def test_active_dummy_unit_fault_is_caught(tmp_path):
 
 def test_grid_of_two_by_two_islands_is_refused(tmp_path, capsys):
     gds = write(grid(2, 2), tmp_path)
-    assert main([str(gds), "--net", "VSS", "--devices"]) == 0
-    assert main([str(gds), "--net", "VSS", "--devices", "--dummy-ring"]) == 1
+    assert main([str(gds), "--cell", gds.stem, "--net", "VSS", "--devices"]) == 0
+    assert main([str(gds), "--cell", gds.stem, "--net", "VSS", "--devices", "--dummy-ring"]) == 1
     out, err = capsys.readouterr()
     assert out == f"device check PASS: {gds}\n"
     assert err.splitlines() == [f"device check FAIL: {gds}: the island grid is 2 by 2 (rows by columns), under 3 by "
@@ -119,7 +119,7 @@ def test_grid_of_two_by_two_islands_is_refused(tmp_path, capsys):
 @pytest.mark.parametrize("row, column", [(0, 0), (1, 2), (2, 1)])
 def test_grid_with_an_active_outer_island_fails(tmp_path, capsys, row, column):
     gds = write(grid(3, 3, active=[(row, column)]), tmp_path)
-    assert main([str(gds), "--net", "VSS", "--devices", "--dummy-ring"]) == 1
+    assert main([str(gds), "--cell", gds.stem, "--net", "VSS", "--devices", "--dummy-ring"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.splitlines() == [f"device check FAIL: {gds}: {outer(row, column, 3, 3, 1)}"]
@@ -127,7 +127,7 @@ def test_grid_with_an_active_outer_island_fails(tmp_path, capsys, row, column):
 
 def test_grid_with_only_its_centre_active_passes(tmp_path, capsys):
     gds = write(grid(3, 3, active=[(1, 1)]), tmp_path)
-    assert main([str(gds), "--net", "VSS", "--devices", "--dummy-ring"]) == 0
+    assert main([str(gds), "--cell", gds.stem, "--net", "VSS", "--devices", "--dummy-ring"]) == 0
     assert capsys.readouterr() == (f"device check PASS: {gds}\n", "")
 
 
@@ -144,7 +144,7 @@ def test_missing_or_garbled_gds_fails_with_the_dummy_ring(tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")
     for gds in (absent, garbled):
-        assert main([str(gds), "--net", "VDD", "--devices", "--dummy-ring"]) == 1
+        assert main([str(gds), "--cell", gds.stem, "--net", "VDD", "--devices", "--dummy-ring"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.splitlines() == [

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -182,13 +183,13 @@ def test_missing_or_garbled_gds_fails(tmp_path, report):
 
 
 def test_command_passes_the_clean_pair(clean, capsys):
-    assert main([str(clean), "--net", "VSS", "--devices"]) == 0
+    assert main([str(clean), "--cell", "pair", "--net", "VSS", "--devices"]) == 0
     assert capsys.readouterr().out == f"device check PASS: {clean}\n"
 
 
 def test_command_fails_a_pair_without_a_dummy(tmp_path, capsys):
     gds = write(without_dummies(drawn(), [(0, "left")]), tmp_path)
-    assert main([str(gds), "--net", "VSS", "--devices"]) == 1
+    assert main([str(gds), "--cell", "pair", "--net", "VSS", "--devices"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.splitlines() == [f"device check FAIL: {gds}: {place(drawn(), 0, 'left')} "
@@ -197,7 +198,7 @@ def test_command_fails_a_pair_without_a_dummy(tmp_path, capsys):
 
 def test_command_fails_an_absent_cell_and_a_missing_file(clean, tmp_path, capsys):
     assert main([str(clean), "--net", "VSS", "--devices", "--cell", "absent"]) == 1
-    assert main([str(tmp_path / "absent.gds"), "--net", "VSS", "--devices"]) == 1
+    assert main([str(tmp_path / "absent.gds"), "--cell", "pair", "--net", "VSS", "--devices"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.splitlines() == [f"device check FAIL: {clean}: {clean} has no cell absent",
@@ -209,7 +210,7 @@ def test_command_never_passes_a_crash(clean, monkeypatch, capsys):
         raise ValueError("planted\ncrash")
 
     monkeypatch.setattr("fesmixcells.geometry_check.device_report", crash)
-    assert main([str(clean), "--net", "VSS", "--devices"]) == 1
+    assert main([str(clean), "--cell", "pair", "--net", "VSS", "--devices"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.splitlines() == [f"device check FAIL: {clean}: the check crashed: ValueError: planted crash"]
@@ -219,7 +220,7 @@ def test_check_without_klayout_fails(clean, monkeypatch, capsys):
     monkeypatch.setitem(sys.modules, "klayout.db", None)
     with pytest.raises(CheckError, match="the klayout module is missing"):
         device_report(clean, net="VSS")
-    assert main([str(clean), "--net", "VSS", "--devices"]) == 1
+    assert main([str(clean), "--cell", "pair", "--net", "VSS", "--devices"]) == 1
     assert len(capsys.readouterr().err.splitlines()) == 1
 
 
@@ -231,7 +232,7 @@ def test_pair_ring_fault_is_caught_on_the_command_line(tmp_path):
     subprocess.run([sys.executable, "-c", code], cwd=copy, check=True, capture_output=True)
 
     # signoff reads both streams of the fault's command as one
-    done = command(["build/gds/pair.gds", "--net", "VSS", "--devices"], cwd=copy)
+    done = command(["build/gds/pair.gds", "--cell", "pair", "--net", "VSS", "--devices"], cwd=copy)
     assert done.returncode == 1
     assert "no closed tap ring around the devices" in done.stdout + done.stderr
     assert "Traceback" not in done.stderr
@@ -291,7 +292,7 @@ def ring(tmp_path_factory):
 
 def test_ring_as_drawn_passes(ring, capsys):
     assert ring_report(ring, net="VSS") == []
-    assert main([str(ring), "--net", "VSS"]) == 0
+    assert main([str(ring), "--cell", "ring_ptap", "--net", "VSS"]) == 0
     assert capsys.readouterr() == (f"ring check PASS: {ring}\n", "")
 
 
@@ -477,7 +478,7 @@ def test_ring_label_must_sit_on_the_ring_metal(ring, tmp_path, y, found):
 
 
 def test_command_without_net_fails(ring):
-    for args in ([str(ring)], [str(ring), "--devices"]):
+    for args in ([str(ring), "--cell", "ring_ptap"], [str(ring), "--cell", "ring_ptap", "--devices"]):
         done = command(args)
         assert done.returncode != 0
         assert done.stdout == ""
@@ -487,7 +488,7 @@ def test_command_without_net_fails(ring):
 
 @pytest.mark.parametrize("net", ["", "V SS"])
 def test_command_with_a_garbled_net_fails(ring, net):
-    done = command([str(ring), "--net", net])
+    done = command([str(ring), "--cell", "ring_ptap", "--net", net])
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.splitlines() == [
@@ -522,7 +523,7 @@ def refusal(case, cell, folder):
     raise ValueError(case)
 
 
-CASES = ["missing file", "not gds", "truncated gds", "two top cells", "absent cell", "missing label"]
+CASES = ["missing file", "not gds", "truncated gds", "absent cell", "missing label"]
 
 
 @pytest.mark.parametrize("devices", [False, True])
@@ -530,8 +531,35 @@ CASES = ["missing file", "not gds", "truncated gds", "two top cells", "absent ce
 def test_command_refusal_is_one_line(ring, clean, tmp_path, case, devices):
     gds, extra, message = refusal(case, clean if devices else ring, tmp_path)
     net = [] if "--net" in extra else ["--net", "VSS"]
-    done = command([str(gds), *net, *extra] + (["--devices"] if devices else []))
+    named = [] if "--cell" in extra else ["--cell", "pair" if devices else "ring_ptap"]
+    done = command([str(gds), *named, *net, *extra] + (["--devices"] if devices else []))
     kind = "device check" if devices else "ring check"
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.splitlines() == [f"{kind} FAIL: {gds}: {message}"]
+
+
+def test_command_without_a_cell_fails(ring):
+    done = command([str(ring), "--net", "VSS"])
+    assert done.returncode != 0
+    assert done.stderr.splitlines() == [
+        "python -m fesmixcells.geometry_check: error: the following arguments are required: --cell"]
+
+
+def test_file_of_another_cell_fails(clean, capsys):
+    assert main([str(clean), "--cell", "quad", "--net", "VSS", "--devices"]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"device check FAIL: {clean}: {clean} has no cell quad"]
+
+
+def test_ring_check_refuses_a_cell_with_a_gate(clean, ring):
+    assert ring_report(ring, net="VSS") == []
+    problems = ring_report(clean, net="VSS")
+    assert re.fullmatch(r"pair holds \d+ transistor gate\(s\), so it is not a ring-only cell", problems[0])
+
+
+@pytest.mark.parametrize("report", [ring_report, device_report])
+def test_two_top_cells_without_a_named_cell_are_refused(ring, tmp_path, report):
+    gds, _, message = refusal("two top cells", ring, tmp_path)
+    with pytest.raises(CheckError) as error:
+        report(gds, net="VSS")
+    assert str(error.value) == message
