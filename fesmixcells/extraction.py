@@ -6,10 +6,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import magic
+from .netlist import CAPACITOR, MODELS, RESISTOR
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 # Magic's name for a substrate that no port ties
 SUBSTRATE = "VSUBS"
+# terminals and required parameters of each kit device that a cell may hold
+KINDS = {model: (4, ("w", "l")) for model in MODELS.values()}
+KINDS[RESISTOR] = (3, ("l",))
+KINDS[CAPACITOR] = (2, ("w", "l"))
 
 
 class ExtractionError(ValueError):
@@ -43,10 +48,13 @@ class Netlist:
     devices: list
     capacitors: list
     resistors: list = field(default_factory=list)
+    # the kit's resistors and MIM capacitors, never merged
+    passives: list = field(default_factory=list)
 
     def spice(self, name=None):
         lines = [f".subckt {name or self.name} {' '.join(self.ports)}"]
         lines += [device.line() for device in self.devices]
+        lines += [device.line() for device in self.passives]
         lines += [f"{cap} {a} {b} {value}" for cap, a, b, value in self.capacitors]
         lines += [f"{res} {a} {b} {value}" for res, a, b, value in self.resistors]
         lines.append(f".ends {name or self.name}")
@@ -54,7 +62,7 @@ class Netlist:
 
 
 def parse(text):
-    """One flat subcircuit of transistors and capacitors, as Magic or signoff writes it."""
+    """One flat subcircuit of the kit's devices and capacitors, as Magic or signoff writes it."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -64,7 +72,7 @@ def parse(text):
         else:
             lines.append(raw)
     name = ports = None
-    devices, capacitors, resistors = [], [], []
+    devices, capacitors, resistors, passives = [], [], [], []
     ended = False
     for line in lines:
         # Magic marks a net of device terminals and capacitors alone with "$ **FLOATING"
@@ -80,17 +88,9 @@ def parse(text):
             ended = True
         elif name is None or ended:
             raise ExtractionError(f"a line outside the subcircuit: {line!r}")
-        elif head.startswith("x") and len(words) >= 6:
-            params = {}
-            for word in words[6:]:
-                key, sep, value = word.partition("=")
-                if not sep or not value:
-                    raise ExtractionError(f"unreadable parameter {word!r} in {line!r}")
-                params[key] = value
-            for key in ("w", "l"):
-                if key not in params:
-                    raise ExtractionError(f"device without {key}: {line!r}")
-            devices.append(Device(words[0], words[1:5], words[5], params))
+        elif head.startswith("x"):
+            device = kit_device(words, line)
+            (devices if len(device.nodes) == 4 else passives).append(device)
         elif head.startswith("c") and len(words) == 4:
             farads(words[3])
             capacitors.append((words[0], words[1], words[2], words[3]))
@@ -100,7 +100,32 @@ def parse(text):
             raise ExtractionError(f"unread line {line!r}")
     if name is None or not ended:
         raise ExtractionError("no whole subcircuit in the netlist")
-    return Netlist(name, ports, devices, capacitors, resistors)
+    return Netlist(name, ports, devices, capacitors, resistors, passives)
+
+
+def kit_device(words, line):
+    """One instance of a kit device: its terminals, its model (the last word without '=') and its parameters."""
+    named = [index for index, word in enumerate(words) if index and "=" not in word]
+    if not named:
+        raise ExtractionError(f"no model in {line!r}")
+    at = named[-1]
+    model = words[at]
+    if model not in KINDS:
+        raise ExtractionError(f"unknown device model {model!r} in {line!r}")
+    terminals, required = KINDS[model]
+    if at - 1 != terminals:
+        raise ExtractionError(f"{model} has {terminals} terminals, and {line!r} gives {at - 1}")
+    params = {}
+    for word in words[at + 1:]:
+        key, sep, value = word.partition("=")
+        if not sep or not value or not key:
+            raise ExtractionError(f"unreadable parameter {word!r} in {line!r}")
+        params[key] = value
+    for key in required:
+        if key not in params:
+            raise ExtractionError(f"device without {key}: {line!r}")
+        number(params[key], key)
+    return Device(words[0], words[1:at], model, params)
 
 
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -183,7 +208,27 @@ def combine(merged, fingers):
     # the substrate of a cell without a VSS port, such as the bleed's, is the benches' ground
     capacitors = [(cap, *("0" if net == SUBSTRATE else net for net in (a, b)), value)
                   for cap, a, b, value in merged.capacitors]
-    return Netlist(merged.name, merged.ports, devices, capacitors, merged.resistors)
+    return Netlist(merged.name, merged.ports, devices, capacitors, merged.resistors, unmerged(merged, fingers))
+
+
+def unmerged(merged, fingers):
+    """The kit's resistors and MIM capacitors one instance a unit, from the unmerged netlist, since the kit's mult
+    does not put them in parallel; the merged netlist must hold as many units of each model."""
+    counts = defaultdict(int)
+    for device in merged.passives:
+        counts[device.model] += device.count
+    for device in fingers.passives:
+        if device.count != 1:
+            raise ExtractionError(f"{device.name} of the unmerged netlist is already merged")
+        counts[device.model] -= 1
+    differ = sorted(model for model, count in counts.items() if count)
+    if differ:
+        raise ExtractionError(f"the merged and unmerged netlists hold different numbers of {', '.join(differ)}")
+    passives = []
+    for device in fingers.passives:
+        nodes = ["0" if net == SUBSTRATE else net for net in device.nodes]
+        passives.append(Device(device.name, nodes, device.model, dict(device.params)))
+    return passives
 
 
 def check(netlist):

@@ -309,3 +309,38 @@ def test_junction_perimeter_in_kilo_is_summed():
     netlist = extraction.parse(".subckt c A B\nX0 A G B B sky130_fd_pr__pfet_01v8 ad=0.21 pd=1.78 as=213.2 "
                                "ps=1.79622k w=1.5 l=0.5\n.ends c\n")
     assert extraction.junction_totals(netlist)["B"] == pytest.approx((213.2, 1796.22))
+
+
+def test_parse_reads_a_resistor_a_capacitor_and_a_transistor():
+    netlist = extraction.parse((Path(__file__).parent / "cases" / "kit_devices.spice").read_text())
+    assert [(d.name, d.nodes, d.model) for d in netlist.devices] == [
+        ("X0", ["SP", "GP", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8")]
+    assert [(d.name, d.nodes, d.params) for d in netlist.passives] == [
+        ("X1", ["SP", "VSS", "VSS"], {"l": "1.23"}), ("X2", ["GP", "RFP"], {"l": "15.67", "w": "15.67"})]
+    assert netlist.capacitors == [("C0", "GP", "SP", "1.2f")]
+    assert "X1 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23" in netlist.spice()
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 SP VSS sky130_fd_pr__res_high_po_1p41 l=1.23", "has 3 terminals"),
+    ("X1 SP VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41", "without l"),
+    ("X1 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=abc", "unreadable l"),
+    ("X2 GP RFP VSS sky130_fd_pr__cap_mim_m3_2 l=2 w=2", "has 2 terminals"),
+    ("X3 GP RFP nokit_cap l=2 w=2", "unknown device model"),
+    ("X4 l=2 w=2", "no model")])
+def test_parse_refuses_a_garbled_kit_device(line, message):
+    with pytest.raises(ExtractionError, match=message):
+        extraction.parse(f".subckt probe SP GP RFP VSS\n{line}\n.ends\n")
+
+
+def test_combine_keeps_every_resistor_unit_and_refuses_a_lost_one():
+    head = ".subckt probe SP VSS\n"
+    fingers = extraction.parse(head + "X0 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23\n"
+                               "X1 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23\n.ends\n")
+    merged = extraction.parse(head + "X0 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23 M=2\n.ends\n")
+    combined = extraction.combine(merged, fingers)
+    assert [d.name for d in combined.passives] == ["X0", "X1"]
+    assert "M=" not in combined.spice()
+    short = extraction.parse(head + "X0 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23\n.ends\n")
+    with pytest.raises(ExtractionError, match="different numbers of sky130_fd_pr__res_high_po_1p41"):
+        extraction.combine(merged, short)
