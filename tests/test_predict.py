@@ -101,7 +101,7 @@ def fake_runs(monkeypatch, failing=None):
         return {"conv": {"gain_db": 6.0}, "noise": {"static_gain_db": 11.0}, "twotone": {"iip3_dbm": 2.0}}[name]
 
     monkeypatch.setattr(sizing, "bench", bench)
-    monkeypatch.setattr(sizing, "simulate", lambda corner, folder, table, design: {})
+    monkeypatch.setattr(sizing, "simulate", lambda corner, folder, table, design, cells: {})
     monkeypatch.setattr(sizing, "figures", lambda corner, values, design, wiring: {"gain_db": 6.5})
 
 
@@ -160,3 +160,48 @@ def test_help_lists_every_name_that_set_takes(capsys):
     text = " ".join(capsys.readouterr().out.split())
     listed = text.split("--set takes these names: ")[1]
     assert [name.strip() for name in listed.split(",")] == list(sizing.Design.__dataclass_fields__)
+
+
+HEADROOM = {"pair_vds_v": 0.25, "quad_vds_v": 0.30, "pair_headroom_v": 0.12, "quad_headroom_v": 0.18}
+
+
+@pytest.mark.parametrize("key, value, part, floor", [
+    ("pair_vds_v", 0.199, "pair VDS", 0.20), ("quad_vds_v", 0.149, "quad VDS", 0.15),
+    ("pair_headroom_v", -0.001, "pair VDS less Vdsat", 0.0), ("quad_headroom_v", -0.001, "quad VDS less Vdsat", 0.0)])
+def test_headroom_just_under_its_floor_is_refused(key, value, part, floor):
+    assert sizing.refusals({"tt": {**row(), **HEADROOM, key: value + 0.002}}) == []
+    assert sizing.refusals({"ss_cold": {**row(), **HEADROOM, key: value}}) == [
+        f"ss_cold: {part} {value:.3f} V under its {floor:.2f} V floor"]
+
+
+def test_garbled_headroom_is_refused():
+    assert sizing.refusals({"tt": {**row(), **HEADROOM, "quad_vds_v": "0.3"}}) == [
+        "tt: quad VDS '0.3' is not a number"]
+
+
+@pytest.mark.parametrize("xp, xn", [(30e-15, 20e-15), (20e-15, 30e-15)])
+def test_rows_take_the_larger_x_node_and_the_route(xp, xn):
+    assert sizing.wiring_at_x({"XP": xp, "XN": xn, "IFP": 1e-12}, 8e-15) == pytest.approx(38e-15)
+
+
+@pytest.mark.parametrize("inside", [{"XP": 30e-15}, {"XP": 30e-15, "XN": "20f"}, {}])
+def test_rows_without_both_x_nodes_are_refused(inside):
+    with pytest.raises(sizing.SizingError, match="no capacitance inside the drawn cells"):
+        sizing.wiring_at_x(inside, 8e-15)
+
+
+def test_merged_devices_take_the_names_of_their_schematic_devices():
+    from fesmixcells import extraction
+    from fesmixcells.netlist import Subcircuit, mosfet
+    schematic = Subcircuit("cell", ("XP", "XN", "VBB", "VBC", "VDD"))
+    for name, drain, gate, source in (("MP", "CP", "VBB", "VDD"), ("MPC", "XP", "VBC", "CP"),
+                                      ("MN", "CN", "VBB", "VDD"), ("MNC", "XN", "VBC", "CN")):
+        schematic.devices.append(mosfet(name, "pfet", drain, gate, source, "VDD", 1000, 150, 1))
+    merged = extraction.parse(".subckt cell XP XN VBB VBC VDD\n"
+                              "X0 a_1# VBB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                              "X1 XP VBC a_1# VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                              "X2 VDD VBB a_2# VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                              "X3 a_2# VBC XN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    names = [device.name for device in sizing.named(merged, schematic).devices]
+    # the two main devices match each other's key, so neither is renamed
+    assert names == ["X0", "XMPC", "X2", "XMNC"]

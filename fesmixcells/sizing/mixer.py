@@ -14,7 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import extraction, magic, measure, mixer, sizes
-from ..kit import kit_root
+from ..geometry import GeometryError
+from ..kit import KitError, kit_root
 from . import operating_point, ulpd
 
 BOLTZMANN = 1.380649e-23
@@ -335,13 +336,14 @@ def ngspice(folder, deck_name, timeout=600):
     return result.stdout
 
 
-def simulate(corner, folder, table, design=DESIGN):
-    """Every ngspice figure of one corner: the operating points and the ULPD's resistance."""
+def simulate(corner, folder, table, design=DESIGN, cells=None):
+    """Every ngspice figure of one corner: the operating points and the ULPD's resistance, on the schematic or on
+    the cells given."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner))
-    (folder / "cells.spice").write_text(mixer.netlist(table))
+    (folder / "cells.spice").write_text(mixer.netlist(table) if cells is None else cells)
     currents = planned(table, design)
     (folder / "sizing.sp").write_text(deck(currents, design))
     try:
@@ -517,6 +519,8 @@ def figures(corner, values, design=DESIGN, wiring=None):
         "degeneration_v": values["v_sp"],
         "pair_vdsat_v": get("balanced_pair", "vdsat"),
         "quad_vdsat_v": get("balanced_quad1", "vdsat"),
+        "pair_headroom_v": values["v_xp"] - values["v_sp"] - get("balanced_pair", "vdsat"),
+        "quad_headroom_v": values["v_ifp"] - values["v_xp"] - get("balanced_quad1", "vdsat"),
         "locm_v": values["v_locm"],
     }
 
@@ -528,24 +532,58 @@ def allowances(design=DESIGN):
             "GP": design.route_gate, "GN": design.route_gate}
 
 
+def named(netlist, schematic):
+    """The merged extraction with each transistor that matches one schematic device by model, gate and
+    channel nets named as that device, so that the sizing deck's probes find it; an internal net matches any."""
+    ports = set(schematic.ports)
+    keyed = lambda model, gate, ends: (model, gate if gate in ports else "*",
+                                       frozenset(net if net in ports else "*" for net in ends))
+    found = {}
+    for device in schematic.devices:
+        if len(device.nodes) == 4:
+            drain, gate, source, _ = device.nodes
+            found.setdefault(keyed(device.model, gate, (drain, source)), []).append(device.name)
+    matched = {}
+    for device in netlist.devices:
+        drain, gate, source, _ = device.nodes
+        names = found.get(keyed(device.model, gate, (drain, source)), [])
+        matched.setdefault(names[0] if len(names) == 1 else None, []).append(device)
+    for name, devices in matched.items():
+        if name is not None and len(devices) == 1:
+            devices[0].name = f"X{name}"
+    return netlist
+
+
 def drawn(folder, table):
-    """The drawn rows at the table's sizes, each merged extraction renamed to its mixer cell, and the
-    wiring capacitance that the rows put on XP and on XN in F."""
+    """Every drawn cell at the table's sizes, each merged extraction renamed to its mixer cell, and the
+    capacitance in F that the cells put on each net of the floorplan's routes."""
     folder = Path(folder).resolve()
-    replaced, wiring = {}, {"XP": 0.0, "XN": 0.0}
+    schematic = mixer.cells(table)
+    replaced, inside = {}, {net: 0.0 for net in mixer.ROUTES}
     for name, (cell, drawer, sized) in mixer.DRAWN.items():
         try:
             magic.write(drawer.layout(sized(table), name=cell), folder)
-            path = extraction.extract(folder / "gds" / f"{cell}.gds", cell, folder / "extract", drawer.PORTS)
-        except (magic.MagicError, extraction.ExtractionError) as error:
-            raise SizingError(f"the drawn {cell} row: {error}") from None
-        netlist = extraction.parse(path.read_text())
+            path = extraction.extract(folder / "gds" / f"{cell}.gds", cell, folder / "extract",
+                                      schematic[name].ports)
+            netlist = named(extraction.parse(path.read_text()), schematic[name])
+        except (magic.MagicError, extraction.ExtractionError, KitError, GeometryError) as error:
+            raise SizingError(f"the drawn {cell}: {error}") from None
         replaced[name] = netlist.spice(name=name)
-        if cell != "ulpd":
-            capacitance = extraction.net_capacitance(netlist)
-            for net in wiring:
-                wiring[net] += capacitance.get(net, 0.0)
-    return replaced, wiring
+        capacitance = extraction.net_capacitance(netlist)
+        for _, used, nets in mixer.INSTANCES:
+            if used == name:
+                for port, net in zip(schematic[name].ports, nets):
+                    if net in inside:
+                        inside[net] += capacitance.get(port, 0.0)
+    return replaced, inside
+
+
+def wiring_at_x(inside, route):
+    """C_X's wiring on the drawn cells: the larger X node's capacitance inside the cells and the X route."""
+    missing = [net for net in ("XP", "XN") if not isinstance(inside.get(net), float)]
+    if missing:
+        raise SizingError(f"no capacitance inside the drawn cells on {' '.join(missing)}")
+    return max(inside["XP"], inside["XN"]) + route
 
 
 def workers(jobs=None):
@@ -570,25 +608,28 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
             rows=False):
     """Figures at every locked corner (or those found), one ngspice run of one thread per corner and bench at a time.
 
-    With rows, the benches run on the merged extractions of the drawn rows with the route allowances, and the
-    C_X of the quad's floor takes the rows' wiring and the X route in place of the design's wiring allowance.
+    With rows, the benches and the sizing deck run on the merged extractions of every drawn cell with the route
+    allowances, and C_X takes the cells' capacitance on X and the X route in place of the design's wiring allowance.
     """
     table = sizes.read() if table is None else table
     found = corners() if found is None else found
     folder = Path(folder)
     cells, wiring = None, None
     if rows:
-        replaced, on_x = drawn(folder / "rows", table)
+        replaced, inside = drawn(folder / "rows", table)
         cells = mixer.netlist(table, replaced, allowances(design))
         (folder / "rows" / "cells.spice").write_text(cells)
-        wiring = max(on_x.values()) + design.route_x
+        (folder / "rows" / "inside.txt").write_text(
+            "".join(f"{net} = {value * 1e15:.2f} fF\n" for net, value in inside.items()))
+        wiring = wiring_at_x(inside, design.route_x)
     ended = progress(len(found) * (len(benches) + 1))
     with ThreadPoolExecutor(max_workers=workers(jobs)) as pool:
         # longest runs first
         runs = {(corner["name"], name): pool.submit(bench, name, corner, folder / corner["name"] / name, table,
                                                     cells=cells)
                 for name in sorted(benches, key=lambda name: name != "twotone") for corner in found}
-        sizing_runs = {corner["name"]: pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design)
+        sizing_runs = {corner["name"]: pool.submit(simulate, corner, folder / corner["name"] / "sizing", table, design,
+                                                   cells)
                        for corner in found}
         for (corner, name), future in runs.items():
             future.add_done_callback(ended(corner, name))
@@ -631,8 +672,14 @@ COLUMNS = {
               ("twotone_im3_slope", "IM3 slope", 2), ("twotone_floor_margin_db", "IM3 over floor (dB)", 1)),
     "headroom": (("drop_v", "ULPD drop (V)", 3), ("quad_vds_v", "quad VDS (V)", 3), ("quad_vdsat_v", "quad Vdsat (V)", 3),
                  ("pair_vds_v", "pair VDS (V)", 3), ("pair_vdsat_v", "pair Vdsat (V)", 3),
-                 ("degeneration_v", "degeneration (V)", 3), ("locm_v", "LOCM (V)", 3)),
+                 ("degeneration_v", "degeneration (V)", 3), ("locm_v", "LOCM (V)", 3),
+                 ("pair_headroom_v", "pair VDS less Vdsat (V)", 3), ("quad_headroom_v", "quad VDS less Vdsat (V)", 3)),
 }
+
+# the Budgets' least drain-to-source voltage of the pair and of the quad's on device, and the least margin of
+# each over its saturation voltage
+HEADROOM_FLOORS = {"pair_vds_v": ("pair VDS", 0.20), "quad_vds_v": ("quad VDS", 0.15),
+                   "pair_headroom_v": ("pair VDS less Vdsat", 0.0), "quad_headroom_v": ("quad VDS less Vdsat", 0.0)}
 
 
 # worst corner of each trade figure, and whether the least or the greatest value is the worse
@@ -662,6 +709,14 @@ def refusals(results):
         difference = row["gain_db"] - row["conv_gain_db"]
         if not abs(difference) <= PREDICTION_TOLERANCE_DB:
             reasons.append(f"prediction {difference:+.2f} dB off conv (bound {PREDICTION_TOLERANCE_DB:g} dB)")
+        for key, (part, least) in HEADROOM_FLOORS.items():
+            value = row.get(key)
+            if value is None:
+                continue
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                reasons.append(f"{part} {value!r} is not a number")
+            elif not value >= least:
+                reasons.append(f"{part} {value:.3f} V under its {least:.2f} V floor")
         if reasons:
             lines.append(f"{corner}: " + ", ".join(reasons))
     return lines
@@ -762,6 +817,9 @@ def main(argv=None):
             if budgets:
                 print(f"\nnoise budget, share of the output noise power (%)\n{budget_table(budgets)}")
             print(f"\ntrade\n{trade_line(Path(args.predict).name, worst(results))}", flush=True)
+            if args.rows:
+                inside = (Path(args.predict) / "rows" / "inside.txt").read_text()
+                print(f"\ncapacitance inside the drawn cells\n{inside}", end="", flush=True)
             refused = refusals(results)
             for line in refused:
                 print(f"sizing: {line}", file=sys.stderr)
