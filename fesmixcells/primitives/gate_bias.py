@@ -1,0 +1,109 @@
+"""The gate bias: a string of resistor segments from VB to each gate, in one array of the kit's generator."""
+
+import math
+from dataclasses import dataclass
+
+from ..geometry import GeometryError, Layout, positive
+from ..netlist import Subcircuit, resistor
+from ..rules import GRID
+from . import guard_ring
+from .passives import check_kit
+
+RESISTOR = "sky130_fd_pr__res_high_po_1p41"
+WIDTH = 1410
+LEAST_LENGTH = 500
+# the generator centres each body on its origin, so a length of an odd number of grid steps grows by one step
+LENGTH_GRID = 2 * GRID
+
+# the kit's model at tt: a unit's two heads and its body per um, as the mixer's sizing fits them
+HEAD_OHM = 278.0
+BODY_OHM_PER_UM = 230.0
+
+# the generator's array, in nm: segment pitch, poly beyond the body at each end, and the metal 1 pad on
+# each head as (x0, y0, x1, y1) from the lower-left corner of a segment's poly
+PITCH = 1890
+END = 2080
+PAD = (50, 30, 1360, 2135)
+# resistor poly to the ring's inner edge
+CLEARANCE = 1000
+
+PORTS = ("VB", "GP", "GN", "VSS")
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """length is the body of the single unit that gives the string's resistance, as the table gives it.
+
+    Each string is drawn as `segments` equal segments in series. Every segment past the first brings two more
+    heads, so their resistance is taken off the body and the segment is rounded up to the generator's grid.
+    """
+
+    length: int = 346620
+    segments: int = 8
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        positive("length", self.length)
+        positive("segments", self.segments)
+        if self.segment_length < LEAST_LENGTH:
+            raise GeometryError(f"{self.segments} segments of {self.length} nm are {self.segment_length} nm each, "
+                                f"under the generator's {LEAST_LENGTH} nm")
+
+    @property
+    def segment_length(self):
+        heads = (self.segments - 1) * HEAD_OHM / BODY_OHM_PER_UM * 1000
+        return math.ceil((self.length - heads) / self.segments / LENGTH_GRID) * LENGTH_GRID
+
+
+def steps(segments):
+    """Each string's segments from VB outwards, as array indices: the P string goes left, the N string right."""
+    return {"P": [segments - 1 - step for step in range(segments)], "N": [segments + step for step in range(segments)]}
+
+
+def pad(index, top, height):
+    x0, y0, x1, y1 = PAD
+    if top:
+        y0, y1 = height - y1, height - y0
+    return (index * PITCH + x0, y0, index * PITCH + x1, y1)
+
+
+def joined(first, second, top, height):
+    """A metal 1 strap over two neighbouring segments' pads."""
+    a, b = sorted((first, second))
+    return pad(a, top, height)[:2] + pad(b, top, height)[2:]
+
+
+def layout(sizes=Sizes(), name="gate_bias"):
+    cell = Layout(name)
+    count = 2 * sizes.segments
+    height = sizes.segment_length + 2 * END
+    cell.generate(RESISTOR, {"w": WIDTH / 1000, "l": sizes.segment_length / 1000, "nx": count, "guard": 0}, 0, 0)
+
+    # VB enters both strings at the top of the two middle segments
+    order = steps(sizes.segments)
+    cell.label("VB", cell.add("m1", *joined(order["P"][0], order["N"][0], True, height)))
+
+    # the strings wind outwards, leaving each segment at the end opposite the one they entered
+    for side, indices in order.items():
+        for step, index in enumerate(indices):
+            top = step % 2 == 1
+            if step + 1 < len(indices):
+                cell.add("m1", *joined(index, indices[step + 1], top, height))
+            else:
+                cell.label(f"G{side}", cell.add("m1", *pad(index, top, height)))
+
+    right = (count - 1) * PITCH + WIDTH
+    metal = guard_ring.ring(cell, "ptap", -CLEARANCE, -CLEARANCE, right + CLEARANCE, height + CLEARANCE)
+    cell.label("VSS", metal[0])
+    return cell
+
+
+def netlist(sizes=Sizes(), name="gate_bias"):
+    circuit = Subcircuit(name, PORTS)
+    for side in ("P", "N"):
+        nets = ["VB"] + [f"{side}{step}" for step in range(1, sizes.segments)] + [f"G{side}"]
+        for step in range(sizes.segments):
+            circuit.devices.append(resistor(f"R{side}{step + 1}", nets[step], nets[step + 1], "VSS",
+                                            sizes.segment_length))
+    return circuit
