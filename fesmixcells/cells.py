@@ -2,8 +2,14 @@
 
 from . import sizes
 from .mixer import bleed_sizes, load_sizes, mirror_nfet_sizes, mirror_pfet_sizes, pair_sizes, quad_sizes
+from .mixer import coupling_sizes, decoupling_sizes, gate_bias_sizes
+from .mixer import degeneration_sizes
+from .mixer import bias_sizes, lo_replica_sizes, rf_replica_sizes, trim_nfet_sizes, trim_pfet_sizes
 from .netlist import Subcircuit
 from .primitives import array, bleed, guard_ring, mirror, pair, quad, ulpd
+from .primitives import degeneration
+from .primitives import bias, lo_replica, rf_replica
+from .primitives import coupling, decoupling, gate_bias
 
 
 def ring_ptap_netlist():
@@ -26,4 +32,13 @@ CELLS = {
     "mirror_nfet": from_table(mirror, mirror_nfet_sizes, "mirror_nfet"),
     "mirror_pfet": from_table(mirror, mirror_pfet_sizes, "mirror_pfet"),
     "unit_array": (array.layout, array.netlist),
+    "degeneration": from_table(degeneration, degeneration_sizes),
+    "gate_bias": from_table(gate_bias, gate_bias_sizes),
+    "coupling": from_table(coupling, coupling_sizes),
+    "decoupling": from_table(decoupling, decoupling_sizes),
+    "rf_replica": from_table(rf_replica, rf_replica_sizes),
+    "lo_replica": from_table(lo_replica, lo_replica_sizes),
+    "trim_nfet": from_table(mirror, trim_nfet_sizes, "trim_nfet"),
+    "trim_pfet": from_table(mirror, trim_pfet_sizes, "trim_pfet"),
+    "bias": from_table(bias, bias_sizes),
 }

@@ -1,23 +1,16 @@
 """The mixer's cells, written from the sizes table, and how the mixer joins them."""
 
 from . import sizes
-from .netlist import Subcircuit, capacitor, mosfet, resistor
-from .primitives import bleed as bleed_primitive, mirror as mirror_primitive, mos as row, pair as pair_primitive
+from .primitives import bias as bias_primitive, bleed as bleed_primitive, mirror as mirror_primitive
+from .primitives import pair as pair_primitive
+from .primitives import lo_replica as lo_replica_primitive, rf_replica as rf_replica_primitive
 from .primitives import quad as quad_primitive, ulpd
+from .primitives import degeneration as degeneration_primitive
+from .primitives import coupling as coupling_primitive, decoupling as decoupling_primitive
+from .primitives import gate_bias as gate_bias_primitive
 from .sizes import nm
 
 PORTS = ("VDD", "VSS", "IREF", "RFP", "RFN", "LOP", "LON", "LOCM", "ITRIM", "IFP", "IFN")
-
-
-def fingers(table, section, count, width_key="finger_width_um", length_key="length_um"):
-    """Width and length in nm of a device of `count` fingers of a section's finger."""
-    return nm(table[section][width_key]) * count, nm(table[section][length_key])
-
-
-def row_device(name, kind, drain, gate, source, body, width, length, count):
-    """A device of a cell not drawn yet, with the junctions that the library's row drawer gives it."""
-    return mosfet(name, kind, drain, gate, source, body, width, length, count,
-                  row.junctions(width // count, count))
 
 
 def pair_sizes(table):
@@ -58,57 +51,52 @@ def bleed(table):
     return bleed_primitive.netlist(bleed_sizes(table), name="mixer_bleed")
 
 
+def degeneration_sizes(table):
+    section = table["degeneration"]
+    return degeneration_primitive.Sizes(section["units"], nm(section["unit_length_um"]))
+
+
 def degeneration(table):
-    cell = Subcircuit("mixer_degeneration", ("SP", "SN", "VSS"))
-    length = nm(table["degeneration"]["unit_length_um"])
-    for side in ("P", "N"):
-        for index in range(table["degeneration"]["units"]):
-            cell.devices.append(resistor(f"R{side}{index}", f"S{side}", "VSS", "VSS", length))
-    return cell
+    return degeneration_primitive.netlist(degeneration_sizes(table), name="mixer_degeneration")
+
+
+def gate_bias_sizes(table):
+    return gate_bias_primitive.Sizes(nm(table["gate_bias"]["length_um"]))
 
 
 def gate_bias(table):
-    cell = Subcircuit("mixer_gate_bias", ("VB", "GP", "GN", "VSS"))
-    length = nm(table["gate_bias"]["length_um"])
-    cell.devices.append(resistor("RP", "VB", "GP", "VSS", length))
-    cell.devices.append(resistor("RN", "VB", "GN", "VSS", length))
-    return cell
+    return gate_bias_primitive.netlist(gate_bias_sizes(table), name="mixer_gate_bias")
+
+
+def coupling_sizes(table):
+    return coupling_primitive.Sizes(nm(table["coupling"]["side_um"]), table["coupling"]["units"])
 
 
 def coupling(table):
-    cell = Subcircuit("mixer_coupling", ("RFP", "RFN", "GP", "GN"))
-    side = nm(table["coupling"]["side_um"])
-    # top plates on the gates, so the bottom plate's substrate capacitance sits on the driven pin
-    for pin, gate in (("RFP", "GP"), ("RFN", "GN")):
-        for index in range(table["coupling"]["units"]):
-            cell.devices.append(capacitor(f"C{pin[-1]}{index}", gate, pin, side, side))
-    return cell
+    return coupling_primitive.netlist(coupling_sizes(table), name="mixer_coupling")
+
+
+def rf_replica_sizes(table):
+    """The replica's fingers take the pair's finger width and length, and its units the degeneration's length."""
+    section = table["rf_replica"]
+    return rf_replica_primitive.Sizes(nm(table["pair"]["finger_width_um"]), section["fingers"],
+                                      nm(table["pair"]["length_um"]), nm(section["cascode_finger_width_um"]),
+                                      section["cascode_fingers"], nm(table["quad"]["length_um"]),
+                                      section["resistor_units"], nm(table["degeneration"]["unit_length_um"]))
 
 
 def rf_replica(table):
-    cell = Subcircuit("mixer_rf_replica", ("VB", "LOCM", "VSS"))
-    count = table["rf_replica"]["fingers"]
-    width, length = fingers(table, "pair", count)
-    cascode_count = table["rf_replica"]["cascode_fingers"]
-    cascode_width = nm(table["rf_replica"]["cascode_finger_width_um"]) * cascode_count
-    # cascoded so that the replica's drain sits near X, as the pair's does
-    cell.devices.append(row_device("M1", "nfet", "DR", "VB", "SR", "VSS", width, length, count))
-    cell.devices.append(row_device("M2", "nfet", "VB", "LOCM", "DR", "VSS", cascode_width, nm(table["quad"]["length_um"]),
-                               cascode_count))
-    unit = nm(table["degeneration"]["unit_length_um"])
-    for index in range(table["rf_replica"]["resistor_units"]):
-        cell.devices.append(resistor(f"R{index}", "SR", "VSS", "VSS", unit))
-    return cell
+    return rf_replica_primitive.netlist(rf_replica_sizes(table), name="mixer_rf_replica")
+
+
+def lo_replica_sizes(table):
+    section = table["lo_replica"]
+    return lo_replica_primitive.Sizes(nm(section["finger_width_um"]), section["fingers"],
+                                      nm(table["quad"]["length_um"]), nm(section["resistor_length_um"]))
 
 
 def lo_replica(table):
-    cell = Subcircuit("mixer_lo_replica", ("LOCM", "VSS"))
-    section = table["lo_replica"]
-    width = nm(section["finger_width_um"]) * section["fingers"]
-    cell.devices.append(row_device("M1", "nfet", "LOCM", "LOCM", "VL", "VSS", width, nm(table["quad"]["length_um"]),
-                               section["fingers"]))
-    cell.devices.append(resistor("R1", "VL", "VSS", "VSS", nm(section["resistor_length_um"])))
-    return cell
+    return lo_replica_primitive.netlist(lo_replica_sizes(table), name="mixer_lo_replica")
 
 
 def mirror_nfet_sizes(table):
@@ -130,49 +118,62 @@ def mirror_pfet_sizes(table):
                                    ("MPLO", "LOCM", section["lo_replica_fingers"])))
 
 
-def mirror(table):
-    cell = Subcircuit("mixer_mirror", ("VDD", "VSS", "IREF", "VB", "LOCM", "VBB", "VBC"))
-    for bank in (mirror_nfet_sizes(table), mirror_pfet_sizes(table)):
-        cell.devices += mirror_primitive.netlist(bank).devices
-
-    # cascode gate, low enough for both bleed devices to stay saturated
-    bias = table["cascode_bias"]
-    cell.devices.append(row_device("MPC", "pfet", "VBC", "VBC", "VDD", "VDD", nm(bias["width_um"]), nm(bias["length_um"]), 1))
-
-    # bleed reference, cascoded as the bleeds are
-    bleed_section = table["bleed"]
-    count = bleed_section["reference_fingers"]
-    width, length = fingers(table, "bleed", count)
-    cascode_width, cascode_length = fingers(table, "bleed", count, "cascode_finger_width_um", "cascode_length_um")
-    cell.devices.append(row_device("MBR", "pfet", "CR", "VBB", "VDD", "VDD", width, length, count))
-    cell.devices.append(row_device("MBRC", "pfet", "VBB", "VBC", "CR", "VDD", cascode_width, cascode_length, count))
-    return cell
+def mirror_nfet(table):
+    return mirror_primitive.netlist(mirror_nfet_sizes(table), name="mixer_mirror_nfet")
 
 
-def trim(table):
-    cell = Subcircuit("mixer_trim", ("VDD", "VSS", "ITRIM", "VBB"))
-    section = table["trim"]
-    for name, kind, drain, gate, count in (("MIN", "nfet", "ITRIM", "ITRIM", section["input_fingers"]),
-                                           ("MOUT", "nfet", "VT", "ITRIM", section["output_fingers"]),
-                                           ("MP", "pfet", "VT", "VT", section["mirror_fingers"]),
-                                           ("MRET", "pfet", "VBB", "VT", section["return_fingers"])):
-        rail = "VSS" if kind == "nfet" else "VDD"
-        width, length = fingers(table, "mirror", count)
-        cell.devices.append(row_device(name, kind, drain, gate, rail, rail, width, length, count))
-    return cell
+def mirror_pfet(table):
+    return mirror_primitive.netlist(mirror_pfet_sizes(table), name="mixer_mirror_pfet")
+
+
+def bias_sizes(table):
+    """The bleed reference and its cascode at the bleed's fingers, and the cascode gate's diode."""
+    bleed_section, diode = table["bleed"], table["cascode_bias"]
+    return bias_primitive.Sizes(nm(bleed_section["finger_width_um"]), nm(bleed_section["length_um"]),
+                                bleed_section["reference_fingers"], nm(bleed_section["cascode_finger_width_um"]),
+                                nm(bleed_section["cascode_length_um"]), nm(diode["width_um"]), nm(diode["length_um"]))
+
+
+def bias(table):
+    return bias_primitive.netlist(bias_sizes(table), name="mixer_bias")
+
+
+def trim_nfet_sizes(table):
+    """The ITRIM diode and its copy into VT."""
+    section, mirror_section = table["trim"], table["mirror"]
+    return mirror_primitive.Sizes("n", nm(mirror_section["finger_width_um"]), nm(mirror_section["length_um"]),
+                                  ("MIN", "ITRIM", section["input_fingers"]),
+                                  (("MOUT", "VT", section["output_fingers"]),))
+
+
+def trim_pfet_sizes(table):
+    """The VT diode and its return into the bleed reference on VBB."""
+    section, mirror_section = table["trim"], table["mirror"]
+    return mirror_primitive.Sizes("p", nm(mirror_section["finger_width_um"]), nm(mirror_section["length_um"]),
+                                  ("MP", "VT", section["mirror_fingers"]),
+                                  (("MRET", "VBB", section["return_fingers"]),))
+
+
+def trim_nfet(table):
+    return mirror_primitive.netlist(trim_nfet_sizes(table), name="mixer_trim_nfet")
+
+
+def trim_pfet(table):
+    return mirror_primitive.netlist(trim_pfet_sizes(table), name="mixer_trim_pfet")
+
+
+def decoupling_sizes(table):
+    section = table["decoupling"]
+    return decoupling_primitive.Sizes(nm(section["rf_bias_um"]), nm(section["bleed_bias_um"]),
+                                      nm(section["cascode_bias_um"]), nm(section["lo_um"]))
 
 
 def decoupling(table):
-    cell = Subcircuit("mixer_decoupling", ("VDD", "VSS", "VB", "VBB", "VBC", "LOCM"))
-    section = table["decoupling"]
-    for name, top, bottom, key in (("CB", "VB", "VSS", "rf_bias_um"), ("CBB", "VBB", "VDD", "bleed_bias_um"),
-                                   ("CBC", "VBC", "VSS", "cascode_bias_um"), ("CLO", "LOCM", "VSS", "lo_um")):
-        side = nm(section[key])
-        cell.devices.append(capacitor(name, top, bottom, side, side))
-    return cell
+    return decoupling_primitive.netlist(decoupling_sizes(table), name="mixer_decoupling")
 
 
-WRITERS = (pair, quad, load, bleed, degeneration, gate_bias, coupling, rf_replica, lo_replica, mirror, trim, decoupling)
+WRITERS = (pair, quad, load, bleed, degeneration, gate_bias, coupling, rf_replica, lo_replica, mirror_nfet, mirror_pfet,
+           bias, trim_nfet, trim_pfet, decoupling)
 
 # instance, cell, nets in the cell's port order
 INSTANCES = (
@@ -186,15 +187,29 @@ INSTANCES = (
     ("xcoupling", "mixer_coupling", ("RFP", "RFN", "GP", "GN")),
     ("xrf_replica", "mixer_rf_replica", ("VB", "LOCM", "VSS")),
     ("xlo_replica", "mixer_lo_replica", ("LOCM", "VSS")),
-    ("xmirror", "mixer_mirror", ("VDD", "VSS", "IREF", "VB", "LOCM", "VBB", "VBC")),
-    ("xtrim", "mixer_trim", ("VDD", "VSS", "ITRIM", "VBB")),
+    ("xmirror_nfet", "mixer_mirror_nfet", ("VSS", "IREF", "VBP", "VBB", "VBC")),
+    ("xmirror_pfet", "mixer_mirror_pfet", ("VDD", "VBP", "VB", "LOCM")),
+    ("xbias", "mixer_bias", ("VDD", "VBB", "VBC")),
+    ("xtrim_nfet", "mixer_trim_nfet", ("VSS", "ITRIM", "VT")),
+    ("xtrim_pfet", "mixer_trim_pfet", ("VDD", "VT", "VBB")),
     ("xdecoupling", "mixer_decoupling", ("VDD", "VSS", "VB", "VBB", "VBC", "LOCM")),
 )
 
 
 # cells drawn as rows ahead of the top layout: the library cell, its drawer and its sizes from the table
 DRAWN = {"mixer_pair": ("pair", pair_primitive, pair_sizes), "mixer_quad": ("quad", quad_primitive, quad_sizes),
-         "mixer_bleed": ("bleed", bleed_primitive, bleed_sizes), "mixer_ulpd": ("ulpd", ulpd, load_sizes)}
+         "mixer_bleed": ("bleed", bleed_primitive, bleed_sizes), "mixer_ulpd": ("ulpd", ulpd, load_sizes),
+         "mixer_rf_replica": ("rf_replica", rf_replica_primitive, rf_replica_sizes),
+         "mixer_lo_replica": ("lo_replica", lo_replica_primitive, lo_replica_sizes),
+         "mixer_bias": ("bias", bias_primitive, bias_sizes),
+         "mixer_mirror_nfet": ("mirror_nfet", mirror_primitive, mirror_nfet_sizes),
+         "mixer_mirror_pfet": ("mirror_pfet", mirror_primitive, mirror_pfet_sizes),
+         "mixer_trim_nfet": ("trim_nfet", mirror_primitive, trim_nfet_sizes),
+         "mixer_trim_pfet": ("trim_pfet", mirror_primitive, trim_pfet_sizes),
+         "mixer_degeneration": ("degeneration", degeneration_primitive, degeneration_sizes),
+         "mixer_gate_bias": ("gate_bias", gate_bias_primitive, gate_bias_sizes),
+         "mixer_coupling": ("coupling", coupling_primitive, coupling_sizes),
+         "mixer_decoupling": ("decoupling", decoupling_primitive, decoupling_sizes)}
 # the nets of the floorplan's routes
 ROUTES = ("XP", "XN", "IFP", "IFN", "GP", "GN")
 

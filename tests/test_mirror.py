@@ -173,12 +173,12 @@ def test_each_device_is_centred_on_the_island(bank):
         assert (x, y) == pytest.approx(((x0 + x1) / 2, (y0 + y1) / 2)), net
 
 
-def test_mixer_mirror_holds_both_banks_and_the_bleed_and_cascode_references():
-    written = mixer.mirror(sizes.read()).devices
-    devices = {device.name: device for device in written}
-    expected = {name for bank in banks() for name, _, _ in bank.devices} | {"MPC", "MBR", "MBRC"}
-    assert set(devices) == expected and len(written) == len(expected)
-    for bank in banks():
+def test_mixer_mirror_is_both_drawn_banks():
+    cells = mixer.cells()
+    for bank, cell in zip(banks(), ("mixer_mirror_nfet", "mixer_mirror_pfet")):
+        assert cells[cell].ports == bank.ports
+        devices = {device.name: device for device in cells[cell].devices}
+        assert list(devices) == [device for device, _, _ in bank.devices]
         for name, drain, fingers in bank.devices:
             assert devices[name].nodes[:2] == (drain, bank.gate)
             assert float(params(devices[name])["W"]) == pytest.approx(fingers * bank.finger_width / 1000)

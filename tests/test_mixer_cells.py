@@ -59,9 +59,11 @@ def test_degeneration_and_replica_are_separate_units():
 
 
 def test_gate_bias_is_at_least_80_kohm_at_tt():
-    length = float(lines_of(mixer.gate_bias(sizes.read()))[0][-1].split("=")[1])
-    # 278 ohm of ends and 230 ohm per um at tt: 278 + 230 * 346.62 = 80001 ohm
-    assert 278 + 230 * length >= 80e3
+    lines = lines_of(mixer.gate_bias(sizes.read()))
+    string = [words for words in lines if words[0].startswith("XRP")]
+    lengths = [float(words[-1].split("=")[1]) for words in string]
+    # each segment carries 278 ohm of heads and 230 ohm per um at tt: 8 x 278 + 230 x 8 x 42.27 = 80001 ohm
+    assert len(string) == 8 and 278 * len(lengths) + 230 * sum(lengths) >= 80e3
 
 
 def test_coupling_is_at_least_2_pf_a_side():

@@ -26,7 +26,7 @@ def test_committed_schematic_is_current():
 
 
 def test_symbol_pins_follow_the_ports():
-    cell = mixer.cells()["mixer_mirror"]
+    cell = mixer.cells()["mixer_mirror_nfet"]
     pins = [line for line in schematic.symbol(cell).splitlines() if line.startswith("B 5")]
     names = [line.split("name=")[1].split()[0] for line in pins]
     numbers = [int(line.split("pinnumber=")[1].rstrip("}")) for line in pins]

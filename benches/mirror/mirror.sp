@@ -11,7 +11,7 @@ XMIXER VDD 0 IREFM 0 0 LOCMM LOCMM LOCMM ITRIMM IFPM IFNM mixer
 IREF VDD IREF 100u
 XNFET 0 IREF NVBP NVBB NVBC mirror_nfet
 VNVBP NVBP HVBP 0
-EVBP HVBP 0 xmixer.xmirror.vbp 0 1
+EVBP HVBP 0 xmixer.vbp 0 1
 VNVBB NVBB HVBB 0
 EVBB HVBB 0 xmixer.vbb 0 1
 VNVBC NVBC HVBC 0

@@ -102,8 +102,8 @@ def cell(sizes=Sizes(), name="mirror"):
     # drains above, the gate bar below with its stubs beside the drain strips, the sources down to the ring
     row = stack.Row(sizes.kind, sizes.finger_width // 2, sizes.length, (island(sizes),), frozenset(nets), "down")
     channels = (tuple(stack.Level((net,)) for net in nets), (stack.Level((sizes.gate,)),))
-    labels = {net: 0 for net in nets}
-    labels[rail] = "ring"
+    # the rail first, so that Magic's port order is the netlist's
+    labels = {rail: "ring", **{net: 0 for net in nets}}
     return stack.Cell(name, sizes.kind, (row,), channels, {sizes.gate: ("left", 0)}, rail, labels)
 
 

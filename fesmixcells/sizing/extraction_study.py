@@ -18,7 +18,8 @@ from . import operating_point
 ROOT = sizing.ROOT
 CONFIG = "signoff/primitives.toml"
 GDS = ROOT / "build" / "gds"
-CELLS = {cell: drawer.PORTS for cell, drawer, _ in mixer.DRAWN.values()}
+# the four rows that the study compared, with their ports
+CELLS = {cell: mixer.DRAWN[f"mixer_{cell}"][1].PORTS for cell in ("pair", "quad", "bleed", "ulpd")}
 WAYS = ("signoff", "merged")
 
 # signoff leaves a substrate that no port ties as untied_substrate, Magic as VSUBS; both are the benches' ground

@@ -16,6 +16,7 @@ from pathlib import Path
 from .. import extraction, magic, measure, mixer, sizes
 from ..geometry import GeometryError
 from ..kit import KitError, kit_root
+from ..primitives import lo_replica, replica
 from . import operating_point, ulpd
 
 BOLTZMANN = 1.380649e-23
@@ -99,6 +100,20 @@ def resistor_length(resistance, units=1):
     return (resistance * units - UNIT_END_OHM) / UNIT_OHM_PER_UM
 
 
+def series_length(resistance, segments):
+    """Whole length in um of `segments` equal res_high_po_1p41 in series that give `resistance` at tt.
+
+    Every segment brings its own two heads, and each segment is rounded to the generator's grid.
+    """
+    step = replica.LENGTH_GRID / 1000
+    segment = round((resistance - segments * UNIT_END_OHM) / UNIT_OHM_PER_UM / segments / step) * step
+    least = sizes.LIMITS["resistor_length"][0]
+    if segment < least:
+        raise sizes.SizesError(f"{segments} segments of {resistance:g} ohm are {segment:.3f} um each, under the "
+                               f"kit's {least} um")
+    return round(segments * segment, 3)
+
+
 def grid(um, up=False):
     steps = um / 0.005
     return round((math.ceil(steps - 1e-9) if up else round(steps)) * 0.005, 3)
@@ -174,7 +189,7 @@ def worked(design):
         },
         "lo_replica": {
             "finger_width_um": design.lo_replica_finger_um, "fingers": 2,
-            "resistor_length_um": grid(resistor_length(design.lo_replica_drop / lo_current)),
+            "resistor_length_um": series_length(design.lo_replica_drop / lo_current, lo_replica.SEGMENTS),
         },
         "quad": {"finger_width_um": design.quad_finger_width_um, "fingers": design.quad_fingers, "length_um": 0.15},
         "ulpd": {
@@ -425,8 +440,8 @@ GROUPS = (
     ("quad", ("xquad",)),
     ("ULPD nfet", ("xloadp.xmn", "xloadn.xmn")),
     ("ULPD pfet", ("xloadp.xmp", "xloadn.xmp")),
-    ("mirror bank", ("xmirror",)),
-    ("replicas and trim", ("xrf_replica", "xlo_replica", "xtrim")),
+    ("mirror bank", ("xmirror_nfet", "xmirror_pfet", "xbias")),
+    ("replicas and trim", ("xrf_replica", "xlo_replica", "xtrim_nfet", "xtrim_pfet")),
 )
 
 
