@@ -120,3 +120,13 @@ def test_replaced_cell_must_fill_its_ports():
                        ("mixer_trim", good.replace("mixer_ulpd", "mixer_trim"))):
         with pytest.raises(sizes.SizesError):
             mixer.netlist(replaced={name: text})
+
+
+def test_every_cell_of_the_mixer_is_drawn_with_the_schematic_ports():
+    from fesmixcells.cells import CELLS
+    table = sizes.read()
+    schematic = mixer.cells(table)
+    assert set(mixer.DRAWN) == {cell for _, cell, _ in mixer.INSTANCES}
+    for name, (cell, drawer, sized) in mixer.DRAWN.items():
+        assert cell in CELLS
+        assert drawer.netlist(sized(table), name=name).ports == schematic[name].ports
