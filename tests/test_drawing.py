@@ -5,7 +5,7 @@ import pytest
 from fesmixcells import magic, sizes
 from fesmixcells.geometry import Layout
 from fesmixcells.mixer import pair_sizes
-from fesmixcells.primitives import bleed, pair, quad
+from fesmixcells.primitives import bleed, pair, quad, stack
 from fesmixcells.sizing import drawing
 from fesmixcells.sizing.drawing import StudyError
 from fesmixcells.sizing.mixer import ngspice
@@ -76,6 +76,16 @@ def test_pair_source_and_gate_against_hand_calculation(results):
     assert results[("pair", "li_drains")]["gate_resistance"] == pytest.approx(finger / 56, rel=0.01)
 
 
+def test_pair_source_path_is_the_cells_own_count(results):
+    drawn = stack.draw(pair.cell(pair_sizes(sizes.read()), "pair_li_drains", pair.DRAWING))
+    found = results[("pair", "li_drains")]["path_resistance"]
+    assert found == {net: pytest.approx(stack.resistance(drawn, net), rel=1e-9) for net in ("SP", "SN")}
+    assert max(found.values()) <= 0.25
+    for key in (("pair", "plain"), ("quad", "m1"), ("bleed", "li_drains")):
+        assert "path_resistance" not in results[key]
+    assert "| pair | li_drains | 19.60 | 155.7 | 0.97 | " in drawing.report(list(results.values()))
+
+
 def test_contact_cuts_against_the_gds(tmp_path):
     layout = pair.layout(pair_sizes(sizes.read()), "pair_cuts")
     magic.write(layout, tmp_path)
@@ -135,6 +145,16 @@ def test_capacitance_split_by_what_it_meets():
     assert parts == {"terminal": 3.0, "gate": 2.0, "body": 1.0, "other_x": 0.5, "rest": 0.25, "total": 6.75}
     with pytest.raises(StudyError, match="no capacitance on XQ"):
         drawing.split(capacitances, "XQ", "XN", ("SP",), ("GP",))
+
+
+def test_balance_against_the_capacitances():
+    capacitances = {("GP", "SP"): 3.0, ("GN", "GP"): 2.0, ("GP", "VSS"): 1.0, ("GN", "SN"): 4.0, ("GN", "SP"): 0.5}
+    assert drawing.balance(capacitances, "pair") == {"GP": 6.0, "GN": 6.5, "GP-SP": 3.0, "GP-SN": 0.0,
+                                                     "GN-SP": 0.5, "GN-SN": 4.0}
+    quad_caps = {("IFP", "LOP"): 1.5, ("IFN", "LOP"): 1.25, ("IFN", "LON"): 1.0}
+    assert drawing.balance(quad_caps, "quad") == {"LOP-IFP": 1.5, "LOP-IFN": 1.25, "LON-IFP": 0.0, "LON-IFN": 1.0}
+    with pytest.raises(StudyError, match="no capacitance on GN"):
+        drawing.balance({("GP", "SP"): 3.0}, "pair")
 
 
 NETLIST = """* NGSPICE file created from pair.ext - technology: sky130A

@@ -15,6 +15,13 @@ DEVICES = (("M1", "IFP", "LOP", "XP"), ("M2", "IFN", "LON", "XP"),
 
 DRAWING = stack.Drawing()
 
+# the LO crossing stands between two gate stubs a strip's pitch apart, so its jog is narrow
+LO_JOG = 200
+# IFN's track apart from the two LO levels above it, so that each LO net couples to IFN as to IFP
+IFN_SPACE = 1000
+# the X track near both rows, whose dummy pads reach 0.45 um into the channel
+X_PAD = 450
+
 
 @dataclass(frozen=True)
 class Sizes:
@@ -58,14 +65,20 @@ def cell(sizes=Sizes(), name="quad", drawing=DRAWING):
     lower = shared("IFN", ("XP", "LON"), ("XN", "LOP"), sizes.fingers)
     top = stack.Row("n", sizes.finger_width, sizes.length, (upper,), frozenset({"IFP"}), "up")
     bottom = stack.Row("n", sizes.finger_width, sizes.length, (lower,), frozenset({"XP", "XN"}), "down")
+    axis = stack.row_span(top, drawing) // 2 // GRID * GRID
     channels = (
         (stack.Level(("IFP",)), stack.Level(("LOP", "LON"))),
         (stack.Level(("XP", "XN")),),
-        (stack.Level(("LON",)), stack.Level(("LOP",)), stack.Level(("IFN",))),
+        # the lower row's gates land on the upper level and cross to their straps on the lower, so that the
+        # channel is the mirror image of itself with LOP and LON exchanged
+        (stack.Level(("LON", "LOP"), strapped=frozenset()), stack.Level(("LOP", "LON")),
+         stack.Level(("IFN",), space=IFN_SPACE)),
     )
+    crossings = {2: stack.Crossing("LON", "LOP", centre=axis, jog=LO_JOG)}
     straps = {"LOP": ("left", 0), "LON": ("right", 0)}
     labels = {"IFP": 0, "IFN": 0, "LOP": "strap", "LON": "strap", "XP": 0, "XN": 0, "VSS": "ring"}
-    return stack.Cell(name, "n", (top, bottom), channels, straps, "VSS", labels, drawing)
+    return stack.Cell(name, "n", (top, bottom), channels, straps, "VSS", labels, drawing, crossings,
+                      {1: (X_PAD, X_PAD)})
 
 
 def layout(sizes=Sizes(), name="quad", drawing=DRAWING):

@@ -1,4 +1,5 @@
-"""The drawing study for X: capacitance, source and gate resistance, and area of drawings of the rows at X."""
+"""The drawing study for X: capacitance and balance, source, source path and gate resistance, and area of drawings
+of the rows at X."""
 
 import argparse
 import cmath
@@ -37,6 +38,12 @@ ROWS = {
     "bleed": ({"XP": (("CP",), ("VBC",)), "XN": (("CN",), ("VBC",))}, "CP"),
 }
 BODY = ("VSS", "VDD", "VSUBS")
+
+# each row's nets whose totals, and pairs of nets whose coupling, the balance tables give
+BALANCE = {
+    "pair": (("GP", "GN"), (("GP", "SP"), ("GP", "SN"), ("GN", "SP"), ("GN", "SN"))),
+    "quad": ((), (("LOP", "IFP"), ("LOP", "IFN"), ("LON", "IFP"), ("LON", "IFN"))),
+}
 
 
 @dataclass(frozen=True)
@@ -77,7 +84,7 @@ def stacked(cell):
             active = tuple(0 < j < len(isle.gates) - 1 for j in range(len(isle.gates)))
             diffusions.append(Strips(row.kind, row.width, row.length, isle.strips, isle.gates, active,
                                      cell.drawing.li_only, cell.drawing.gap))
-    return drawn.layout, diffusions
+    return drawn, diffusions
 
 
 def plain(name, kind, width, length, fingers, drain, gate, source, well=False):
@@ -94,7 +101,7 @@ def plain(name, kind, width, length, fingers, drain, gate, source, well=False):
     strips = tuple(source if j % 2 == 0 else drain for j in range(fingers + 1))
     diffusion = Strips(kind, width, length, strips, (gate,) * fingers, (True,) * fingers, frozenset(),
                        rule("licon.11"), plain_bar=True)
-    return layout, [diffusion]
+    return stack.Drawn(layout), [diffusion]
 
 
 # the drawings are described in the drawing study
@@ -128,7 +135,7 @@ def drawing_of(variant):
 
 
 def make(variant, table):
-    """The layout of a drawing and its diffusions."""
+    """The drawing of a variant and its diffusions."""
     name = f"{variant.row}_{variant.name}"
     if variant.row == "pair":
         s = pair_sizes(table)
@@ -227,6 +234,20 @@ def split(capacitances, x, other_x, terminals, gates):
         raise StudyError(f"no capacitance on {x} in the extraction")
     parts["total"] = sum(parts.values())
     return parts
+
+
+def balance(capacitances, row):
+    """The totals and couplings in fF that BALANCE names for a row."""
+    nets, pairs = BALANCE[row]
+    found = {}
+    for net in nets:
+        touching = [c for key, c in capacitances.items() if net in key and key[0] != key[1]]
+        if not touching:
+            raise StudyError(f"no capacitance on {net} in the extraction")
+        found[net] = sum(touching)
+    for a, b in pairs:
+        found[f"{a}-{b}"] = capacitances.get(tuple(sorted((a, b))), 0.0)
+    return found
 
 
 def junction(devices, x):
@@ -356,7 +377,8 @@ def gds_area(gds, cell):
 
 def study(variant, table, folder):
     folder = Path(folder) / f"{variant.row}_{variant.name}"
-    layout, diffusions = make(variant, table)
+    drawn, diffusions = make(variant, table)
+    layout = drawn.layout
     magic.write(layout, folder)
     gds = folder / "gds" / f"{layout.name}.gds"
     netlist = magic.extract(gds, layout.name, folder / "extract")
@@ -376,9 +398,13 @@ def study(variant, table, folder):
         "gate_resistance": gate_resistance(diffusions, gates[0], "XP"),
         "area": gds_area(gds, layout.name),
     }
-    # a plain row draws one side only
+    # a plain row draws one side only, and only the pair cell joins its sources to pins of their own
     if variant.name != "plain":
         result["other_total"] = split(capacitances, "XN", "XP", *nets["XN"])["total"]
+        if variant.row == "pair":
+            result["path_resistance"] = {net: stack.resistance(drawn, net) for net in ("SP", "SN")}
+        if variant.row in BALANCE:
+            result["balance"] = balance(capacitances, variant.row)
     return result
 
 
@@ -397,13 +423,24 @@ def report(results):
             f"| {p['total']:.2f} | {1000 * p['total'] / w:.0f} | {difference} |")
     lines += [
         "",
-        "| Row | Drawing | X diffusion (um2) | X perimeter (um) | Source R (ohm) | Gate R (ohm) | Area (um2) |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Drawing | X diffusion (um2) | X perimeter (um) | Source R (ohm) | Source path SP, SN (ohm) "
+        "| Gate R (ohm) | Area (um2) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
         v = r["variant"]
+        path = ", ".join(f"{r['path_resistance'][net]:.3f}" for net in ("SP", "SN")) if "path_resistance" in r else "-"
         lines.append(f"| {v.row} | {v.name} | {r['x_area']:.2f} | {r['x_perimeter']:.1f} "
-                     f"| {r['source_resistance']:.2f} | {r['gate_resistance']:.2f} | {r['area']:.1f} |")
+                     f"| {r['source_resistance']:.2f} | {path} | {r['gate_resistance']:.2f} | {r['area']:.1f} |")
+    for row, (nets, pairs) in BALANCE.items():
+        names = [f"On {net}" for net in nets] + [f"{a}-{b}" for a, b in pairs]
+        keys = list(nets) + [f"{a}-{b}" for a, b in pairs]
+        lines += ["", f"| Row | Drawing | {' | '.join(name + ' (fF)' for name in names)} |",
+                  "|---|---|" + "---|" * len(names)]
+        for r in results:
+            if "balance" in r and r["variant"].row == row:
+                values = " | ".join(f"{r['balance'][key]:.2f}" for key in keys)
+                lines.append(f"| {row} | {r['variant'].name} | {values} |")
     lines += ["", "| Rows | On XP (fF) | On XN (fF) |", "|---|---|---|"]
     for label, pick in (("chosen", lambda v: v.chosen), ("plain", lambda v: v.name == "plain")):
         picked = [r for r in results if pick(r["variant"])]
