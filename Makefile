@@ -35,12 +35,13 @@ signoff: $(VENV)/installed layout
 	done; \
 	checks=""; \
 	$(PY) -m fesmixcells.geometry_check build/gds/ring_ptap.gds --cell ring_ptap --net VSS || checks="$$checks ring_ptap"; \
-	for cell in pair quad mirror_nfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VSS --devices || checks="$$checks $$cell"; done; \
-	for cell in bleed mirror_pfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VDD --devices || checks="$$checks $$cell"; done; \
+	for cell in pair quad mirror_nfet rf_replica lo_replica trim_nfet ulpd; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VSS --devices || checks="$$checks $$cell"; done; \
+	for cell in bleed mirror_pfet bias trim_pfet; do $(PY) -m fesmixcells.geometry_check build/gds/$$cell.gds --cell $$cell --net VDD --devices || checks="$$checks $$cell"; done; \
 	$(PY) -m fesmixcells.geometry_check build/gds/unit_array.gds --cell unit_array --net VDD --devices --dummy-ring || checks="$$checks unit_array"; \
+	$(PY) -m fesmixcells.degeneration_check build/gds/degeneration.gds --cell degeneration || checks="$$checks degeneration"; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	echo; echo "verdicts:"; \
-	if [ -n "$$checks" ]; then echo "geometry check FAIL:$$checks"; status=1; else echo "geometry check PASS: ring_ptap pair quad mirror_nfet bleed mirror_pfet unit_array"; fi; \
+	if [ -n "$$checks" ]; then echo "geometry check FAIL:$$checks"; status=1; else echo "geometry check PASS: ring_ptap pair quad mirror_nfet rf_replica lo_replica trim_nfet ulpd bleed mirror_pfet bias trim_pfet unit_array degeneration"; fi; \
 	for config in $(CONFIGS); do tail -n 1 build/verdicts/$$(basename $$config .toml).out; done; \
 	exit $$status
 

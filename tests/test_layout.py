@@ -75,6 +75,6 @@ def test_ulpd_of_unequal_rows_joins_the_nfet_drain_bus():
     sizes = ulpd.Sizes(7000, 1, 16000, 4, 150)
     layout = ulpd.layout(sizes)
     vias = [r for r in layout.rects if r.layer == "via1"]
-    nrow = mos.row("n", 7000, 150, 1)
+    nrow = mos.row("n", 7000, 150, 1, dummies=True)
     # the nfet's drain via sits on its bus, above the 7 um fingers
     assert any(v.y0 >= nrow.drain.y0 and v.y1 <= nrow.drain.y1 for v in vias)

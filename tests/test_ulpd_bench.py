@@ -126,3 +126,24 @@ def test_netlist_without_the_cell_is_refused(tmp_path):
     netlist = tmp_path / "ulpd.spice"
     netlist.write_text(CASE.read_text().replace(".subckt ulpd", ".subckt other"))
     refused(invoke(tmp_path, SIGNOFF_NETLIST=str(netlist)), 1, "no devices of ulpd")
+
+
+# a shorted dummy at each end of both rows, as Magic extracts them from the drawn cell
+DUMMIES = """XD1 A A A A sky130_fd_pr__pfet_01v8 L=0.15 W=2.5
+XD2 A A A A sky130_fd_pr__pfet_01v8 L=0.15 W=2.5
+XD3 K K K K sky130_fd_pr__nfet_01v8 L=0.15 W=2.5
+XD4 M M M K sky130_fd_pr__nfet_01v8 L=0.15 W=2.5
+"""
+
+
+def test_bench_runs_on_a_netlist_with_shorted_dummies(case, tmp_path):
+    header(tmp_path)
+    netlist = tmp_path / "ulpd.spice"
+    netlist.write_text(CASE.read_text().replace(".ends ulpd", DUMMIES + ".ends ulpd"))
+    result = invoke(tmp_path, SIGNOFF_NETLIST=str(netlist))
+    assert result.returncode == 0, result.stderr
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+    assert set(printed) == NAMES
+
+    # the dummy on M loads K and M, as the model must count
+    assert printed["model_cgd2"] > bench.figures(case)["model_cgd2"]

@@ -38,12 +38,16 @@ class Sizes:
 
 def netlist(sizes=Sizes(), name="ulpd"):
     circuit = Subcircuit(name, PORTS)
-    # each row's sources on its even strips: A for the pfet, K for the nfet
+    # sources on the even strips inside each row's dummies: A for the pfet, K for the nfet
     circuit.devices.append(mosfet("MP", "pfet", "M", "K", "A", "A", sizes.pfet_width, sizes.length, sizes.pfet_fingers,
-                                  mos.junctions(sizes.pfet_width // sizes.pfet_fingers, sizes.pfet_fingers)))
+                                  junctions(sizes.pfet_width, sizes.pfet_fingers)))
     circuit.devices.append(mosfet("MN", "nfet", "M", "A", "K", "K", sizes.nfet_width, sizes.length, sizes.nfet_fingers,
-                                  mos.junctions(sizes.nfet_width // sizes.nfet_fingers, sizes.nfet_fingers)))
+                                  junctions(sizes.nfet_width, sizes.nfet_fingers)))
     return circuit
+
+
+def junctions(width, fingers):
+    return mos.junctions(width // fingers, fingers, dummies=True)
 
 
 def grow(box, d):
@@ -63,8 +67,9 @@ def via(layout, x, y):
 
 def layout(sizes=Sizes(), name="ulpd"):
     cell = Layout(name)
-    prow = mos.row("p", sizes.pfet_width // sizes.pfet_fingers, sizes.length, sizes.pfet_fingers, "pfet")
-    nrow = mos.row("n", sizes.nfet_width // sizes.nfet_fingers, sizes.length, sizes.nfet_fingers, "nfet")
+    # a shorted dummy at each end of both rows
+    prow = mos.row("p", sizes.pfet_width // sizes.pfet_fingers, sizes.length, sizes.pfet_fingers, "pfet", dummies=True)
+    nrow = mos.row("n", sizes.nfet_width // sizes.nfet_fingers, sizes.length, sizes.nfet_fingers, "nfet", dummies=True)
 
     # nfet in its p-tap ring, inside the isolated p-well
     pbox = prow.layout.bbox()

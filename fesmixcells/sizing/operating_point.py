@@ -328,9 +328,20 @@ def run(folder, header, netlist, current, vdd=1.8, cell="ulpd"):
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise OperatingPointError(f"ngspice failed in {folder}; see ngspice.log")
 
+    values = read_values(result.stdout, required(devices))
+    caps = wiring(text, cell)
+    # a shorted dummy carries no current, so the model leaves it out and takes its gate to body capacitance
+    # as wiring
+    active = [device for device in devices if len({device.drain, device.gate, device.source}) > 1]
+    for device in devices:
+        if device in active or device.gate == device.body:
+            continue
+        get = lambda quantity: values[f"{device.name}_{quantity}"]
+        pair = frozenset((device.gate, device.body))
+        caps[pair] = caps.get(pair, 0.0) - get("cgb") + get("cgbo") + get("capbd") + get("capbs")
     return {
-        "values": read_values(result.stdout, required(devices)),
-        "devices": devices,
-        "caps": wiring(text, cell),
+        "values": values,
+        "devices": active,
+        "caps": caps,
         **read_sweeps(folder),
     }
