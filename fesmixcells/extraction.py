@@ -242,6 +242,15 @@ def check(netlist):
     return netlist
 
 
+def ordered(netlist, ports, cell):
+    """The netlist with its ports in the order given; Magic numbers them in the order of their labels, so only
+    the set must agree."""
+    if sorted(netlist.ports) != sorted(ports) or len(set(ports)) != len(ports):
+        raise ExtractionError(f"{cell}'s extracted ports {' '.join(netlist.ports)} are not {' '.join(ports)}")
+    netlist.ports = list(ports)
+    return netlist
+
+
 def extract(gds, cell, folder, ports):
     """CELL's merged extraction as folder/CELL.spice, from one Magic run that writes it merged and unmerged."""
     folder = Path(folder).resolve()
@@ -265,8 +274,7 @@ def extract(gds, cell, folder, ports):
             raise ExtractionError(f"Magic wrote no {path.name}; see {log}")
     fingers = parse(outputs["none"].read_text())
     result = check(combine(parse(outputs["conservative"].read_text()), fingers))
-    if list(result.ports) != list(ports):
-        raise ExtractionError(f"{cell}'s extracted ports {' '.join(result.ports)} are not {' '.join(ports)}")
+    result = ordered(result, ports, cell)
     netlist = folder / f"{cell}.spice"
     netlist.write_text(result.spice())
     return netlist

@@ -344,3 +344,13 @@ def test_combine_keeps_every_resistor_unit_and_refuses_a_lost_one():
     short = extraction.parse(head + "X0 SP VSS VSS sky130_fd_pr__res_high_po_1p41 l=1.23\n.ends\n")
     with pytest.raises(ExtractionError, match="different numbers of sky130_fd_pr__res_high_po_1p41"):
         extraction.combine(merged, short)
+
+
+def test_ports_take_the_order_given_and_a_missing_or_extra_port_is_refused():
+    netlist = extraction.parse(".subckt coupling GP RFP GN RFN\nC0 GP RFP 1f\n.ends\n")
+    assert extraction.ordered(netlist, ("RFP", "RFN", "GP", "GN"), "coupling").spice().startswith(
+        ".subckt coupling RFP RFN GP GN\n")
+    for ports in (("RFP", "RFN", "GP"), ("RFP", "RFN", "GP", "GN", "VSS"), ("RFP", "RFP", "GP", "GN")):
+        netlist = extraction.parse(".subckt coupling GP RFP GN RFN\nC0 GP RFP 1f\n.ends\n")
+        with pytest.raises(ExtractionError, match="extracted ports"):
+            extraction.ordered(netlist, ports, "coupling")
