@@ -271,16 +271,30 @@ def test_degeneration_share_in_closed_form():
 
 def test_drawn_rows_replace_their_cells(tmp_path):
     table = sizes.read()
-    replaced, wiring = sizing.drawn(tmp_path, table)
+    replaced, parts = sizing.drawn(tmp_path, table)
     assert set(replaced) == set(mixer.DRAWN)
     pair = replaced["mixer_pair"]
     assert pair.startswith(".subckt mixer_pair XP XN GP GN SP SN VSS")
     assert sum(" M=56 mult=56" in line for line in pair.splitlines()) == 2
-    # the drawing study's chosen rows give 33.66 fF on XP and 33.64 fF on XN
-    assert wiring["XP"] == pytest.approx(33.66e-15, abs=0.05e-15)
-    assert wiring["XN"] == pytest.approx(33.64e-15, abs=0.05e-15)
+    named = {line.split()[0]: line.split()[1:4] for line in pair.splitlines() if line.startswith("XM")}
+    assert sorted(named["XM1"][::2]) == ["SP", "XP"] and named["XM1"][1] == "GP"
+    assert sorted(named["XM2"][::2]) == ["SN", "XN"] and named["XM2"][1] == "GN"
+    # the pair, the quad and the bleed put 33.51 fF on XP and 33.58 fF on XN
+    wiring = sizing.totals(parts)
+    assert set(parts["XP"]) == {"pair", "quad", "bleed"}
+    assert wiring["XP"] == pytest.approx(33.51e-15, abs=0.05e-15)
+    assert wiring["XN"] == pytest.approx(33.58e-15, abs=0.05e-15)
+    assert set(parts["GP"]) == {"pair", "gate_bias", "coupling"}
     text = mixer.netlist(table, replaced, sizing.allowances())
     assert "Croute_XP XP VSS 8e-15" in text and text.count(".subckt mixer_pair ") == 1
+    # the degeneration's units and its 16 dummy units, the gate bias strings and the replicas' units
+    assert text.count("sky130_fd_pr__res_high_po_1p41") == 2 * 56 + 16 + 16 + 2 + 4
+
+
+def test_parts_text_gives_each_cell_and_the_sum():
+    parts = {"XP": {"pair": 18e-15, "quad": 6e-15}, "GP": {"pair": 27e-15}}
+    assert sizing.parts_text(parts) == "XP = 24.00 fF (pair 18.00, quad 6.00)\nGP = 27.00 fF (pair 27.00)\n"
+    assert sizing.totals(parts) == pytest.approx({"XP": 24e-15, "GP": 27e-15})
 
 
 def test_rows_and_crossings_need_predict():

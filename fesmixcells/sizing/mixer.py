@@ -571,10 +571,10 @@ def named(netlist, schematic):
 
 def drawn(folder, table):
     """Every drawn cell at the table's sizes, each merged extraction renamed to its mixer cell, and the
-    capacitance in F that the cells put on each net of the floorplan's routes."""
+    capacitance in F that each cell puts on each net of the floorplan's routes."""
     folder = Path(folder).resolve()
     schematic = mixer.cells(table)
-    replaced, inside = {}, {net: 0.0 for net in mixer.ROUTES}
+    replaced, parts = {}, {net: {} for net in mixer.ROUTES}
     for name, (cell, drawer, sized) in mixer.DRAWN.items():
         try:
             magic.write(drawer.layout(sized(table), name=cell), folder)
@@ -588,9 +588,22 @@ def drawn(folder, table):
         for _, used, nets in mixer.INSTANCES:
             if used == name:
                 for port, net in zip(schematic[name].ports, nets):
-                    if net in inside:
-                        inside[net] += capacitance.get(port, 0.0)
-    return replaced, inside
+                    if net in parts and capacitance.get(port):
+                        parts[net][cell] = parts[net].get(cell, 0.0) + capacitance[port]
+    return replaced, parts
+
+
+def totals(parts):
+    return {net: sum(cells.values()) for net, cells in parts.items()}
+
+
+def parts_text(parts):
+    """Each route's net with its capacitance inside the drawn cells, in all and cell by cell."""
+    lines = []
+    for net, cells in parts.items():
+        shares = ", ".join(f"{cell} {value * 1e15:.2f}" for cell, value in cells.items())
+        lines.append(f"{net} = {sum(cells.values()) * 1e15:.2f} fF ({shares})")
+    return "\n".join(lines) + "\n"
 
 
 def wiring_at_x(inside, route):
@@ -631,12 +644,11 @@ def predict(folder, table=None, design=DESIGN, jobs=None, benches=("conv", "nois
     folder = Path(folder)
     cells, wiring = None, None
     if rows:
-        replaced, inside = drawn(folder / "rows", table)
+        replaced, parts = drawn(folder / "rows", table)
         cells = mixer.netlist(table, replaced, allowances(design))
         (folder / "rows" / "cells.spice").write_text(cells)
-        (folder / "rows" / "inside.txt").write_text(
-            "".join(f"{net} = {value * 1e15:.2f} fF\n" for net, value in inside.items()))
-        wiring = wiring_at_x(inside, design.route_x)
+        (folder / "rows" / "inside.txt").write_text(parts_text(parts))
+        wiring = wiring_at_x(totals(parts), design.route_x)
     ended = progress(len(found) * (len(benches) + 1))
     with ThreadPoolExecutor(max_workers=workers(jobs)) as pool:
         # longest runs first
