@@ -49,7 +49,7 @@ The area is the bounding box of the cell in its GDS.
 
 ## Results
 
-The tables come from `python -m fesmixcells.sizing.drawing build/drawing` at the working tree after 6c3d506, Magic 8.3.629 with the sky130A kit.
+The tables come from `python -m fesmixcells.sizing.drawing build/drawing` on the drawings of commit bd14db5, Magic 8.3.629 with the sky130A kit. The same command at commit 2bc1202 printed the same figures.
 
 | Row | Drawing | To other terminal (aF/um) | To gate (aF/um) | To body (aF/um) | To other X (fF) | Rest (fF) | On X (fF) | On X (aF/um) | XN - XP (fF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ In the redrawn quad LOP couples 1.07 fF to IFP and 1.06 fF to IFN, and LON 1.07 
 | quad | 109.25 | 113.34 | 600 with dummies and ring |
 | bleed | 1450.6 | 1450.6 | 1500 for the mirror bank and the cascoded bleed sources together |
 
-The areas are signoff's figures (CELL.area_um2) from `signoff run` with `--only drc,lvs,pex` on a configuration of the pair, quad, bleed and mirror cells that includes signoff/primitives.limits.toml, at the working tree after 6c3d506 and on the cells drawn at 6c3d506 for the figures before. The redrawn pair takes 28% more than its line of the budget. Its source straps of 4 um at both sides, the plated tracks and the second source level of its lower channel hold the source path at 0.23 ohm a side, and the wider X channel and gate spacing hold X under its figure before the redraw. The bleed alone takes 97% of the budget that it shares with the mirror bank. Most of it is the main rows (40 fingers of 5 um at L = 1 um a side). The mirror banks are drawn now, 506.02 um2 (mirror_nfet) and 563.58 um2 (mirror_pfet) in the same run, so the bleed and the banks together take 2520.2 um2 against that line's 1500 um2.
+The areas are signoff's figures (CELL.area_um2) from `signoff run` with `--only drc,lvs,pex` on a configuration of the pair, quad, bleed and mirror cells that includes signoff/primitives.limits.toml, on the drawings of commit bd14db5 and on the cells drawn at 6c3d506 for the figures before. `signoff run signoff/primitives.toml` at commit 19bf819 gave the same areas. The redrawn pair takes 28% more than its line of the budget. Its source straps of 4 um at both sides, the plated tracks and the second source level of its lower channel hold the source path at 0.23 ohm a side, and the wider X channel and gate spacing hold X under its figure before the redraw. The bleed alone takes 97% of the budget that it shares with the mirror bank. Most of it is the main rows (40 fingers of 5 um at L = 1 um a side). The mirror banks are drawn now, 506.02 um2 (mirror_nfet) and 563.58 um2 (mirror_pfet) in the same run, so the bleed and the banks together take 2520.2 um2 against that line's 1500 um2.
 
 ## Limits of the study
 
