@@ -278,3 +278,9 @@ def test_post_of_a_missing_or_garbled_run_fails(tmp_path, text, message):
     result = post_command.run(POST, {"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 1 and not result.stdout
     assert result.stderr.count("\n") == 1 and result.stderr.startswith("mirror: ") and message in result.stderr
+
+
+def test_bank_for_another_kit_is_refused():
+    from fesmixcells.kit import KitError
+    with pytest.raises(KitError, match="nokit"):
+        mirror.Sizes(kit="nokit")

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, positive
+from ..kit import KITS, KitError
 from ..netlist import Subcircuit, mosfet
 from ..rules import GRID, rule
 from . import diffusion, stack
@@ -23,8 +24,11 @@ class Sizes:
     length: int = 2000
     reference: tuple = ("MREF", "IREF", 8)
     outputs: tuple = (("MN1", "VBP", 2), ("MN2", "VBB", 4), ("MN3", "VBC", 1))
+    kit: str = "sky130A"
 
     def __post_init__(self):
+        if self.kit not in KITS:
+            raise KitError(f"unknown process kit {self.kit!r}; the mirror bank is drawn for {', '.join(sorted(KITS))}")
         if self.kind not in RAIL:
             raise GeometryError(f"unknown device kind {self.kind!r}")
         positive("finger width", self.finger_width)
