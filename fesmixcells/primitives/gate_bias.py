@@ -7,10 +7,9 @@ from ..geometry import GeometryError, Layout, positive
 from ..netlist import Subcircuit, resistor
 from ..rules import GRID
 from . import guard_ring
+from .degeneration import GENERATOR, HEAD, HEAD_METAL, UNIT_SPACE, UNIT_WIDTH
 from .passives import check_kit
 
-RESISTOR = "sky130_fd_pr__res_high_po_1p41"
-WIDTH = 1410
 LEAST_LENGTH = 500
 # the generator centres each body on its origin, so a length of an odd number of grid steps grows by one step
 LENGTH_GRID = 2 * GRID
@@ -19,11 +18,12 @@ LENGTH_GRID = 2 * GRID
 HEAD_OHM = 278.0
 BODY_OHM_PER_UM = 230.0
 
-# the generator's array, in nm: segment pitch, poly beyond the body at each end, and the metal 1 pad on
-# each head as (x0, y0, x1, y1) from the lower-left corner of a segment's poly
-PITCH = 1890
-END = 2080
-PAD = (50, 30, 1360, 2135)
+# the generator's array as the degeneration probed it: segment pitch, poly beyond the body at each end, and the
+# metal 1 pad on each head from the lower-left corner of a segment's poly
+RESISTOR, WIDTH = GENERATOR, UNIT_WIDTH
+PITCH = UNIT_WIDTH + UNIT_SPACE
+END = HEAD
+PAD = HEAD_METAL
 # resistor poly to the ring's inner edge
 CLEARANCE = 1000
 
