@@ -146,7 +146,8 @@ def test_table_length_with_every_head_gives_the_intended_resistance():
     current = (design.reference_current * bank["pfet_bias_fingers"] / bank["reference_fingers"]
                / bank["pfet_reference_fingers"] * bank["lo_replica_fingers"])
     intended = design.lo_replica_drop / current
-    assert intended == pytest.approx(12000.0)
+    # 0.35 V at 25 uA
+    assert intended == pytest.approx(14000.0)
     body = sizing.UNIT_OHM_PER_UM * table["lo_replica"]["resistor_length_um"]
     # each segment rounds to 10 nm, 1.15 ohm at most
     assert abs(lo_replica.SEGMENTS * sizing.UNIT_END_OHM + body - intended) <= lo_replica.SEGMENTS * 1.15
@@ -166,16 +167,19 @@ def test_series_segment_under_the_kit_least_is_refused():
 
 
 def test_lo_replica_sets_locm_as_one_resistor_of_the_intended_value(tmp_path):
-    """At tt and the mirror's 25 uA, the drawn string gives the LOCM of a single resistor of the intended 12 kohm
+    """At tt and the mirror's 25 uA, the drawn string gives the LOCM of a single resistor of the intended value
     within 1 mV, and the same string without its heads counted lies higher."""
     table = sizes.read()
+    intended = sizing.DESIGN.lo_replica_drop / 25e-6
+    length = sizing.resistor_length(intended)
     drawn = mixer.lo_replica(table)
     device = next(device for device in drawn.devices if device.name == "M1")
     single = Subcircuit("single", ("LOCM", "VSS"))
     single.devices.append(mosfet("M1", "nfet", "LOCM", "LOCM", "VL", "VSS", 2500, 150, 2,
                                  tuple(float(dict(device.params)[key]) for key in ("ad", "as", "pd", "ps"))))
-    single.devices.append(resistor("R1", "VL", "VSS", "VSS", sizes.nm(sizing.grid(sizing.resistor_length(12000.0)))))
-    uncounted = lo_replica.netlist(lo_replica.Sizes(resistor_length=4 * 12740), name="uncounted")
+    single.devices.append(resistor("R1", "VL", "VSS", "VSS", sizes.nm(sizing.grid(length))))
+    # the single resistor's body cut into four segments of 10 nm steps, with no heads taken off
+    uncounted = lo_replica.netlist(lo_replica.Sizes(resistor_length=4 * 10 * round(length * 100 / 4)), name="uncounted")
     corner = {corner["name"]: corner for corner in sizing.corners()}["tt"]
     names = ("mixer_lo_replica", "single", "uncounted")
     deck = ["lo replica", sizing.header(corner), drawn.spice(), single.spice(), uncounted.spice()]

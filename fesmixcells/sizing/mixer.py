@@ -67,7 +67,7 @@ class Design:
     bleed_cascode_length_um: float = 0.15
     lo_replica_current: float = 25e-6
     lo_replica_finger_um: float = 1.25
-    lo_replica_drop: float = 0.30
+    lo_replica_drop: float = 0.35
     gate_bias: float = 80e3
     coupling: float = 2e-12
     coupling_units: int = 4
