@@ -4,8 +4,9 @@ Design review
 
 The findings of the design review of the architecture (R1 to R7), of its
 review of the bleed alternative and the third planning point (R8 to R11) and
-of its review of the mixer layout plan (R12 to R15) were taken into the
-fesmixcells architecture as stated, and no requirement was eased. Each row
+of its review of the mixer layout plan (R12 to R15) and of its review of the
+top cell's plan (R16 to R20) were taken into the fesmixcells architecture as
+stated, and no requirement was eased. Each row
 below names the test or run that covers its finding. A row whose cover is
 not built yet names its open item in signoff/pending.
 
@@ -282,5 +283,94 @@ not built yet names its open item in signoff/pending.
      - Covered. The pair and the bleed cascodes are drawn in crossed rows,
        and the drawing study gives XN less XP of 0.01 fF for the pair,
        0.00 fF for the quad and -0.03 fF for the bleed, 33.64 fF on XN and
-       33.66 fF on XP in all (at commit 7ad5529). tests/test_drawing.py
-       holds the chosen rows' XP and XN within 1 fF.
+       33.66 fF on XP in all (at commit 7ad5529). After the redraw of the
+       pair and the quad they give 33.51 fF on XP and 33.58 fF on XN (the
+       drawing study at commit bd14db5). tests/test_drawing.py holds the
+       chosen rows' XP and XN within 1 fF.
+   * - R16, LO replica
+     - The plan drew the LO replica as one 4 um quad finger at 25 uA, so
+       LOCM and X sat 50 to 74 mV lower than the sized replica set them, and
+       each extra head of its resistor's segments adds about 7 mV that LVS
+       cannot see.
+     - high
+     - The LO replica is drawn at the table's fingers, the heads of every
+       segment are counted in its resistor and written in the schematic, and
+       the pair's and the quad's drain voltage and saturation voltage are
+       printed at every corner and crossing against the Budgets' floors.
+     - The sizing report with every cell drawn, at every corner and
+       crossing.
+     - Covered on the drawn cells. The LO replica is two fingers of 1.25 um
+       over four segments of 14.01 um, whose eight heads the sizing counts
+       (56.04 um, 14,001 ohm at tt against 14,000 ohm for its 0.35 V at
+       25 uA), and the schematic writes the four segments.
+       tests/test_replica.py holds the count. The sizing report prints the
+       pair's and the quad's VDS, Vdsat and VDS less Vdsat and refuses a
+       corner under a floor, which tests/test_predict.py holds just past
+       each floor. With every cell drawn and the level raised from 0.30 V
+       to 0.35 V, both floors hold at the seven corners and three
+       crossings, the pair's with 1 mV to spare at ss, -40 C with low
+       passives and the quad's with 2 mV at ss_cold (Mixer sizing, LO
+       replica level, at commit 4c0ba66). The schematic misses the pair's
+       floor at that crossing by 7 mV (commit 38a5737).
+   * - R17, quarter-width pair fault
+     - The fault rf_pair_quarter cut the pair to 14 fingers, which the pair
+       cell refuses, so the faulty build crashes and can never fail
+       spec:gain.
+     - high
+     - The fault cuts the finger width from 2.5 um to 0.625 um at 56
+       fingers, and the RF replica follows the same entry.
+     - The fault entry of signoff/mixer.toml, run once at the seven corners
+       before it lands.
+     - Open until the top cell, ``plan:mixer:rf_pair_quarter``. The RF
+       replica takes the pair's finger width and length from the pair's
+       entries of the sizes table, which tests/test_replica.py holds at
+       0.625 um by 0.18 um.
+   * - R18, unshared source resistance
+     - The pair cell joined its source tracks by one via2 cut at each end of
+       a 0.4 um metal 3 strap, about 2.7 ohm a side that the RF replica does
+       not share. Each such ohm takes about 31 uA from the pair and so from
+       the quad.
+     - high
+     - The whole unshared source path is at most 0.5 ohm a side, the pair's
+       straps are via arrays on wide metal 3, the bleed is fed from both long
+       edges, the RF replica sits beside the degeneration on its VSS, and an
+       extraction with wire resistance at tt holds the quad current within
+       3%.
+     - The drawn squares and cuts of each path, and the rc comparison at tt.
+     - Covered in the cells, and open for the top cell's routes and the rc
+       comparison (``plan:mixer:layout``). Counted from squares and cuts,
+       the pair's source path is 0.230 ohm a side (2.874 and 2.816 ohm
+       before) and the degeneration's joining metal 0.047 ohm, 0.277 ohm in
+       the cells, which leaves 0.223 ohm to the route (Mixer cells, Pair and
+       quad). tests/test_pair_quad.py holds the count against hand counts
+       of one strap and of one- and two-cut landings.
+   * - R19, runs on the extraction
+     - The new characterisation package was to run the specification's
+       benches on the extraction at the locked corners, which is what
+       signoff runs.
+     - medium
+     - The figures of the extracted mixer at the locked corners are read
+       from signoff's report.json, and the project's runs cover only what
+       signoff does not run.
+     - The package's contents at the landing.
+     - Open until the top cell. The drawn-cell sizing runs on the cells'
+       own merged extractions with route allowances, which signoff does not
+       run, and no bench of the project's own runs on an extraction of the
+       mixer.
+   * - R20, IF and LO symmetry of the quad
+     - No drawing of the quad mirrors its X, LO and IF pairs at once, and
+       the drawn quad coupled LOP 1.07 fF to IFP and 1.53 fF to IFN. The
+       bleed is one cell, not two halves beside the quad.
+     - low
+     - IF is the quad's self-symmetric pair and rises on the axis over the
+       quad on metal 4, the quad is redrawn so that each LO net couples
+       equally to IFP and IFN within 0.1 fF, and the bleed is placed whole
+       above the quad.
+     - The net budget table of the extraction (IFP and IFN within 1 fF, LO
+       balance within 0.5 fF).
+     - Covered in the quad, and open for the top cell. The redrawn quad
+       couples LOP 1.07 fF to IFP and 1.06 fF to IFN, and LON 1.07 fF and
+       1.11 fF (the drawing study at commit bd14db5), and
+       tests/test_pair_quad.py holds each within 0.1 fF. The IF route on the
+       axis, the bleed's place and the net budget table wait for the top
+       cell.
