@@ -74,3 +74,15 @@ def test_bad_sizes_table_is_refused_by_its_key(tmp_path, monkeypatch, capsys, se
 
     status = build.main(["pair", "quad", "--tcl-only", "--build", str(tmp_path / "build")])
     refused_in_one_line(status, capsys.readouterr().err, message)
+
+
+def test_cells_are_written_with_the_standard_library_alone(tmp_path):
+    # make layout runs on the system's python, so no cell may need the packages of the environment
+    code = ("import sys\n"
+            "for name in ('numpy', 'sympy', 'lcapy', 'klayout', 'klayout.db'): sys.modules[name] = None\n"
+            "from fesmixcells import build\n"
+            f"build.build(list(build.CELLS), {str(tmp_path)!r}, run=False)\n")
+    done = subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).resolve().parents[1],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert len(list((tmp_path / "netlist").glob("*.spice"))) == len(build.CELLS)

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass, field
 
-import numpy
-
 from .. import wiring
 from ..geometry import GeometryError, Layout, Rect, positive
 from ..rules import GRID, rule
@@ -843,6 +841,9 @@ def resistance(drawn, net, whole=True):
     for (stub, _, _), (point, _) in zip(feeds, injected):
         if point not in reached:
             raise GeometryError(f"the strip of {net} at x = {(stub.x0 + stub.x1) / 2:.0f} nm has no path to its pin")
+    # numpy only here, so that building the cells needs the standard library alone
+    import numpy
+
     order = sorted(reached - held)
     place = {n: k for k, n in enumerate(order)}
     matrix = numpy.zeros((len(order), len(order)))
