@@ -13,14 +13,14 @@ Every cell that the mixer's top will place is a library cell, written from the s
 | coupling | RFP RFN GP GN | four MIM units a side | 2782.5 |
 | decoupling | VDD VSS VB VBB VBC LOCM | one MIM for each bias net | 1847.9 |
 | rf_replica | VB LOCM VSS | two pair fingers, their cascode and two resistor units | 89.9 |
-| lo_replica | LOCM VSS | diode of two 1.25 um fingers over four resistor segments | 209.4 |
+| lo_replica | LOCM VSS | diode of two 1.25 um fingers over four resistor segments | 229.3 |
 | bias | VDD VBB VBC | the bleed reference, its cascode and the cascode gate's diode | 123.1 |
 | mirror_nfet | VSS IREF VBP VBB VBC | nfet mirror bank from IREF | 506.0 |
 | mirror_pfet | VDD VBP VB LOCM | pfet mirror bank into the replicas | 563.6 |
 | trim_nfet | VSS ITRIM VT | nfet bank of the trim | 612.4 |
 | trim_pfet | VDD VT VBB | pfet bank of the trim | 201.0 |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/primitives.toml` at commit 19bf819, which passed drc and pex on all 17 cells of the configuration, lvs on 16 (the ring-only cell stays under its 'tool:' row of signoff/pending) and its five faults. The geometry check (`python -m fesmixcells.geometry_check`) runs with `--cell` and `--devices` on every transistor cell in `make signoff`, and `python -m fesmixcells.degeneration_check` reads the degeneration's arrangement back.
+The areas are signoff's CELL.area_um2 from `signoff run signoff/primitives.toml` at commit 0376985, which passed drc and pex on all 17 cells of the configuration, lvs on 16 (the ring-only cell stays under its 'tool:' row of signoff/pending) and its five faults. The geometry check (`python -m fesmixcells.geometry_check`) runs with `--cell` and `--devices` on every transistor cell in `make signoff`, and `python -m fesmixcells.degeneration_check` reads the degeneration's arrangement back.
 
 ## Degeneration
 
@@ -152,7 +152,7 @@ The source path is counted by fesmixcells.primitives.stack.resistance from the d
 
 ## Area
 
-`python -m fesmixcells.characterisation.floorplan build/signoff/primitives/report.json build/gds` reads each cell's area from signoff's report and its outline from its GDS, and places the outlines in bands, with 5 um between cells and between bands for the routes. Each band holds columns side by side and each column its cells stacked. The decoupling lies on metal 4 and metal 5 over the column of the four bias banks, where it fits, and takes no area of its own. At commit 19bf819 it gives the following.
+`python -m fesmixcells.characterisation.floorplan build/signoff/primitives/report.json build/gds` reads each cell's area from signoff's report and its outline from its GDS, and places the outlines in bands, with 5 um between cells and between bands for the routes. Each band holds columns side by side and each column its cells stacked. The decoupling lies on metal 4 and metal 5 over the column of the four bias banks, where it fits, and takes no area of its own. On signoff's report of commit 0376985 it gives the following.
 
 | Cell | Instances | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|
@@ -168,10 +168,10 @@ The source path is counted by fesmixcells.primitives.stack.resistance from the d
 | mirror_nfet | 1 | 75.53 | 6.70 | 506.0 |
 | mirror_pfet | 1 | 89.31 | 6.31 | 563.6 |
 | trim_pfet | 1 | 34.60 | 5.81 | 201.0 |
-| lo_replica | 1 | 9.11 | 22.99 | 209.4 |
+| lo_replica | 1 | 9.11 | 25.17 | 229.3 |
 | bias | 1 | 8.64 | 14.25 | 123.1 |
 | decoupling | 1 | 88.80 | 20.81 | 1847.9 |
-| sum | | | | 12979.2 |
+| sum | | | | 12999.1 |
 
 The plan's bands put the degeneration and the RF replica at the bottom, the pair between the coupling and the gate bias above them, the quad with the bleed above it, the two loads, and the bias banks, the LO replica and the bias cell at the top. The folded arrangement moves the bias column beside the degeneration and the loads beside the quad and bleed.
 
@@ -192,7 +192,7 @@ The plan's bands put the degeneration and the RF replica at the bottom, the pair
 | plan's bands | 162.7 | 220.5 | 35,863 | 1.79 | 1.20 |
 | folded | 183.7 | 155.8 | 28,626 | 1.43 | 0.95 |
 
-The cells take 12,979 um2, but the plan's bands are as wide as the pair's band (162.7 um, with the coupling and the gate bias beside the pair) while the degeneration's, the quad's and the loads' bands are 30 to 59 um wide, so the plan's estimate lies 20% over the specification's area and the folded one 5% under it. Neither meets the design's goal. The top cell must fold the bands further, or split the coupling and the gate bias into a half a side around the pair, to approach it.
+The cells take 12,999 um2, but the plan's bands are as wide as the pair's band (162.7 um, with the coupling and the gate bias beside the pair) while the degeneration's, the quad's and the loads' bands are 30 to 59 um wide, so the plan's estimate lies 20% over the specification's area and the folded one 5% under it. Neither meets the design's goal. The top cell must fold the bands further, or split the coupling and the gate bias into a half a side around the pair, to approach it.
 
 ## Tests
 
