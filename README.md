@@ -99,7 +99,7 @@ The Python packages are numpy, sympy, klayout (the GDS reader of the geometry ch
 | `make signoff` | sets up the Python environment, builds every layout and netlist, runs `signoff run` on every configuration in signoff/ (printing every 30 s how many bench runs signoff has measured, because it is silent while they run), runs the geometry checks, prints signoff/pending, and ends with the geometry checks' result and the verdict line of each configuration | 11 min 57 s |
 | `make test` | sets up the Python environment and runs the tests | 5 min 14 s, of which 4 min 25 s are the tests |
 
-The times are those of the two commands run one after the other on a clean clone at commit 875ab0f, limited to two processors (`taskset -c 0,1`) with an empty HOME. A .ci/run on a clean clone at the same commit took 18 min 1 s in all. The mixer's spec step took 599 s of the sign-off, against 281 s in the .ci/run at commit 15538cf. The conv deck at tt took at least 2.67 s of processor time on the mixer netlist of commit 875ab0f and at least 2.80 s on that of commit 9291b40, the least of four runs of each on one processor of the same machine, so the longer step comes from the machine and not from the netlist. The times in the next paragraph are of each command alone in a clone, limited to two processors while other runs used the machine's other processors, the drawing and extraction studies at commit 0fae035 and the sizing runs at commit 396fee7.
+The times are those of the two commands run one after the other on a clean clone at commit 875ab0f, limited to two processors (`taskset -c 0,1`) with an empty HOME. A .ci/run on a clean clone at the same commit took 18 min 1 s in all. A .ci/run on a clean clone at commit 0d54432, with every cell of the mixer drawn and signed off, took 21 min 3 s on two processors, of which the tests took 4 min 52 s, the mixer's spec step 522 s and the primitives' faults 56 s. The mixer's spec step took 599 s of the sign-off, against 281 s in the .ci/run at commit 15538cf. The conv deck at tt took at least 2.67 s of processor time on the mixer netlist of commit 875ab0f and at least 2.80 s on that of commit 9291b40, the least of four runs of each on one processor of the same machine, so the longer step comes from the machine and not from the netlist. The times in the next paragraph are of each command alone in a clone, limited to two processors while other runs used the machine's other processors, the drawing and extraction studies at commit 0fae035 and the sizing runs at commit 396fee7.
 
 `make layout` only builds the cells, the mixer's symbols and xschem's netlist of the mixer, and needs no package beyond the standard library (2 s). `python -m fesmixcells.sizing.mixer` rewrites the sizes table, and with `--predict FOLDER` it also runs the sizing deck and the conv, noise and twotone benches at every corner and prints the tables of the document Mixer sizing (5 min 0 s). `--set NAME=VALUE` changes a design target for a trade run, whose table goes into FOLDER, and `--crossings` runs the crossings of the passives and the supply instead of the locked corners (2 min 21 s). `--rows` draws every cell of the mixer at the table's sizes, extracts each merged, and runs the sizing deck and the benches with these extractions in place of the schematic cells and with the route allowances of the floorplan, and prints each route's net's capacitance inside the cells. `--jobs N` limits the ngspice runs at a time, and without it the run takes one for each processor that the process may use. `--help` lists the names that `--set` takes. While the benches run, a line on stderr names each run as it ends. After its tables every `--predict` run checks each of its corners: the noise bench's static gain against conv and pi/2 within 2 dB (design review R1), the predicted gain against conv within 1.5 dB (design review R2), and the pair's and the quad's drain-to-source voltage against the Budgets' floors of 0.20 V and 0.15 V and over their saturation voltage (design review R16). It prints one line on stderr for each corner past a bound and then exits with status 1. A design target or size that is zero, not finite, negative or not whole where it must be is refused by name in one line. `python -m fesmixcells.sizing.drawing FOLDER` draws and extracts every drawing of the rows at X in FOLDER and prints the tables of the drawing study (5 s). `python -m fesmixcells.characterisation.degeneration FOLDER` compares the degeneration's sides from build/extracted/degeneration.spice, which `signoff extract signoff/primitives.toml degeneration` writes (4 s). `python -m fesmixcells.characterisation.floorplan REPORT GDS` prints the area tables of the document Mixer cells from signoff's report.json of the primitives and the GDS folder. `python -m fesmixcells.characterisation.unit_array FOLDER` runs the unit-spread study of the unit-source array at five unit sizes and prints its table and the chosen unit's headroom (39 s at commit 62fb1ab), and with `--bench` it also writes benches/unit/unit.sp at the chosen size's bias. `python -m fesmixcells.sizing.extraction_study FOLDER` runs the comparison of the merged extraction with signoff's on the GDS that `make layout` writes into build/gds (22 min 13 s, most of it one two-tone run on one transistor a finger) and exits 1 if any comparison fails.
 

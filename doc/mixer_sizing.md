@@ -407,7 +407,7 @@ Every target holds at the crossings, on the schematic and on the drawn cells. At
 | Test | What it holds |
 |---|---|
 | tests/test_sizing.py | the drawn Rs against the slope of a DC sweep of the bank at ss_cold, ss_hot, ff_cold and ff_hot within 2%, the gain formula (with a swapped divider and a node-X factor on the wrong conductance far from it), the floor and the degeneration's noise share against hand calculations, the switching factor at its ends, the planned currents, the ITRIM path, the worst corner of each trade figure with the values in both orders, the noise groups, the crossings, and a missing ngspice, a figure missing at one corner or a garbled limits file, every drawn cell's merged extraction in place of its cell with 33.51 fF inside the cells on XP and the merged transistors named after the schematic's, the capacitance inside the cells cell by cell, --rows or --crossings without --predict refused, every design value just inside and just past its bound and a value that is not finite, a count that is not whole and an LO replica current under half a mirror finger refused, on the command line in one line |
-| tests/test_predict.py | the switching excess and the prediction against conv just inside and just outside their bounds of either sign, two corners in both orders with only the one past its bound refused, one line for each refused corner at the end of the report with exit status 1, a missing or garbled figure refused, the progress line of every run and of a failed one, the workers taken from the processors that the process may use, and the names of --set in --help |
+| tests/test_predict.py | the switching excess and the prediction against conv just inside and just outside their bounds of either sign, two corners in both orders with only the one past its bound refused, one line for each refused corner at the end of the report with exit status 1, a missing or garbled figure refused, the progress line of every run and of a failed one, the workers taken from the processors that the process may use, the names of --set in --help, each drain voltage and its margin over Vdsat just inside and just under its floor and a garbled one refused, C_X's wiring as the larger of two X nodes given in both orders plus the X route with a missing node refused, and merged transistors named after the schematic's only where one device matches |
 | tests/test_sizes.py | the committed table against the generator, and a missing, garbled, incomplete or off-grid table and a size just under each kit minimum refused |
 | tests/test_mixer_cells.py | only the four kit devices, no multiplier in any case of its name (M=2, MULT=2 and mult = 2 refused), separate resistor units, 80 kohm of gate bias and 2 pF of coupling, and cells that follow the table, junction areas on every transistor, the route allowances on their nets with one missing, unknown, negative or not a number refused, and a replaced cell that does not fill its ports refused |
 | tests/test_junctions.py | the written areas and perimeters of a plain row of three and of four fingers against Magic's extraction of the row within 1%, and against hand values, the pair's drain against Magic's extraction, a strip shared between two devices, and a strip with no active finger, a missing device or bad junctions refused |
