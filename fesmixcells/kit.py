@@ -10,9 +10,15 @@ class KitError(RuntimeError):
     pass
 
 
-def kit_root(name="sky130A"):
+def check_kit(name):
+    """Refuse a kit that the library does not draw for."""
     if name not in KITS:
         raise KitError(f"unknown process kit {name!r}; the library draws for {', '.join(sorted(KITS))}")
+    return name
+
+
+def kit_root(name="sky130A"):
+    check_kit(name)
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")

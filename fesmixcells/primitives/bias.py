@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from ..kit import check_kit
 from ..netlist import Subcircuit, mosfet
 from . import diffusion, replica, stack
 
@@ -22,7 +23,7 @@ class Sizes:
     kit: str = "sky130A"
 
     def __post_init__(self):
-        replica.check_kit(self.kit)
+        check_kit(self.kit)
         replica.check_device("reference", self.finger_width, self.length)
         replica.check_device("cascode", self.cascode_finger_width, self.cascode_length)
         replica.check_device("diode", self.diode_width, self.diode_length)

@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, Layout, positive
+from ..kit import check_kit
 from ..netlist import Subcircuit, capacitor
-from .passives import check_kit, mim_side, place_mim, plate_size, reach
+from .passives import mim_side, place_mim, plate_size, reach
 
 # plate to plate inside a block, and block to block
 UNIT_GAP = 1200

@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 
 from ..geometry import Layout
+from ..kit import check_kit
 from ..netlist import Subcircuit, capacitor
-from .passives import STRIP_GAP, check_kit, mim_side, place_mim
+from .passives import STRIP_GAP, mim_side, place_mim
 
 # a unit's strip to the next plate on the same rail, and the last strip of one rail to the first plate of the next
 UNIT_GAP = STRIP_GAP

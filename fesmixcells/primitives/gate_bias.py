@@ -4,11 +4,11 @@ import math
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, Layout, positive
+from ..kit import check_kit
 from ..netlist import Subcircuit, resistor
 from ..rules import GRID
 from . import guard_ring
 from .degeneration import GENERATOR, HEAD, HEAD_METAL, UNIT_SPACE, UNIT_WIDTH
-from .passives import check_kit
 
 LEAST_LENGTH = 500
 # the generator centres each body on its origin, so a length of an odd number of grid steps grows by one step

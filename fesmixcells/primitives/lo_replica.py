@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, positive
+from ..kit import check_kit
 from ..netlist import Subcircuit, mosfet, resistor
 from . import diffusion, replica, stack
 
@@ -24,7 +25,7 @@ class Sizes:
     kit: str = "sky130A"
 
     def __post_init__(self):
-        replica.check_kit(self.kit)
+        check_kit(self.kit)
         replica.check_device("replica", self.finger_width, self.length)
         replica.check_even("replica fingers", self.fingers)
         positive("resistor length", self.resistor_length)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, positive
-from ..kit import KITS, KitError
+from ..kit import check_kit
 from ..netlist import Subcircuit, mosfet
 from ..rules import GRID, rule
 from . import diffusion, stack
@@ -27,8 +27,7 @@ class Sizes:
     kit: str = "sky130A"
 
     def __post_init__(self):
-        if self.kit not in KITS:
-            raise KitError(f"unknown process kit {self.kit!r}; the mirror bank is drawn for {', '.join(sorted(KITS))}")
+        check_kit(self.kit)
         if self.kind not in RAIL:
             raise GeometryError(f"unknown device kind {self.kind!r}")
         positive("finger width", self.finger_width)

@@ -1,9 +1,8 @@
-"""The kit check and the MIM generator's shapes, which the gate bias, coupling and decoupling cells share."""
+"""The MIM generator's shapes, which the gate bias, coupling and decoupling cells share."""
 
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, positive, snap
-from ..kit import KITS, KitError
 from ..rules import GRID
 
 MIM = "sky130_fd_pr__cap_mim_m3_2"
@@ -20,11 +19,6 @@ STRIP_OVERHANG = 5
 BOTTOM_REACH = 2690
 # the strip's side of the plate and the orientation that puts it there
 STRIP_SIDES = {"right": 0, "left": 180}
-
-
-def check_kit(kit):
-    if kit not in KITS:
-        raise KitError(f"unknown process kit {kit!r}; the passives are drawn for {', '.join(sorted(KITS))}")
 
 
 def mim_side(name, side):

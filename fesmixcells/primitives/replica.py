@@ -4,7 +4,6 @@ metal 1."""
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, positive
-from ..kit import KITS, KitError
 from ..rules import GRID, rule
 from . import stack
 from .degeneration import EDGE, GENERATOR, HEAD, HEAD_METAL, UNIT_SPACE, UNIT_WIDTH
@@ -18,12 +17,6 @@ LENGTH_GRID = 2 * GRID
 # metal 2 of a route, wide enough to enclose its via1
 ROUTE = stack.VIA1 + 2 * stack.VIA1_END
 RING_NET = "VSS"
-
-
-def check_kit(kit):
-    if kit not in KITS:
-        raise KitError(f"unknown process kit {kit!r}; the replicas and the bias are drawn for "
-                       f"{', '.join(sorted(KITS))}")
 
 
 def check_device(name, width, length):

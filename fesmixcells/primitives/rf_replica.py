@@ -4,6 +4,7 @@ import dataclasses
 from dataclasses import dataclass
 
 from ..geometry import positive
+from ..kit import check_kit
 from ..netlist import Subcircuit, mosfet, resistor
 from . import diffusion, pair, replica, stack
 
@@ -28,7 +29,7 @@ class Sizes:
     kit: str = "sky130A"
 
     def __post_init__(self):
-        replica.check_kit(self.kit)
+        check_kit(self.kit)
         replica.check_device("replica", self.finger_width, self.length)
         replica.check_device("cascode", self.cascode_finger_width, self.cascode_length)
         replica.check_even("replica fingers", self.fingers)
