@@ -56,3 +56,10 @@ def test_missing_or_garbled_area_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(floorplan.FloorplanError, match="no GDS"):
         floorplan.outline(tmp_path / "pair.gds", "pair")
+
+
+def test_garbled_gds_or_absent_cell_fails(tmp_path):
+    garbled = tmp_path / "pair.gds"
+    garbled.write_text("not a layout\n")
+    with pytest.raises(floorplan.FloorplanError, match="not a readable GDS"):
+        floorplan.outline(garbled, "pair")

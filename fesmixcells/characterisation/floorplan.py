@@ -6,6 +6,8 @@ import json
 import sys
 from pathlib import Path
 
+from .. import geometry_check
+
 # the plan's bands from the bottom up; each band holds columns side by side, and each column its cells stacked
 PLAN = (
     ("degeneration and RF replica", (("degeneration",), ("rf_replica",))),
@@ -53,17 +55,11 @@ def areas(report):
 
 def outline(gds, cell):
     """Width and height in um of a cell's GDS."""
-    import klayout.db as db
-
-    if not Path(gds).is_file():
-        raise FloorplanError(f"no GDS at {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise FloorplanError(f"{gds} is not a readable GDS: {' '.join(str(error).split())}") from None
-    top = layout.cell(cell)
-    if top is None or top.bbox().empty():
+        _, top = geometry_check.load(gds, cell)
+    except geometry_check.CheckError as error:
+        raise FloorplanError(str(error)) from None
+    if top.bbox().empty():
         raise FloorplanError(f"{gds} has no drawn cell {cell}")
     box = top.dbbox()
     return box.width(), box.height()
