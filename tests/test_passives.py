@@ -82,8 +82,8 @@ def test_wrong_kit_is_refused(module):
 
 
 @pytest.mark.parametrize("arguments", [
-    {"segments": 0}, {"segments": 2.5}, {"segments": None}, {"length": None}, {"length": "346620"},
-    {"length": 490, "segments": 1}, {"segments": 700}])
+    {"segments": 0}, {"segments": 2.5}, {"segments": None}, {"length": None}, {"length": "338160"},
+    {"length": 490, "segments": 1}, {"length": 3920, "segments": 8}, {"length": 338170}, {"length": 42275, "segments": 1}])
 def test_gate_bias_refuses_a_count_or_length_it_cannot_draw(arguments):
     with pytest.raises(GeometryError):
         gate_bias.Sizes(**arguments)
@@ -91,10 +91,12 @@ def test_gate_bias_refuses_a_count_or_length_it_cannot_draw(arguments):
 
 def test_gate_bias_takes_the_least_segment():
     assert gate_bias.Sizes(length=500, segments=1).segment_length == 500
+    assert gate_bias.Sizes(length=4000, segments=8).segment_length == 500
 
 
-def test_segment_keeps_to_the_generator_grid():
-    assert gate_bias.Sizes(length=42275, segments=1).segment_length == 42280
+def test_segments_share_the_length_on_the_generator_grid():
+    assert gate_bias.Sizes(length=42280, segments=1).segment_length == 42280
+    assert gate_bias.Sizes(length=338240, segments=8).segment_length == 42280
 
 
 @pytest.mark.parametrize("arguments", [
@@ -144,18 +146,14 @@ def test_cells_are_registered_and_the_mixer_takes_their_netlists():
 
 # gate bias string
 
-def unit_length():
-    return sizes.nm(sizes.read()["gate_bias"]["length_um"])
-
-
-def test_string_length_gives_the_single_unit():
+def test_string_length_counts_every_segment_head():
     bias = mixer.gate_bias_sizes(sizes.read())
     assert (bias.segments, bias.segment_length) == (8, 42270)
-    # every segment past the first adds 278 ohm of heads, worth 278 / 230 um of body
-    heads = (bias.segments - 1) * gate_bias.HEAD_OHM / gate_bias.BODY_OHM_PER_UM * 1000
-    drawn = bias.segments * bias.segment_length + heads
-    assert 0 <= drawn - unit_length() < bias.segments * 5
-    assert (gate_bias.HEAD_OHM, gate_bias.BODY_OHM_PER_UM) == (sizing.UNIT_END_OHM, sizing.UNIT_OHM_PER_UM)
+    # eight segments of 278 ohm of heads and 230 ohm per um: 2224 + 230 x 338.16 = 80000.8 ohm at tt
+    resistance = bias.segments * sizing.UNIT_END_OHM + sizing.UNIT_OHM_PER_UM * bias.length / 1000
+    assert 80e3 <= resistance < 80e3 + bias.segments * 1.15
+    # a string that left out the extra heads would be 7 x 278 ohm over
+    assert sizing.UNIT_END_OHM + sizing.UNIT_OHM_PER_UM * bias.length / 1000 < 80e3 - 1900
 
 
 def test_string_netlist_is_two_series_strings():
@@ -169,9 +167,11 @@ def test_string_netlist_is_two_series_strings():
 
 def test_string_resistance_at_tt_keeps_80_kohm(tmp_path):
     bias = mixer.gate_bias_sizes(sizes.read())
+    # the single unit that gives the design's 80 kohm at tt, 346.62 um
+    single = sizing.grid(sizing.resistor_length(sizing.DESIGN.gate_bias), up=True)
     deck = (f"gate bias string\n{typical()}\n{gate_bias.netlist(bias).spice()}\n"
             f"vb vb 0 1\nvgp gp 0 0\nvgn gn 0 0\nxstring vb gp gn 0 gate_bias\n"
-            f"vunit unit 0 1\nxunit unit 0 0 sky130_fd_pr__res_high_po_1p41 l={unit_length() / 1000}\n"
+            f"vunit unit 0 1\nxunit unit 0 0 sky130_fd_pr__res_high_po_1p41 l={single}\n"
             f".control\nop\nlet string = 1/i(vgp)\nlet unit = -1/i(vunit)\n"
             f"echo \"string = $&string\"\necho \"unit = $&unit\"\n.endc\n.end\n")
     found = spice(tmp_path, "string", deck, ("string", "unit"))

@@ -1,6 +1,5 @@
 """The gate bias: a string of resistor segments from VB to each gate, in one array of the kit's generator."""
 
-import math
 from dataclasses import dataclass
 
 from ..geometry import GeometryError, Layout, positive
@@ -13,10 +12,8 @@ from .degeneration import GENERATOR, HEAD, HEAD_METAL, UNIT_SPACE, UNIT_WIDTH
 LEAST_LENGTH = 500
 # the generator centres each body on its origin, so a length of an odd number of grid steps grows by one step
 LENGTH_GRID = 2 * GRID
-
-# the kit's model at tt: a unit's two heads and its body per um, as the mixer's sizing fits them
-HEAD_OHM = 278.0
-BODY_OHM_PER_UM = 230.0
+# every segment's two heads count in the sizes table's length
+SEGMENTS = 8
 
 # the generator's array as the degeneration probed it: segment pitch, poly beyond the body at each end, and the
 # metal 1 pad on each head from the lower-left corner of a segment's poly
@@ -32,28 +29,27 @@ PORTS = ("VB", "GP", "GN", "VSS")
 
 @dataclass(frozen=True)
 class Sizes:
-    """length is the body of the single unit that gives the string's resistance, as the table gives it.
+    """length is each string's whole body in nm, which its segments share equally; the sizes table counts the
+    heads of every segment in it."""
 
-    Each string is drawn as `segments` equal segments in series. Every segment past the first brings two more
-    heads, so their resistance is taken off the body and the segment is rounded up to the generator's grid.
-    """
-
-    length: int = 346620
-    segments: int = 8
+    length: int = 338160
+    segments: int = SEGMENTS
     kit: str = "sky130A"
 
     def __post_init__(self):
         check_kit(self.kit)
         positive("length", self.length)
         positive("segments", self.segments)
+        if self.length % (self.segments * LENGTH_GRID):
+            raise GeometryError(f"{self.length} nm do not share into {self.segments} segments on the generator's "
+                                f"{LENGTH_GRID} nm")
         if self.segment_length < LEAST_LENGTH:
             raise GeometryError(f"{self.segments} segments of {self.length} nm are {self.segment_length} nm each, "
                                 f"under the generator's {LEAST_LENGTH} nm")
 
     @property
     def segment_length(self):
-        heads = (self.segments - 1) * HEAD_OHM / BODY_OHM_PER_UM * 1000
-        return math.ceil((self.length - heads) / self.segments / LENGTH_GRID) * LENGTH_GRID
+        return self.length // self.segments
 
 
 def steps(segments):

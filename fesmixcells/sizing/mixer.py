@@ -16,7 +16,7 @@ from pathlib import Path
 from .. import extraction, magic, measure, mixer, sizes
 from ..geometry import GeometryError
 from ..kit import KitError, kit_root
-from ..primitives import lo_replica, replica
+from ..primitives import gate_bias, lo_replica, replica
 from . import operating_point, ulpd
 
 BOLTZMANN = 1.380649e-23
@@ -196,7 +196,7 @@ def worked(design):
             "nfet_width_um": design.ulpd_nfet_um, "nfet_fingers": design.ulpd_nfet_fingers,
             "pfet_width_um": design.ulpd_pfet_um, "pfet_fingers": design.ulpd_pfet_fingers, "length_um": 0.15,
         },
-        "gate_bias": {"length_um": grid(resistor_length(design.gate_bias), up=True)},
+        "gate_bias": {"length_um": series_length(design.gate_bias, gate_bias.SEGMENTS)},
         "coupling": {"units": design.coupling_units,
                      "side_um": grid(mim_side(design.coupling / design.coupling_units), up=True)},
         "decoupling": {"rf_bias_um": 20.0, "bleed_bias_um": 20.0, "cascode_bias_um": 10.0, "lo_um": 20.0},

@@ -65,7 +65,7 @@ The gate bias feeds VB to the pair's gates through two strings of res_high_po_1p
 
 Both strings come from one array of the generator of 16 segments. The P string takes the left eight and the N string the right eight. VB enters both at the top of the two middle segments, and each string winds outwards with metal 1 straps over the heads at the bottom and the top in turn, to GP or GN at the top head of the outermost segment. A p-tap ring on VSS lies 1 um outside the poly.
 
-The sizes table gives the length of the single unit that sets 80 kohm at tt (346.62 um). The kit's model gives every unit 278 ohm of heads and 230 ohm per um of body, so each segment past the first takes 278/230 um off the body, and the segment is rounded up to 10 nm, 42.27 um. The schematic holds the same eight segments in series a side (RP1 to RP8 and RN1 to RN8), so LVS and simulation see the same heads. An .op of signoff's extraction at tt gives 80.104 kohm a side against 80.107 kohm for the single 346.62 um unit (tests/test_passives.py holds the string at 80 kohm or more). The metal 1 straps add 0.79 ohm a string, which the figure leaves out.
+The kit's model gives every unit 278 ohm of heads and 230 ohm per um of body at tt, so the sizing counts the heads of all eight segments in each string's length, as it does for the LO replica: 8 x 278 + 230 x 338.16 = 80,001 ohm, eight segments of 42.27 um on the generator's 10 nm. The schematic holds the same eight segments in series a side (RP1 to RP8 and RN1 to RN8), so LVS and simulation see the same heads. An .op of signoff's extraction at tt, on the same segments drawn at commit 49ae97d, gives 80.104 kohm a side against 80.107 kohm for a single 346.62 um unit (tests/test_passives.py holds the string at 80 kohm or more). The metal 1 straps add 0.79 ohm a string, which the figure leaves out.
 
 ## Coupling
 

@@ -49,7 +49,7 @@ The kit's nfet_01v8 and pfet_01v8 models choose their bins by the width of one f
 | wiring at X | 15 fF, for the schematic's prediction only |
 | routes on the drawn cells | 8 fF on XP and XN, 13 fF on IFP and IFN, 7 fF on GP and GN |
 
-The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration, 346.62 um for 80 kohm). The LO replica's resistor is four segments in series, so its length counts the heads of all four, 4 x 278 + 230 l ohm (56.04 um for 0.35 V at 25 uA, design review R16). Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
+The script rounds every count to whole fingers and units. The pfet outputs are the pair current over the replica ratio in 6.25 uA fingers (10, so 1.75 mA is planned). The bleed is the pair current less the quad current in 25 uA fingers (40, so 1.0 mA, and 0.75 mA is planned for the quad). Each unit length comes from the unit formula at tt, 278 + 230 l ohm with l in um (1.225 um for the degeneration). The gate bias strings and the LO replica's resistor are segments in series, so their lengths count the heads of every segment, n x 278 + 230 l ohm for n segments (338.16 um in eight segments for 80 kohm, and 56.04 um in four for 0.35 V at 25 uA, design review R16), each segment on the generator's 10 nm. Each coupling unit is a 15.665 um square of 2 fF/um2 with sides grown by 0.15 um in the model. The kit's MIM generator draws at most 30 um a side, so 2 pF is four units. A size under the kit's minimum (0.15 um of channel, 0.42 um of finger, 0.5 um of resistor, 2 um of MIM side) or off the 5 nm grid is refused.
 
 Every design target must be a finite number, and `--help` lists the names that `--set` takes. A count must be a whole number of at least 1, a wiring allowance (wiring_at_x, route_x, route_if and route_gate) may be zero but not negative, and every other target must be over zero. An LO replica current that rounds to no mirror finger is refused. A refused target ends the run with one line that names it and exit status 1.
 
@@ -68,7 +68,7 @@ The committed table gives the following devices. Every transistor width is the t
 | mirror | 4 um fingers of L = 2 um: the IREF diode 8, the pfet bias 2, the bleed bias 4 and the cascode bias 1 nfet fingers, the pfet diode 4, the RF replica output 10 and the LO replica output 4 pfet fingers |
 | cascode gate | pfet_01v8 diode of 1 um, L = 1 um |
 | trim | 4 um fingers of L = 2 um: ITRIM diode 20 and output 2 nfet fingers, pfet diode 4 and return 2 pfet fingers |
-| gate bias | two strings of eight res_high_po_1p41 segments of 42.27 um, the table's single 346.62 um less the extra segments' heads |
+| gate bias | two strings of eight res_high_po_1p41 segments of 42.27 um, 338.16 um a string |
 | coupling | four cap_mim_m3_2 squares of 15.665 um on each side |
 | decoupling | cap_mim_m3_2 squares of 20 um on VB, VBB and LOCM, and of 10 um on VBC |
 
