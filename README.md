@@ -131,4 +131,4 @@ signoff/primitives.toml includes the locked primitives limits and lists every ce
 
 The ring-only cell holds no device, which signoff's lvs cannot match, so that item stays open under a 'tool:' row and `python -m fesmixcells.geometry_check build/gds/ring_ptap.gds --cell ring_ptap --net VSS` stands in for it. That check refuses a cell that holds a transistor gate, since it stands in for that cell's lvs, and requires one closed, rectangular loop of tap diffusion with closed local interconnect and metal 1 loops over it, contact and mcon cuts on every side, and the label of the net given with --net on the metal 1 over the tap. --cell and --net are required, and a GDS that does not hold the named cell fails, whatever else it holds. A pass prints one line on stdout, and every problem prints one line on stderr and gives exit status 1. `make signoff` also runs the check with `--devices` on every transistor cell (the pair, the quad, the ULPD, the bleed, the two mirror banks, the RF and LO replicas, the bias cell and the two trim banks), and `python -m fesmixcells.degeneration_check build/gds/degeneration.gds --cell degeneration` on the degeneration. It requires that the first and last gate over every diffusion island have one net on both sides, and that a closed tap loop with the same metal and cuts holds every gate. On the unit-source array it adds `--dummy-ring`, which finds the grid of islands by their lower and left edges and requires every gate over an island of the outermost rows and columns to have its poly on the net of the diffusion on both of its sides. A grid of fewer than 3 rows or columns is refused.
 
-signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv, noise and twotone benches at every corner and the offset bench on 40 mismatch samples at tt. Until the layout exists the gain, supply, noise, IIP3 and offset rows are met on the schematic only, and they stay in signoff/pending with the rows that wait for the layout and the Verilog-A model.
+signoff/mixer.toml includes the locked mixer limits, lists the mixer with no layout yet and build/netlist/mixer.spice as its schematic, and runs the conv, noise and twotone benches at every corner and the offset bench on 40 mismatch samples at tt. The mixer is specified at a 1.8 V supply. At 1.62 V it fails the gain row at ss, -40 C and at ss, 125 C, and meets every row at ff, 125 C. Until the layout exists the gain, supply, noise, IIP3 and offset rows are met on the schematic only, and they stay in signoff/pending with the rows that wait for the layout and the Verilog-A model.

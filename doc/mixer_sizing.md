@@ -323,7 +323,7 @@ With every cell drawn, the sizing meets the gain, noise, IIP3 and supply targets
 
 These misses stay open, and the tolerance is not eased for them. The static gain exceeds the conversion gain by pi/2 and up to 2.40 dB more at the ss corners, where the quad now works 36 mV over its saturation voltage, so C_X and the quad's soft switching take more from the switched conversion than from the static gain.
 
-The supply is 4.05 mA at ff_hot against 4.19 mA before. The kit shifts the threshold at the ss and ff corners by an amount that it scales by 0.035 x 7/w + 0.965 and 0.001 x 56/(w l) + 0.999, with w the instance's width in um, and an extraction gives w as the width of one finger. The drawn RF replica is two fingers of the pair's drawing, so it takes the drawn pair's shift, and the pair's current follows its replica at the ff corners (1.780 mA at ff_hot against 1.768 mA on the schematic at commit eeda939). The gain at ss_cold is 0.90 dB lower than before, most of it from the LO replica's higher level (the next section). The quad carries 0.64 to 0.77 of the R9 floor over the corners and crossings (C_X of 170 to 194 fF), which is a diagnostic only. The LO to IF isolation (conv's lo_if_db) is 82.2 to 84.8 dB against about 60 dB before, when the quad coupled LOP 0.46 fF more to IFN than to IFP. The redrawn quad's LO couplings balance within 0.04 fF, which is the likely cause, and it was not traced further.
+The supply is 4.05 mA at ff_hot against 4.19 mA before. The kit shifts the threshold at the ss and ff corners by an amount that it scales by 0.035 x 7/w + 0.965 and 0.001 x 56/(w l) + 0.999, with w the instance's width in um, and an extraction gives w as the width of one finger. The drawn RF replica is two fingers of the pair's drawing, so it takes the drawn pair's shift, and the pair's current follows its replica at the ff corners (1.780 mA at ff_hot against 1.768 mA on the schematic at commit eeda939). The gain at ss_cold is 0.90 dB lower than before, most of it from the LO replica's higher level (the next section). The quad carries 0.64 to 0.77 of the R9 floor over the corners and crossings (C_X of 170 to 194 fF), which is a diagnostic only. The LO to IF isolation (conv's lo_if_db) is 82.2 to 84.8 dB without device mismatch. Mismatch limits it on a chip, and with mismatch some samples at tt fall under the 40 dB stretch target. Without mismatch it was about 60 dB before, when the quad coupled LOP 0.46 fF more to IFN than to IFP. The redrawn quad's LO couplings balance within 0.04 fF, which is the likely cause, and it was not traced further.
 
 ### LO replica level
 
@@ -391,7 +391,7 @@ The trend is the paper's. More degeneration lowers the gain and raises the IIP3 
 
 The same command with `--jobs 3` at commit 6f8d6c6 printed the same figures and passed both checks of the report at every crossing, with exit status 0. The prediction lies 0.73 to 1.11 dB over conv there, and the static gain 1.00 to 1.56 dB over conv and pi/2.
 
-Every target holds at the crossings, on the schematic and on the drawn cells. At ss, -40 C with low passives the low LO replica resistor sets LOCM lower than at ss_cold (89 mV at the 0.30 V level of commit eeda939), so the pair works at 0.156 V of drain voltage there on that schematic, under its 0.20 V floor, and its drain capacitance raises C_X to 164.9 fF. The quad carries 0.78 of its floor there, which is a diagnostic only. The 0.35 V level of the drawn-cell sizing holds the pair at 0.201 V at this crossing.
+Every target holds at the crossings, on the schematic and on the drawn cells. The mixer is specified at a 1.8 V supply. At 1.62 V it fails the gain row at ss, -40 C and at ss, 125 C, and meets every row at ff, 125 C. At ss, -40 C with low passives the low LO replica resistor sets LOCM lower than at ss_cold (89 mV at the 0.30 V level of commit eeda939), so the pair works at 0.156 V of drain voltage there on that schematic, under its 0.20 V floor, and its drain capacitance raises C_X to 164.9 fF. The quad carries 0.78 of its floor there, which is a diagnostic only. The 0.35 V level of the drawn-cell sizing holds the pair at 0.201 V at this crossing.
 
 ## Open points
 
